@@ -1,0 +1,50 @@
+# ==============================================================================
+# Makefile                      Etaram build, benches and tests
+# ==============================================================================
+
+PYTHON  ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+STAMP   := build/.deps
+
+.PHONY: all deps netlists cosim tables array test signoff pending clean
+
+all: test
+
+# Python packages
+$(STAMP): requirements.txt
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	mkdir -p build && touch $@
+
+deps: $(STAMP)
+
+# Generated netlists and benches, checked against the committed copies
+netlists: deps
+	$(PYTHON) tools/gen_netlists.py --check
+
+cosim:
+	tools/build_cosim.sh build/cosim
+
+tables: deps
+	$(PYTHON) tools/device_tables.py
+
+# The array bench at the typical corner
+array: deps netlists cosim
+	signoff sim signoff/etaram.toml array --corner tt --samples 0
+
+# CI: unit tests, every sign-off configuration, the pending list
+test: deps netlists cosim
+	$(PYTHON) -m pytest -q tests
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; \
+	echo "---- signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+signoff: deps netlists cosim
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,24 @@
+* ==============================================================================
+* etaram_cell.spice              decoupled 10T bit cell
+* ==============================================================================
+* Q is the stored bit, on the WBL side. A read of Q = 1 discharges RBL.
+
+.subckt etaram_cell WWL RWL WBL WBLB RBL VDD VDDP VSS
+
+* storage pair
+XMN1 Q  QB VSS VSS sky130_fd_pr__nfet_01v8     W=0.84 L=0.5  ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ RSCE, balances the pfet at 0.40 V, SNM over 98 mV under mismatch
+XMP1 Q  QB VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 0.25 um weakens it to the nfet at fs_cold, cuts retention leakage
+XMN2 QB Q  VSS VSS sky130_fd_pr__nfet_01v8     W=0.84 L=0.5  ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as XMN1
+XMP2 QB Q  VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as XMP1
+
+* write access, WWL at VDDH
+XMA1 WBL  WWL Q  VSS sky130_fd_pr__nfet_01v8   W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 1 V overdrive beats the pull-up at every corner
+XMA2 WBLB WWL QB VSS sky130_fd_pr__nfet_01v8   W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as XMA1
+
+* read port, RWL at VDDH
+XM7  RBL RWL A   VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum L has the highest Vt, least bitline leakage
+XM8  A   Q   B   VSS sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.5  ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ sets read current, 0.5 um for RSCE, four replica quarters
+XM9  B   RWL VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, 1.6 V overdrive
+XM10 A   RWL VDDP VDDP sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds A at VDDP when idle, off by 1 V in a read
+
+.ends etaram_cell

@@ -1,0 +1,44 @@
+# ==============================================================================
+# function.py               trim search, then the array at the chosen code
+# ==============================================================================
+"""The function bench: the trim search runs on the margin circuit, and the
+array deck then reads and writes with its code on both generators."""
+
+import sys
+
+from measure import access, margin, simulate
+from measure.wave import MeasureError, env_float
+
+MARGIN_DECK = simulate.ROOT / "benches" / "margin.sp"
+ARRAY_DECK = simulate.ROOT / "benches" / "array.sp"
+CODE_LINE = ".param code=3"
+
+
+def main():
+    try:
+        header, netlist, folder = simulate.signoff_inputs()
+        vdd, vddh = env_float("SIGNOFF_VDD"), env_float("SIGNOFF_VDDH")
+
+        search = simulate.compose(MARGIN_DECK, folder / "margin", header, netlist)
+        simulate.run(search, ["margin_tran.txt"])
+        lines, code = margin.measure(search.parent, MARGIN_DECK, vddh)
+
+        deck = simulate.compose(ARRAY_DECK, folder / "array", header, netlist,
+                                replace={CODE_LINE: f".param code={code}"})
+        simulate.run(deck, ["array_tran.txt"])
+        errors, delay, failures = access.measure(deck.parent, ARRAY_DECK, vdd, vddh)
+    except MeasureError as error:
+        print(f"function: {error}", file=sys.stderr)
+        return 1
+    for line in lines:
+        if line.startswith(("code =", "cal_err =", "margin_mv =")):
+            print(line)
+    for edge, kind, got, want in failures[:8]:
+        print(f"* {kind} at {edge:.0f} ns: DOUT 0x{got:04x}, expected 0x{want:04x}")
+    print(f"errors = {errors}")
+    print(f"access_ns = {delay:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

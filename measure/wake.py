@@ -1,0 +1,320 @@
+# ==============================================================================
+# wake.py                   wake-up from retention after the trim search
+# ==============================================================================
+"""Wake-up cycles, kept data and rail figures of the wake bench.
+
+The command first runs the trim search (benches/margin.sp) at the corner,
+then the wake bench, each composed from the sign-off header and netlist.
+The deck marks the start of the rail step ('*@ step EDGE_NS'), the read-back
+('*@ cycle EDGE_NS read DATA') and the read in the cycle that enters
+retention ('*@ sleep EDGE_NS DATA').
+
+cycles counts the rising CLK edges from the rail step to READY rising, the
+edge that raises READY included. It is printed as 99 when CAL_ERR is high
+at READY or either code differs from the search's code. When READY has not
+risen by the first read, it is one more than the edges up to that read.
+
+    python3 -m measure.wake                        as the sign-off command
+    python3 -m measure.wake --set decap=20p        with a deck parameter changed
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure import margin
+from measure.access import SAMPLE_NS, deck_cycles, word_at
+from measure.wave import MeasureError, crossings, env_float, read_table, value_at
+
+ROOT = Path(__file__).resolve().parent.parent
+MARGIN_DECK = ROOT / "benches" / "margin.sp"
+WAKE_DECK = ROOT / "benches" / "wake.sp"
+WAVE_FILE = "wake_tran.txt"
+
+SIGNALS = {"clk": "v(clk)"}
+SIGNALS |= {f"dout{column}": f"v(dout{column})" for column in range(16)}
+SIGNALS |= {"ready": "v(ready)", "cal_err": "v(cal_err)"}
+SIGNALS |= {f"code_{group}{bit}": f"v(code_{group}{bit})" for group in "ab" for bit in range(3)}
+SIGNALS |= {"wake": "v(wake_rx)", "pwr_on": "v(pwr_on)", "vdd": "v(vdd)", "vddp": "v(vddp)",
+            "ivddh": "i(vvddh)"}
+
+FAILED_CYCLES = 99
+CODE_SAMPLE_NS = 500
+EDGE_WINDOW_NS = 50
+
+# Every node without an .ic starts at 0 V under uic, so the periphery charges
+# up in the first cycle. The rail figures leave out the time before the first
+# clock edge.
+SETTLE_NS = 1000
+
+# ------------------------------------------------------------------------------
+# Deck marks
+# ------------------------------------------------------------------------------
+
+def deck_marks(deck):
+    """Return (step_ns, readback, (sleep_ns, sleep_word)) from the deck."""
+    deck = Path(deck)
+    readback = deck_cycles(deck)
+    if any(kind != "read" for _, kind, _ in readback):
+        raise MeasureError(f"{deck}: the read-back holds a cycle that is not a read")
+    step = sleep = None
+    for number, line in enumerate(deck.read_text().splitlines(), 1):
+        fields = line.split()
+        try:
+            if fields[:2] == ["*@", "step"] and len(fields) == 3:
+                step = float(fields[2])
+            elif fields[:2] == ["*@", "sleep"] and len(fields) == 4:
+                sleep = (float(fields[2]), int(fields[3], 16))
+            elif fields[:2] in (["*@", "step"], ["*@", "sleep"]):
+                raise ValueError
+        except ValueError:
+            raise MeasureError(f"{deck}:{number}: garbled mark: {line.strip()!r}") from None
+    if step is None:
+        raise MeasureError(f"{deck}: no '*@ step' line")
+    if sleep is None:
+        raise MeasureError(f"{deck}: no '*@ sleep' line")
+    if not step < readback[0][0] < sleep[0]:
+        raise MeasureError(f"{deck}: the marks are out of order")
+    return step, readback, sleep
+
+
+# ------------------------------------------------------------------------------
+# Waveform figures
+# ------------------------------------------------------------------------------
+
+def first_rise(table, name, level, start_ns):
+    found = crossings(table, name, level, start_ns, table["time"][-1], direction=1)
+    return found[0] if found else None
+
+
+def extreme(table, name, start_ns, stop_ns, pick):
+    time = table["time"]
+    inside = (time >= start_ns) & (time <= stop_ns)
+    if not np.any(inside):
+        raise MeasureError(f"no {name} sample between {start_ns:.0f} and {stop_ns:.0f} ns")
+    return float(pick(table[name][inside]))
+
+
+def code_at(table, group, time_ns, vddh):
+    return sum(int(value_at(table, f"code_{group}{bit}", time_ns) > vddh / 2) << bit
+               for bit in range(3))
+
+
+def wrong_bits(table, edge, want, vdd):
+    got = word_at(table, edge + SAMPLE_NS, vdd / 2)
+    return bin(got ^ want).count("1"), got
+
+
+def analyse(table, marks, vdd, vddh):
+    """Figures of one wake-up run, before the check against the search."""
+    step, readback, (sleep_edge, sleep_word) = marks
+    end = table["time"][-1]
+    if end < sleep_edge + SAMPLE_NS:
+        raise MeasureError(f"the run ends at {end:.0f} ns, before the last sample")
+
+    result = {"step_ns": step, "notes": []}
+    edges = crossings(table, "clk", vddh / 2, step, end, direction=1)
+    first_read = readback[0][0]
+    ready = first_rise(table, "ready", vddh / 2, step)
+    wake = first_rise(table, "wake", vddh / 2, table["time"][0])
+    if wake is None:
+        raise MeasureError("WAKE never rose")
+    result["ready_ns"] = ready
+    if ready is not None and ready <= first_read + EDGE_WINDOW_NS:
+        result["cycles"] = sum(1 for edge in edges if edge <= ready)
+        stop = ready
+    else:
+        result["cycles"] = sum(1 for edge in edges if edge <= first_read + EDGE_WINDOW_NS) + 1
+        result["notes"].append(f"READY had not risen by the first read at {first_read:.0f} ns")
+        stop = first_read
+    if ready is not None:
+        sample = ready + CODE_SAMPLE_NS
+        result["code_a"] = code_at(table, "a", sample, vddh)
+        result["code_b"] = code_at(table, "b", sample, vddh)
+        result["cal_err"] = int(value_at(table, "cal_err", sample) > vddh / 2)
+
+    errors = 0
+    for edge, _, want in readback:
+        wrong, got = wrong_bits(table, edge, want, vdd)
+        errors += wrong
+        if wrong:
+            result["notes"].append(f"read at {edge:.0f} ns: DOUT 0x{got:04x}, expected 0x{want:04x}")
+    result["errors"] = errors
+    wrong, got = wrong_bits(table, sleep_edge, sleep_word, vdd)
+    if wrong:
+        result["notes"].append(f"read entering retention at {sleep_edge:.0f} ns: "
+                               f"DOUT 0x{got:04x}, expected 0x{sleep_word:04x}")
+    result["last_read_errors"] = wrong
+
+    result["vdd_min_mv"] = extreme(table, "vdd", wake, stop, np.min) * 1e3
+    result["vddp_max_mv"] = extreme(table, "vddp", SETTLE_NS, end, np.max) * 1e3
+    # A source's current is positive into its + node, so a supply's is negative
+    result["vddh_peak_ua"] = -extreme(table, "ivddh", SETTLE_NS, end, np.min) * 1e6
+    return result
+
+
+def judge(result, search_code):
+    """The cycles figure, and the reasons why it stands at FAILED_CYCLES."""
+    if result["ready_ns"] is None:
+        return result["cycles"], []
+    reasons = []
+    if result["cal_err"]:
+        reasons.append("CAL_ERR was high at READY")
+    for group in ("a", "b"):
+        if result[f"code_{group}"] != search_code:
+            reasons.append(f"CODE_{group.upper()} was {result[f'code_{group}']} at READY, "
+                           f"and the search chose {search_code}")
+    return (FAILED_CYCLES if reasons else result["cycles"]), reasons
+
+
+def report(result, search_code, search_note):
+    cycles, reasons = judge(result, search_code)
+    lines = [f"* {search_note}"]
+    if result["ready_ns"] is not None:
+        lines.append(f"* READY rose at {result['ready_ns']:.1f} ns, rail step at {result['step_ns']:.0f} ns")
+    lines += [f"* {note}" for note in result["notes"]]
+    lines += [f"* cycles not counted: {reason}" for reason in reasons]
+    lines.append(f"cycles = {cycles}")
+    lines.append(f"errors = {result['errors']}")
+    lines.append(f"last_read_errors = {result['last_read_errors']}")
+    lines.append(f"vdd_min_mv = {result['vdd_min_mv']:.2f}")
+    lines.append(f"vddp_max_mv = {result['vddp_max_mv']:.2f}")
+    lines.append(f"vddh_peak_ua = {result['vddh_peak_ua']:.2f}")
+    if result["ready_ns"] is not None:
+        lines.append(f"code_a = {result['code_a']}")
+        lines.append(f"code_b = {result['code_b']}")
+        lines.append(f"cal_err = {result['cal_err']}")
+    lines.append(f"search_code = {search_code}")
+    return lines
+
+
+def measure(folder, vdd, vddh):
+    folder = Path(folder)
+    marks = deck_marks(folder / "run.sp")
+    table = read_table(folder / WAVE_FILE, list(SIGNALS))
+    return analyse(table, marks, vdd, vddh)
+
+
+# ------------------------------------------------------------------------------
+# Decks and runs
+# ------------------------------------------------------------------------------
+
+ERROR = re.compile(
+    r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+    r"interrupted due to error|Timestep too small|no such command|"
+    r"is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
+    r"Message: .*(failed to|cannot open|mismatched)|^Too (few|many) parameters for subcircuit|"
+    r"^Warning: IC on non-existent node|^Warning from checkvalid|^Warning: (upper|lower) limit")
+
+
+def env_path(name):
+    if name not in os.environ:
+        raise MeasureError(f"{name} is not set")
+    path = Path(os.environ[name])
+    if not path.is_file():
+        raise MeasureError(f"{name}: {path} is not a file")
+    return path
+
+
+def resolve_root(text, root, folder):
+    """Put the project root in place of $ROOT, and link each d_cosim image
+    into the run folder, because ngspice lowers the case of a sim_args path."""
+    text = re.sub(r"\$ROOT\b|\$\{ROOT\}", lambda _: str(root), text)
+    links = {}
+
+    def link(match):
+        target = Path(match[1])
+        if not target.is_file():
+            raise MeasureError(f"{target}: no such file (run tools/build_cosim.sh build/cosim)")
+        name = links.setdefault(target, f"cosim{len(links)}.vvp")
+        place = Path(folder) / name
+        place.unlink(missing_ok=True)
+        place.symlink_to(target)
+        return f'sim_args=["./{name}"]'
+
+    return re.sub(r'sim_args\s*=\s*\[\s*"([^"]+)"\s*\]', link, text)
+
+
+def compose(source, title, folder, header, netlist, settings=()):
+    """The deck's body under its own title, the sign-off header and netlist
+    ahead of it, and any settings as .param lines after it."""
+    source = Path(source)
+    if not source.is_file():
+        raise MeasureError(f"{source}: no such file")
+    lines = source.read_text().splitlines()
+    while lines and lines[-1].strip().lower() in ("", ".end"):
+        lines.pop()
+    body = resolve_root("\n".join(lines[1:]), ROOT, folder)
+    extra = [f".param {name}={value}" for name, value in settings]
+    return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', body, *extra, ".end", ""])
+
+
+def log_errors(text):
+    return [line.strip()[:200] for line in text.splitlines() if ERROR.search(line)]
+
+
+def run_ngspice(folder, text):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "run.sp"
+    log = folder / "run.log"
+    deck.write_text(text)
+    try:
+        with log.open("w") as output:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
+                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise MeasureError("ngspice is not installed") from None
+    errors = log_errors(log.read_text(errors="replace"))
+    if errors or done.returncode != 0:
+        cause = errors[0] if errors else f"exit code {done.returncode}"
+        raise MeasureError(f"ngspice failed in {folder}: {cause}")
+
+
+def search_note(lines, code):
+    passing = next((line.split("=")[1].strip() for line in lines if line.startswith("passing_set =")), "?")
+    return f"trim search: passing set {passing}, code {code}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Wake-up bench after the trim search")
+    parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
+                        help="change a parameter of the wake deck")
+    args = parser.parse_args(sys.argv[1:] if argv is None else argv)
+    try:
+        settings = []
+        for item in args.set:
+            name, _, value = item.partition("=")
+            if not re.fullmatch(r"[a-z_]\w*", name) or not value:
+                raise MeasureError(f"--set {item!r}: expected NAME=VALUE")
+            settings.append((name, value))
+        folder = Path(os.environ.get("SIGNOFF_DIR", ""))
+        if not os.environ.get("SIGNOFF_DIR") or not folder.is_dir():
+            raise MeasureError("SIGNOFF_DIR is not set to a folder")
+        header, netlist = env_path("SIGNOFF_HEADER"), env_path("SIGNOFF_NETLIST")
+        vdd, vddh = env_float("SIGNOFF_VDD"), env_float("SIGNOFF_VDDH")
+        corner = os.environ.get("SIGNOFF_CORNER", "?")
+
+        search_folder = folder / "margin"
+        run_ngspice(search_folder, compose(MARGIN_DECK, f"Etaram trim search at {corner}",
+                                           search_folder, header, netlist))
+        search_lines, code = margin.measure(search_folder, vddh)
+
+        wake_folder = folder / "wake"
+        run_ngspice(wake_folder, compose(WAKE_DECK, f"Etaram wake-up at {corner}",
+                                         wake_folder, header, netlist, settings))
+        result = measure(wake_folder, vdd, vddh)
+    except MeasureError as error:
+        print(f"wake: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(report(result, code, search_note(search_lines, code))))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,238 @@
+# ==============================================================================
+# test_measure.py           measurement code against known answers
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import access, margin, snm, wave  # noqa: E402
+from measure.wave import MeasureError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+# ------------------------------------------------------------------------------
+# Edge finding
+# ------------------------------------------------------------------------------
+
+def ramp_table():
+    time = np.linspace(0, 100, 101)
+    return {"time": time, "up": time / 100.0, "down": 1 - time / 100.0}
+
+
+def test_crossing_time_and_direction():
+    table = ramp_table()
+    assert wave.crossings(table, "up", 0.25, 0, 100) == pytest.approx([25.0])
+    assert wave.crossings(table, "up", 0.25, 0, 100, direction=-1) == []
+    assert wave.crossings(table, "down", 0.25, 0, 100, direction=-1) == pytest.approx([75.0])
+
+
+def test_value_outside_the_run_fails():
+    with pytest.raises(MeasureError, match="outside the run"):
+        wave.value_at(ramp_table(), "up", 150)
+
+
+def test_table_reader_rejects_garbled_and_missing(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("0 1 2\n1e-9 1 2\n")
+    assert wave.read_table(good, ["a", "b"])["time"][1] == pytest.approx(1.0)
+    bad = tmp_path / "bad.txt"
+    bad.write_text("0 1 2\n1e-9 1\n")
+    with pytest.raises(MeasureError, match="expected 3 columns"):
+        wave.read_table(bad, ["a", "b"])
+    text = tmp_path / "text.txt"
+    text.write_text("0 1 2\n1e-9 x 2\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        wave.read_table(text, ["a", "b"])
+    with pytest.raises(MeasureError, match="no such file"):
+        wave.read_table(tmp_path / "none.txt", ["a"])
+
+
+# ------------------------------------------------------------------------------
+# Static noise margin
+# ------------------------------------------------------------------------------
+
+def step_inverter(inputs, trip, vdd):
+    return np.where(inputs < trip, vdd, 0.0)
+
+
+def test_ideal_butterfly_gives_half_the_supply():
+    vdd = 0.4
+    sweep = np.linspace(0, vdd, 4001)
+    high, low, value = snm.butterfly_snm(sweep, step_inverter(sweep, vdd / 2, vdd),
+                                         sweep, step_inverter(sweep, vdd / 2, vdd))
+    assert value == pytest.approx(vdd / 2, abs=2e-3)
+    assert high == pytest.approx(low, abs=2e-3)
+
+
+@pytest.mark.parametrize("trip_q, trip_qb", [(0.15, 0.20), (0.20, 0.15)])
+def test_skewed_butterfly_takes_the_smaller_lobe(trip_q, trip_qb):
+    # Step inverters with trips t1 (input Q) and t2 (input QB): the lobe with
+    # Q high is a t1-wide square below t2, so its side is min(vdd - t1, t2),
+    # and the other lobe's is min(t1, vdd - t2).
+    vdd = 0.4
+    sweep = np.linspace(0, vdd, 4001)
+    high, low, value = snm.butterfly_snm(sweep, step_inverter(sweep, trip_q, vdd),
+                                         sweep, step_inverter(sweep, trip_qb, vdd))
+    assert high == pytest.approx(min(vdd - trip_q, trip_qb), abs=2e-3)
+    assert low == pytest.approx(min(trip_q, vdd - trip_qb), abs=2e-3)
+    assert value == pytest.approx(min(high, low))
+
+
+def test_snm_reader_rejects_garbled_curve(tmp_path):
+    path = tmp_path / "curve.txt"
+    path.write_text("\n".join(f"{i * 0.01} {0.4 - i * 0.01}" for i in range(20)) + "\n0.5 nan\n")
+    with pytest.raises(snm.MeasureError, match="not finite"):
+        snm.read_curve(path)
+    with pytest.raises(snm.MeasureError, match="no such file"):
+        snm.read_curve(tmp_path / "missing.txt")
+
+
+# ------------------------------------------------------------------------------
+# Access time and errors
+# ------------------------------------------------------------------------------
+
+def dout_table(words, delays, vdd=0.6, vddh=1.8):
+    """One read per cycle at edges 1000, 2000, ...; bit changes reach half
+    swing `delays[cycle]` ns after the edge, with 2 ns ramps."""
+    time = np.arange(0, 1000 * (len(words) + 1) + 1, 1.0)
+    table = {"time": time, "clk": np.zeros_like(time)}
+    for cycle in range(len(words)):
+        edge = 1000 * (cycle + 1)
+        table["clk"] += np.interp(time, [edge - 1, edge + 1, edge + 499, edge + 501],
+                                  [0, vddh, vddh, 0], left=0, right=0)
+    for column in range(16):
+        level = np.zeros_like(time)
+        previous = 0
+        for cycle, word in enumerate(words):
+            edge = 1000 * (cycle + 1)
+            bit = (word >> column) & 1
+            if bit != previous:
+                start = edge + delays[cycle] - 1
+                step = np.clip((time - start) / 2.0, 0, 1)
+                level = level + (bit - previous) * vdd * step
+            previous = bit
+        table[f"dout{column}"] = level
+    return table
+
+
+def test_access_time_is_the_slowest_changing_bit():
+    words = [0x5555, 0xAAAA, 0x5555]
+    cycles = [(1000.0 * (n + 1), "read", word) for n, word in enumerate(words)]
+    table = dout_table(words, [100, 180, 120])
+    errors, delay, failures = access.analyse(table, cycles, 0.6, 1.8)
+    assert errors == 0 and failures == []
+    # the first read has no earlier word, so 180 ns from the second read
+    assert delay == pytest.approx(180, abs=1.5)
+
+
+def test_access_counts_wrong_bits_and_holds_through_idle():
+    words = [0x5555, 0xAAAA]
+    table = dout_table(words, [100, 100])
+    cycles = [(1000.0, "read", 0x5555), (2000.0, "read", 0xAAAB)]
+    errors, _, failures = access.analyse(table, cycles, 0.6, 1.8)
+    assert errors == 1 and failures[0][2:] == (0xAAAA, 0xAAAB)
+
+
+def test_access_without_a_changing_read_fails():
+    table = dout_table([0x0000, 0x0000], [100, 100])
+    cycles = [(1000.0, "read", 0), (2000.0, "read", 0)]
+    with pytest.raises(MeasureError, match="access time was not measured"):
+        access.analyse(table, cycles, 0.6, 1.8)
+
+
+def test_deck_cycle_lines(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* t\n*@ cycle 1000 write none\n*@ cycle 2000 read 0x5555\n")
+    assert access.deck_cycles(deck) == [(1000.0, "write", None), (2000.0, "read", 0x5555)]
+    deck.write_text("* t\n*@ cycle 1000 read 0xZZ\n")
+    with pytest.raises(MeasureError, match="garbled"):
+        access.deck_cycles(deck)
+    deck.write_text("* t\n")
+    with pytest.raises(MeasureError, match="no '\\*@ cycle' lines"):
+        access.deck_cycles(deck)
+
+
+# ------------------------------------------------------------------------------
+# Sensing margin
+# ------------------------------------------------------------------------------
+
+def margin_table(low_levels, trips, vdd=0.6, vddh=1.8):
+    """Reads at edges 1000 .. 16000, ramps after. low_levels[k]: bitline level
+    at the strobe of a falling read at code k; trips[k]: buffer trip point."""
+    reads = [1000.0 * (n + 1) for n in range(16)]
+    windows = [17200.0 + 1000 * k for k in range(8)]
+    time = np.arange(0, 25000 + 1, 1.0)
+    table = {name: np.zeros_like(time) for name in margin.SIGNALS}
+    table["time"] = time
+    table["vddp"][:] = vdd
+    table["rbl0"][:] = vdd
+    table["rbl1"][:] = vdd
+    for index, edge in enumerate(reads):
+        code, row = divmod(index, 2)
+        high = (time >= edge) & (time < edge + 500)
+        table["clk"][high] = vddh
+        falling = "rbl1" if row == 0 else "rbl0"
+        shape = np.clip((time - edge) / 400.0, 0, 1) * (vdd - low_levels[code])
+        table[falling] -= np.where(high | ((time >= edge + 500) & (time < edge + 600)), shape, 0)
+        sample = (time >= edge + 600) & (time < edge + 1000)
+        table["dout0"][sample] = vdd if row == 1 else 0.0
+        table["dout1"][sample] = vdd if row == 0 else 0.0
+    for code, window in enumerate(windows):
+        inside = (time >= window) & (time <= window + 700)
+        ramp = np.where(time - window < 350, (time - window) / 350.0, (window + 700 - time) / 350.0) * vdd
+        for buffer in (0, 1):
+            # the output lags the input by 10 ns on both edges
+            lagged = np.interp(time - 10, time, ramp)
+            table[f"rbl{buffer}"][inside] = ramp[inside]
+            table[f"x{buffer}"][inside] = np.where(lagged[inside] < trips[code], vdd, 0.0)
+    return table, reads, windows
+
+
+def test_margin_is_the_smaller_side_at_each_code():
+    lows = [0.05] * 8
+    trips = [0.30, 0.30, 0.20, 0.30, 0.30, 0.30, 0.30, 0.30]
+    table, reads, windows = margin_table(lows, trips)
+    per_code = margin.analyse(table, reads, windows, 700.0, 1.8)
+    # code 0: high side 0.6 - 0.3 = 0.3, low side 0.3 - 0.05 = 0.25
+    assert per_code[0]["margin"] == pytest.approx(0.25, abs=3e-3)
+    # code 2: low side 0.2 - 0.05 = 0.15 is the smaller
+    assert per_code[2]["margin"] == pytest.approx(0.15, abs=3e-3)
+    # reversed: a trip near the top makes the high side the smaller
+    trips[2] = 0.55
+    table, reads, windows = margin_table(lows, trips)
+    assert margin.analyse(table, reads, windows, 700.0, 1.8)[2]["margin"] == pytest.approx(0.05, abs=3e-3)
+
+
+def test_margin_report_takes_the_chosen_code():
+    lows = [0.05] * 8
+    trips = [0.30] * 8
+    table, reads, windows = margin_table(lows, trips)
+    per_code = margin.analyse(table, reads, windows, 700.0, 1.8)
+    for code in (0, 1, 6, 7):
+        per_code[code]["pass"] = False
+    per_code[3]["margin"] = 0.123
+    lines, chosen = margin.report(per_code)
+    assert chosen == 3
+    assert "margin_mv = 123.00" in lines
+    assert "cal_err = 0" in lines
+
+
+def test_margin_deck_marks_missing(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* t\n*@ reads 1 2 3\n")
+    with pytest.raises(MeasureError, match="reads"):
+        margin.deck_marks(deck)
+
+
+def test_buffer_that_never_switches_fails():
+    table, reads, windows = margin_table([0.05] * 8, [0.30] * 8)
+    table["x0"][:] = 0.6
+    with pytest.raises(MeasureError, match="never switched"):
+        margin.analyse(table, reads, windows, 700.0, 1.8)

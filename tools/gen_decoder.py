@@ -1,0 +1,116 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# gen_decoder.py                 Writes the 129-row decoder netlist
+# ==============================================================================
+
+import argparse
+import pathlib
+
+ROWS = 128
+
+# Wire estimate for every line that runs the height of the decoder: 129 rows
+# at an assumed 2.5 um pitch, about 320 um of metal 2 at 0.15 fF/um.
+LINE_WIRE_FF = 50
+
+# Enable buffer, first and second stage (W in um)
+BUFFER = {
+    "first_p": 2.0,
+    "first_n": 1.0,
+    "second_p": 8.0,
+    "second_n": 4.0,
+}
+
+
+def device(name, drain, gate, source, body, model, width, length, reason):
+    area = round(width * 0.29, 4)
+    perimeter = round(2 * (width + 0.29), 4)
+    return (f"{name} {drain} {gate} {source} {body} sky130_fd_pr__{model} "
+            f"W={width:g} L={length:g} ad={area:g} as={area:g} "
+            f"pd={perimeter:g} ps={perimeter:g} $ {reason}")
+
+
+def enable_buffer(prefix, pin, node):
+    middle = f"{node}_b"
+    return [
+        device(f"XP{prefix}1", middle, pin, "VDDH", "VDDH", "pfet_01v8",
+               BUFFER["first_p"], 0.25, "drives the second stage in 0.2 ns at ss_cold"),
+        device(f"XN{prefix}1", middle, pin, "VSS", "VSS", "nfet_01v8",
+               BUFFER["first_n"], 0.18, "drives the second stage in 0.2 ns at ss_cold"),
+        device(f"XP{prefix}2", node, middle, "VDDH", "VDDH", "pfet_01v8",
+               BUFFER["second_p"], 0.25, "128 NAND2 gates and 50 fF of wire in 1 ns at ss_cold"),
+        device(f"XN{prefix}2", node, middle, "VSS", "VSS", "nfet_01v8",
+               BUFFER["second_n"], 0.18, "128 NAND2 gates and 50 fF of wire in 1 ns at ss_cold"),
+    ]
+
+
+def wrapped(words, first):
+    lines = []
+    line = first
+    for word in words:
+        if len(line) + len(word) + 1 > 78:
+            lines.append(line)
+            line = "+"
+        line += " " + word
+    lines.append(line)
+    return lines
+
+
+def netlist():
+    ports = [f"A{bit}" for bit in range(7)]
+    ports += ["RWLEN", "WWLEN", "RWLEN_R", "WWLEN_R"]
+    ports += [f"RWL{row}" for row in range(ROWS)]
+    ports += [f"WWL{row}" for row in range(ROWS)]
+    ports += ["RWLR", "WWLR", "VDDH", "VSS"]
+
+    rule = "* " + "=" * 78
+    lines = [
+        rule,
+        "* etaram_decoder.spice           Row decoder, 128 rows and replica",
+        rule,
+        "* Written by tools/gen_decoder.py. Edit the script, not this file.",
+        "",
+    ]
+    lines += wrapped(ports, ".subckt etaram_decoder")
+    lines += ["", "* Predecoders"]
+    lines.append("XPREDECA A0 A1 pa0 pa1 pa2 pa3 VDDH VSS etaram_predec2")
+    lines.append("XPREDECB A2 A3 pb0 pb1 pb2 pb3 VDDH VSS etaram_predec2")
+    lines.append("XPREDECC A4 A5 A6 pc0 pc1 pc2 pc3 pc4 pc5 pc6 pc7 VDDH VSS etaram_predec3")
+
+    lines += ["", "* Enable buffers"]
+    lines += enable_buffer("RB", "RWLEN", "read_en")
+    lines += enable_buffer("WB", "WWLEN", "write_en")
+
+    lines += [
+        "",
+        "* Estimated line wire, to be replaced by extraction once the core is drawn",
+    ]
+    nets = [f"pa{k}" for k in range(4)] + [f"pb{k}" for k in range(4)]
+    nets += [f"pc{k}" for k in range(8)] + ["read_en", "write_en"]
+    for net in nets:
+        lines.append(f"CW_{net} {net} VSS {LINE_WIRE_FF}f")
+
+    lines += ["", "* Rows"]
+    for row in range(ROWS):
+        line_a = f"pa{row % 4}"
+        line_b = f"pb{(row >> 2) % 4}"
+        line_c = f"pc{row >> 4}"
+        lines.append(f"XROW{row} {line_a} {line_b} {line_c} read_en write_en "
+                     f"RWL{row} WWL{row} VDDH VSS etaram_rowdrv")
+
+    lines += ["", "* Replica row, always selected"]
+    lines.append("XREPLICA VDDH VDDH VDDH RWLEN_R WWLEN_R RWLR WWLR VDDH VSS etaram_rowdrv")
+    lines += ["", ".ends etaram_decoder", ""]
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Write the etaram_decoder netlist")
+    root = pathlib.Path(__file__).resolve().parent.parent
+    parser.add_argument("--output", type=pathlib.Path,
+                        default=root / "cells" / "etaram_decoder.spice")
+    arguments = parser.parse_args()
+    arguments.output.write_text(netlist())
+
+
+if __name__ == "__main__":
+    main()
