@@ -3,12 +3,11 @@
 # ==============================================================================
 """Sensing margin from the margin bench.
 
-Each code k is read at two rising edges (row 0, then row 1). Column 0 holds
-0 on row 0 and 1 on row 1, column 1 the opposite, so each read buffer sees
-its bitline stay high once and fall once. The static trip point of each
-buffer comes from the ramp window of that code. The margin of a code is
-the smallest of bitline-high minus trip and trip minus bitline-low at the
-strobe, over both buffers.
+Each code k is read at one rising edge. Row 0 holds 0 in column 0, whose
+bitline stays high, and 1 in column 1, whose bitline falls. The static trip
+point of each buffer comes from the ramp window of that code. The margin of
+a code is the smaller of column 0's bitline-high minus its trip and column
+1's trip minus its bitline-low, both at the strobe.
 """
 
 import sys
@@ -33,8 +32,8 @@ def deck_marks(deck):
             reads = [float(value) for value in fields[2:]]
         elif fields[:2] == ["*@", "ramps"]:
             ramps = [float(value) for value in fields[2:]]
-    if reads is None or len(reads) != 2 * CODES:
-        raise MeasureError(f"{deck}: no '*@ reads' line with {2 * CODES} edges")
+    if reads is None or len(reads) != CODES:
+        raise MeasureError(f"{deck}: no '*@ reads' line with {CODES} edges")
     if ramps is None or len(ramps) != CODES + 1:
         raise MeasureError(f"{deck}: no '*@ ramps' line with {CODES} windows and a length")
     return reads, ramps[:-1], ramps[-1]
@@ -70,21 +69,18 @@ def bit(table, name, time_ns):
 def analyse(table, reads, windows, length, vddh):
     per_code = []
     for code in range(CODES):
-        edge0, edge1 = reads[2 * code], reads[2 * code + 1]
-        strobe0, strobe1 = strobe(table, edge0, vddh), strobe(table, edge1, vddh)
+        edge = reads[code]
+        moment = strobe(table, edge, vddh)
         trip0 = trip_point(table, 0, windows[code], length)
         trip1 = trip_point(table, 1, windows[code], length)
         margins = [
-            value_at(table, "rbl0", strobe0) - trip0,   # column 0 reads 0 on row 0
-            trip0 - value_at(table, "rbl0", strobe1),   # and 1 on row 1
-            trip1 - value_at(table, "rbl1", strobe0),   # column 1 reads 1 on row 0
-            value_at(table, "rbl1", strobe1) - trip1,   # and 0 on row 1
+            value_at(table, "rbl0", moment) - trip0,   # column 0 reads 0
+            trip1 - value_at(table, "rbl1", moment),   # column 1 reads 1
         ]
-        sample0, sample1 = edge0 + 990, edge1 + 990
-        correct = (bit(table, "dout0", sample0) == 0 and bit(table, "dout1", sample0) == 1
-                   and bit(table, "dout0", sample1) == 1 and bit(table, "dout1", sample1) == 0)
-        vgnd = max(value_at(table, "vgnd", strobe0), value_at(table, "vgnd", strobe1))
-        per_code.append({"pass": correct, "margin": min(margins), "vgnd": vgnd,
+        sample = edge + 990
+        correct = bit(table, "dout0", sample) == 0 and bit(table, "dout1", sample) == 1
+        per_code.append({"pass": correct, "margin": min(margins),
+                         "vgnd": value_at(table, "vgnd", moment),
                          "trip0": trip0, "trip1": trip1})
     return per_code
 

@@ -66,3 +66,22 @@ def run(deck, outputs):
         if not (deck.parent / name).is_file():
             raise MeasureError(f"ngspice wrote no {name} in {deck.parent}; see {log}")
     return log
+
+
+def measures(log, names):
+    """The .meas results that ngspice printed, as floats."""
+    found = {}
+    for line in Path(log).read_text(errors="replace").splitlines():
+        parts = line.split("=")
+        if len(parts) < 2:
+            continue
+        name = parts[0].strip().lower()
+        if name in names and name not in found:
+            try:
+                found[name] = float(parts[1].split()[0])
+            except (ValueError, IndexError):
+                raise MeasureError(f"{log}: garbled measure line {line.strip()!r}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{log}: no result for {', '.join(missing)}")
+    return found

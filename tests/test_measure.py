@@ -164,32 +164,29 @@ def test_deck_cycle_lines(tmp_path):
 # ------------------------------------------------------------------------------
 
 def margin_table(low_levels, trips, vdd=0.6, vddh=1.8):
-    """Reads at edges 1000 .. 16000, ramps after. low_levels[k]: bitline level
-    at the strobe of a falling read at code k; trips[k]: buffer trip point."""
-    reads = [1000.0 * (n + 1) for n in range(16)]
-    windows = [17200.0 + 1000 * k for k in range(8)]
-    time = np.arange(0, 25000 + 1, 1.0)
+    """Reads at edges 1000 .. 8000, ramps after. low_levels[k]: column 1's
+    bitline at the strobe of code k; trips[k]: both buffers' trip point."""
+    reads = [1000.0 * (n + 1) for n in range(8)]
+    windows = [9200.0 + 800 * k for k in range(8)]
+    time = np.arange(0, 16000 + 1, 1.0)
     table = {name: np.zeros_like(time) for name in margin.SIGNALS}
     table["time"] = time
     table["vddp"][:] = vdd
     table["rbl0"][:] = vdd
     table["rbl1"][:] = vdd
-    for index, edge in enumerate(reads):
-        code, row = divmod(index, 2)
+    for code, edge in enumerate(reads):
         high = (time >= edge) & (time < edge + 500)
         table["clk"][high] = vddh
-        falling = "rbl1" if row == 0 else "rbl0"
         shape = np.clip((time - edge) / 400.0, 0, 1) * (vdd - low_levels[code])
-        table[falling] -= np.where(high | ((time >= edge + 500) & (time < edge + 600)), shape, 0)
+        table["rbl1"] -= np.where(high | ((time >= edge + 500) & (time < edge + 600)), shape, 0)
         sample = (time >= edge + 600) & (time < edge + 1000)
-        table["dout0"][sample] = vdd if row == 1 else 0.0
-        table["dout1"][sample] = vdd if row == 0 else 0.0
+        table["dout1"][sample] = vdd
     for code, window in enumerate(windows):
         inside = (time >= window) & (time <= window + 700)
         ramp = np.where(time - window < 350, (time - window) / 350.0, (window + 700 - time) / 350.0) * vdd
+        # the output lags the input by 10 ns on both edges
+        lagged = np.interp(time - 10, time, ramp)
         for buffer in (0, 1):
-            # the output lags the input by 10 ns on both edges
-            lagged = np.interp(time - 10, time, ramp)
             table[f"rbl{buffer}"][inside] = ramp[inside]
             table[f"x{buffer}"][inside] = np.where(lagged[inside] < trips[code], vdd, 0.0)
     return table, reads, windows
@@ -202,12 +199,20 @@ def test_margin_is_the_smaller_side_at_each_code():
     per_code = margin.analyse(table, reads, windows, 700.0, 1.8)
     # code 0: high side 0.6 - 0.3 = 0.3, low side 0.3 - 0.05 = 0.25
     assert per_code[0]["margin"] == pytest.approx(0.25, abs=3e-3)
+    assert per_code[0]["trip0"] == pytest.approx(0.30, abs=3e-3)
     # code 2: low side 0.2 - 0.05 = 0.15 is the smaller
     assert per_code[2]["margin"] == pytest.approx(0.15, abs=3e-3)
     # reversed: a trip near the top makes the high side the smaller
     trips[2] = 0.55
     table, reads, windows = margin_table(lows, trips)
     assert margin.analyse(table, reads, windows, 700.0, 1.8)[2]["margin"] == pytest.approx(0.05, abs=3e-3)
+
+
+def test_margin_fails_a_code_that_reads_wrong():
+    table, reads, windows = margin_table([0.05] * 8, [0.30] * 8)
+    table["dout1"][(table["time"] > 4600) & (table["time"] < 5000)] = 0.0
+    per_code = margin.analyse(table, reads, windows, 700.0, 1.8)
+    assert [figures["pass"] for figures in per_code] == [True] * 3 + [False] + [True] * 4
 
 
 def test_margin_report_takes_the_chosen_code():
@@ -226,7 +231,7 @@ def test_margin_report_takes_the_chosen_code():
 
 def test_margin_deck_marks_missing(tmp_path):
     deck = tmp_path / "deck.sp"
-    deck.write_text("* t\n*@ reads 1 2 3\n")
+    deck.write_text("* t\n*@ reads 1 2 3\n*@ ramps 1 2 3 4 5 6 7 8 700\n")
     with pytest.raises(MeasureError, match="reads"):
         margin.deck_marks(deck)
 

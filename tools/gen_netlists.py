@@ -164,7 +164,7 @@ def macro_netlist():
         lines.append(rbuf(column, vgnd, f"DOUT{column}", f"QCAL{column}"))
     lines.append("")
     for column in range(COLUMNS):
-        lines.append(f"XLSQ{column} QCAL{column} QCAL_H{column} VDDP VDDH VSS etaram_ls")
+        lines.append(f"XLSQ{column} QCAL{column} QCAL_H{column} VDD VDDH VSS etaram_ls")
     lines.append("")
     for column in range(COLUMNS):
         lines.append(wdrv(column, f"D{column}"))
@@ -180,6 +180,8 @@ def macro_netlist():
 ROW_INPUT_FF = 2.0
 CYCLE_NS = 1000
 INPUT_DELAY_NS = 100
+RAMP_NS = 700
+RAMP_PITCH_NS = 800
 
 
 def supplies(vdd="{vdd}"):
@@ -206,7 +208,7 @@ def clock_source(edges):
         "* clock, 1 MHz at VDDH, from the node's clock buffer",
         "VCLK CLK_S 0 pwl(" + " ".join(points) + ")",
         "RCLK CLK_S CLK_D 1k",
-        "XCKD CLK_D VSS VSS VDDH VDDH CLK sky130_fd_sc_hd__clkbuf_2",
+        "XCKD CLK_D VSS VSS VDDH VDDH CLK sky130_fd_sc_hd__buf_2",
     ]
 
 
@@ -324,7 +326,7 @@ def reduced_core(rows, idle_rows, codes_from):
     for column in range(COLUMNS):
         vgnd = "VGNDA" if column < GROUP else "VGNDB"
         lines.append(rbuf(column, vgnd, f"DOUT{column}", f"QCAL{column}"))
-        lines.append(f"XLSQ{column} QCAL{column} QCAL_H{column} VDDP VDDH VSS etaram_ls")
+        lines.append(f"XLSQ{column} QCAL{column} QCAL_H{column} VDD VDDH VSS etaram_ls")
         lines.append(wdrv(column, f"D{column}"))
     return lines
 
@@ -428,7 +430,7 @@ def array_bench(name="array.sp", code="code"):
     lines.append("")
     stop = edges[-1] + CYCLE_NS
     signals = ["v(clk)"] + [f"v(dout{c})" for c in range(COLUMNS)]
-    lines += tran_control(stop, "array_tran.txt", signals)
+    lines += tran_control(stop, "array_tran.txt", signals, tmax_ns=50)
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -438,33 +440,32 @@ def array_bench(name="array.sp", code="code"):
 # ------------------------------------------------------------------------------
 
 def margin_bench():
-    """Two columns, two rows with opposite data, one generator, codes 0 to 7."""
+    """Two columns with opposite data on one generator, codes 0 to 7."""
     lines = banner("margin.sp", "sensing margin at every trim code")
     lines += [
-        "* Rows 0 and 1 of columns 0 and 1 hold opposite data, and each code is",
-        "* read on both rows, so each read buffer sees its bitline stay high and",
-        "* fall. The 127 idle cells of each column hold the data opposite to row 0.",
-        "* Six more read buffers load the generator, three on each bitline. Codes",
-        "* 0 to 7 change at each pair's first rising edge, as the state machine",
-        "* changes them. Then CLK stays high with EN low, and a 2 um nfet_01v8",
-        "* fixture on each bitline ramps both up and down, once for each code; the",
-        "* mean of the two crossings is the static trip point.",
+        "* Row 0 holds 0 in column 0 (its bitline stays high) and 1 in column 1",
+        "* (its bitline falls); the 128 idle cells of each column hold the",
+        "* opposite data. Six more read buffers load the generator, three on each",
+        "* bitline. Row 0 is read at codes 0 to 7, one a cycle, the code changing",
+        "* at each rising edge as the state machine changes it. Then CLK stays",
+        "* high with EN low, and a 2 um nfet_01v8 fixture on each bitline ramps",
+        "* both up and down once for each code; the mean of the two crossings of",
+        "* each buffer is its static trip point.",
         "",
     ]
     lines += supplies()
     lines.append("")
-    read_edges = [CYCLE_NS * (index + 1) for index in range(16)]
+    read_edges = [CYCLE_NS * (index + 1) for index in range(8)]
     ramp_start = read_edges[-1] + CYCLE_NS
+    ramp_windows = [ramp_start + 200 + RAMP_PITCH_NS * code for code in range(8)]
+    hold = ramp_windows[-1] + RAMP_PITCH_NS
     lines += clock_source(read_edges + [ramp_start])
-    # hold CLK high through the ramps: replace the last falling edge
+    # hold CLK high through the ramps: move the last falling edge
     lines[-3] = lines[-3].replace(f"{ramp_start + 500}n {{vddh}} {ramp_start + 502}n 0",
-                                  f"{ramp_start + 9000}n {{vddh}} {ramp_start + 9002}n 0")
+                                  f"{hold}n {{vddh}} {hold + 2}n 0")
     lines.append("")
-    lines.append("* node inputs: read row 0, then row 1, for each code; EN low for the ramps")
-    a0 = [(0 if index == 0 else read_edges[index - 1] + INPUT_DELAY_NS, index % 2)
-          for index in range(16)]
-    lines += digital_source("A0", "AH0", a0, "{vddh}")
-    for index in range(1, 7):
+    lines.append("* node inputs: read row 0 every cycle; EN low for the ramps")
+    for index in range(7):
         lines += static_source(f"A{index}", f"AH{index}", "0")
     lines += static_source("WE", "WEH", "0")
     lines += digital_source("EN", "ENH", [(0, 1), (read_edges[-1] + INPUT_DELAY_NS, 0)], "{vddh}")
@@ -474,11 +475,10 @@ def margin_bench():
         lines += static_source(pin, pin, "0")
     lines.append("")
     lines.append("* trim code: codes 0 to 7 for the reads, then again for the ramps")
-    ramp_windows = [ramp_start + 200 + 1000 * code for code in range(8)]
     for bit in range(3):
         changes = [(0, 0)]
         for code in range(8):
-            changes.append((read_edges[2 * code] + 1, (code >> bit) & 1))
+            changes.append((read_edges[code] + 1, (code >> bit) & 1))
         for code in range(8):
             changes.append((ramp_windows[code] - 100, (code >> bit) & 1))
         lines += digital_source(f"C{bit}", f"C{bit}", changes, "{vddh}")
@@ -486,28 +486,26 @@ def margin_bench():
     lines.append("XCK CLK VSS VSS VDDH VDDH CLKI sky130_fd_sc_hd__clkbuf_4")
     lines.append(ctrl_line())
     lines.append("")
-    lines.append("* rows 0 and 1 from a real predecoder; the idle rows share one driver held off")
+    lines.append("* row 0 from a real predecoder; the idle rows share one driver held off")
     lines.append("XPDA AL0 AL1 PA0 PA1 PA2 PA3 VDDH VSS etaram_predec2")
     lines.append("XROW0 PA0 VDDH VDDH RWLEN WWLEN RWL0 WWL0 VDDH VSS etaram_rowdrv")
-    lines.append("XROW1 PA1 VDDH VDDH RWLEN WWLEN RWL1 WWL1 VDDH VSS etaram_rowdrv")
     lines.append("XIDLE PA3 VSS VSS RWLEN WWLEN RWLI WWLI VDDH VSS etaram_rowdrv")
-    lines.append(f"CLPA PA0 VSS {round(30 * ROW_INPUT_FF, 1)}f")
-    for row in (0, 1):
-        lines.append(f"CWR{row} RWL{row} VSS {WORDLINE_WIRE_FF}f")
-        lines.append(f"CWW{row} WWL{row} VSS {WORDLINE_WIRE_FF}f")
-        lines.append(f"CGR{row} RWL{row} VSS {14 * 2.4}f")
-        lines.append(f"CGW{row} WWL{row} VSS {14 * 1.2}f")
+    for key in ("PA0", "PA3"):
+        lines.append(f"CL{key} {key} VSS {round(31 * ROW_INPUT_FF, 1)}f")
+    lines.append(f"CWR0 RWL0 VSS {WORDLINE_WIRE_FF}f")
+    lines.append(f"CWW0 WWL0 VSS {WORDLINE_WIRE_FF}f")
+    lines.append("* the other 14 cells of row 0, as gate load")
+    lines.append(f"CGR0 RWL0 VSS {14 * 2.4}f")
+    lines.append(f"CGW0 WWL0 VSS {14 * 1.2}f")
     lines.append("")
     lines.append("* cells")
     ics = []
     for column in range(2):
-        row0 = column          # column 0 reads 0 on row 0, column 1 reads 1
         lines.append(cell(f"XR0_{column}", "WWL0", "RWL0", column))
-        lines.append(cell(f"XR1_{column}", "WWL1", "RWL1", column))
-        ics += [(f"XR0_{column}", row0), (f"XR1_{column}", 1 - row0)]
-        for index in range(ROWS - 1):
+        ics.append((f"XR0_{column}", column))
+        for index in range(ROWS):
             lines.append(cell(f"XI{column}_{index}", "WWLI", "RWLI", column))
-            ics.append((f"XI{column}_{index}", 1 - row0))
+            ics.append((f"XI{column}_{index}", 1 - column))
         for line in ("RBL", "WBL", "WBLB"):
             lines.append(f"CW{line}{column} {line}{column} VSS {BITLINE_WIRE_FF}f")
     lines.append("")
@@ -520,7 +518,7 @@ def margin_bench():
     for column in range(2):
         lines.append(rbuf(column, "VGND", f"DOUT{column}", f"QCAL{column}"))
         lines.append(f"CDOUT{column} DOUT{column} VSS 10f")
-        lines.append(f"XLSQ{column} QCAL{column} QCALH{column} VDDP VDDH VSS etaram_ls")
+        lines.append(f"XLSQ{column} QCAL{column} QCALH{column} VDD VDDH VSS etaram_ls")
         lines.append(f"XQR{column} QCALH{column} VSS VSS VDDH VDDH QR{column} sky130_fd_sc_hd__buf_1")
         lines.append(wdrv(column, f"DIN{column}"))
         lines += static_source(f"DIN{column}", f"DIN{column}", "{vdd}")
@@ -535,7 +533,7 @@ def margin_bench():
     lines += digital_source("FX", "FX", [(0, 0), (fixture_on, 1)], "{vddh}")
     ramps = ["0 0"]
     for window in ramp_windows:
-        ramps += [f"{window}n 0", f"{window + 350}n {{vdd}}", f"{window + 700}n 0"]
+        ramps += [f"{window}n 0", f"{window + RAMP_NS // 2}n {{vdd}}", f"{window + RAMP_NS}n 0"]
     lines.append("VSW SW 0 pwl(" + " ".join(ramps) + ")")
     for column in range(2):
         lines.append(f"XFX{column} RBL{column} FX SW VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 "
@@ -547,14 +545,13 @@ def margin_bench():
         lines.append(cell_ic(name, bit))
     lines.append("")
     lines.append(f"*@ reads {' '.join(str(edge) for edge in read_edges)}")
-    lines.append(f"*@ ramps {' '.join(str(window) for window in ramp_windows)} 700")
+    lines.append(f"*@ ramps {' '.join(str(window) for window in ramp_windows)} {RAMP_NS}")
     lines.append("")
     signals = ["v(clk)", "v(rbl0)", "v(rbl1)", "v(vgnd)", "v(xrb0.x)", "v(xrb1.x)",
                "v(dout0)", "v(dout1)", "v(vddp)", "v(sw)"]
-    lines += tran_control(ramp_windows[-1] + 800, "margin_tran.txt", signals)
+    lines += tran_control(ramp_windows[-1] + RAMP_PITCH_NS, "margin_tran.txt", signals, tmax_ns=50)
     lines.append(".end")
     return "\n".join(lines) + "\n"
-
 
 
 # ------------------------------------------------------------------------------
@@ -593,14 +590,175 @@ def code_pins(code):
     return lines
 
 
-def power_bench():
+# currents into each source's positive end; the command negates them
+LEAK_WINDOW = (".meas tran i_vdd avg i(vvdd) from=2u to=3u",
+               ".meas tran i_vddh avg i(vvddh) from=2u to=3u")
+
+
+def retention_pins():
+    lines = ["* clock stopped low, node inputs low, switches off, code 3 held"]
+    lines += static_source("CLK", "CLK", "0")
+    for name in [f"A{i}" for i in range(7)] + [f"D{i}" for i in range(COLUMNS)] + ["WE", "EN"]:
+        lines += static_source(name, name, "0")
+    for pin in ("PWR_ON_WEAK", "PWR_ON", "CAL", "CAL_WE", "CAL_D"):
+        lines += static_source(pin, pin, "0")
+    lines += code_pins(3)
+    return lines
+
+
+def leakage_core_bench():
+    rows = list(range(16))
+    lines = banner("leakage_core.sp", "retention: exercised rows and all periphery")
+    lines += [
+        "* The first of three decks that together hold every device of the macro",
+        "* once: all of the periphery, rows 0 to 15 and the replica row, and the",
+        "* 112 idle cells of column 0 on one row driver. VDD is at the retention",
+        "* rail, both switches off and the clock stopped. gmin is cut so that the",
+        "* solver's own conductance does not add to the junctions.",
+        "",
+        ".options gmin=1e-15 method=gear",
+        "",
+    ]
+    lines += supplies(vdd="{vret}")
+    lines.append("")
+    lines += retention_pins()
+    lines.append("")
+    lines += reduced_core(rows, ROWS - len(rows), "pins")
+    lines.append("")
+    lines += dout_loads(receivers=True)
+    lines.append("")
+    lines.append(".ic v(vdd)={vret} v(vddh)={vddh} v(vddp)=0")
+    for row in rows + ["R"]:
+        for column in range(COLUMNS):
+            lines.append(cell_ic(f"XC{row}_{column}", (column + (0 if row == "R" else row)) % 2))
+    for index in range(ROWS - len(rows)):
+        lines.append(cell_ic(f"XCI{index}_0", index % 2))
+    lines.append("")
+    lines += list(LEAK_WINDOW)
+    lines += [
+        ".meas tran v_vddp avg v(vddp) from=2u to=3u",
+        ".meas tran v_rbl avg v(rbl1) from=2u to=3u",
+        "",
+        ".control",
+        "set num_threads=1",
+        "save i(vvdd) i(vvddh) v(vddp) v(rbl1)",
+        "tran 10n 3u 0 100n uic",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def idle_rows():
+    """Rows whose drivers the reduced decks leave out: 16 to 127 but row 112,
+    whose lines the shared idle driver already uses."""
+    return [row for row in range(16, ROWS) if row != 112]
+
+
+def rows_bench():
+    lines = banner("idle_rows.sp", "row drivers that the reduced decks leave out")
+    lines += [
+        "* The 111 row drivers of the idle rows, held off with the predecoded",
+        "* lines at the levels of address 0, each wordline loaded by its wire.",
+        "* Both decks of the macro's power and leakage add this one's current.",
+        "",
+        ".options gmin=1e-15 method=gear",
+        "",
+    ]
+    lines += supplies()
+    lines.append("")
+    lines.append("* predecoded lines of address 0")
+    for key, count in (("PA", 4), ("PB", 4), ("PC", 8)):
+        for index in range(count):
+            level = "{vddh}" if index == 0 else "0"
+            lines += static_source(f"{key}{index}", f"{key}{index}", level)
+    lines += static_source("RWLEN", "RWLEN", "0")
+    lines += static_source("WWLEN", "WWLEN", "0")
+    lines.append("")
+    for row in idle_rows():
+        lines.append(f"XROW{row} {row_lines(row)} RWLEN WWLEN RWL{row} WWL{row} VDDH VSS etaram_rowdrv")
+        lines.append(f"CWR{row} RWL{row} VSS {WORDLINE_WIRE_FF}f")
+        lines.append(f"CWW{row} WWL{row} VSS {WORDLINE_WIRE_FF}f")
+    lines.append("")
+    lines.append(".ic v(vdd)={vdd} v(vddh)={vddh}")
+    lines += list(LEAK_WINDOW)
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "save i(vvdd) i(vvddh)",
+        "tran 10n 3u 0 100n uic",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+SLICE_ROWS = 16
+SLICE_COLUMNS = COLUMNS - 1
+
+
+def cells_bench():
+    lines = banner("idle_cells.sp", "one slice of the cells that reduced decks leave out")
+    lines += [
+        f"* {SLICE_ROWS} rows of columns 1 to 15 in a checkerboard, idle. The reduced",
+        "* decks leave out seven such slices, which are equal in devices, data and",
+        "* bias, so this slice is counted seven times. Write bitlines sit at VDD",
+        "* as the keepers hold them, wordlines low as their drivers hold them, and",
+        "* the read bitlines and VDDP at the levels that vbl and vp give, which",
+        "* the command takes from the deck with the periphery. Every source here",
+        "* but the wordlines' is fed from VDD in the macro, so all count as VDD.",
+        "",
+        ".options gmin=1e-15 method=gear",
+        ".param vbl=0 vp=0 vsup={vdd}",
+        "",
+    ]
+    lines += supplies(vdd="{vsup}")
+    lines.append("")
+    lines.append("VWL WL 0 0")
+    lines.append("VBL BL_S 0 {vsup}")
+    lines.append("VRBL RBL_S 0 {vbl}")
+    lines.append("VVDDP VDDP 0 {vp}")
+    for column in range(1, COLUMNS):
+        lines.append(f"RWBL{column} BL_S WBL{column} 1")
+        lines.append(f"RWBLB{column} BL_S WBLB{column} 1")
+        lines.append(f"RRBL{column} RBL_S RBL{column} 1")
+    lines.append("")
+    ics = []
+    for row in range(SLICE_ROWS):
+        for column in range(1, COLUMNS):
+            name = f"XS{row}_{column}"
+            lines.append(f"{name} WL WL WBL{column} WBLB{column} RBL{column} VDD VDDP VSS etaram_cell")
+            ics.append(cell_ic(name, (row + column) % 2).replace("{vdd}", "{vsup}"))
+    lines.append("")
+    lines.append(".ic v(vdd)={vsup} v(vddh)={vddh}")
+    lines += ics
+    lines += [
+        ".meas tran i_vdd avg i(vvdd) from=2u to=3u",
+        ".meas tran i_bl avg i(vbl) from=2u to=3u",
+        ".meas tran i_rbl avg i(vrbl) from=2u to=3u",
+        ".meas tran i_vddp avg i(vvddp) from=2u to=3u",
+        "",
+        ".control",
+        "set num_threads=1",
+        "save i(vvdd) i(vbl) i(vrbl) i(vvddp)",
+        "tran 10n 3u 0 100n uic",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def power_core_bench():
+    rows = list(range(16))
     cycles = [("write", 5, 0x5A5A), ("read", 5, 0x5A5A), ("write", 6, 0xA5A5),
               ("read", 6, 0xA5A5), ("write", 5, 0xA5A5), ("read", 5, 0xA5A5)]
-    lines = banner("power.sp", "whole macro, read and write alternating")
+    lines = banner("power_core.sp", "active power: exercised rows and all periphery")
     lines += [
-        "* The whole macro at 1 MHz, a write and a read alternating with data that",
-        "* flips half the bits. Power is taken from the VDD and VDDH sources over",
-        "* the last four cycles, after a first write and read.",
+        "* The reduced macro at 1 MHz, a write and a read alternating on rows 5",
+        "* and 6 with data that flips half the bits. The rows left out load their",
+        "* lines as capacitance. Power is taken from the VDD and VDDH sources over",
+        "* the last four cycles; the command adds the idle rows and cells.",
         "",
     ]
     lines += supplies()
@@ -617,72 +775,27 @@ def power_bench():
         lines += static_source(pin, pin, "0")
     lines += code_pins(3)
     lines.append("")
-    lines += macro_instance()
+    lines += reduced_core(rows, ROWS - len(rows), "pins")
     lines.append("")
     lines += dout_loads(receivers=True)
     lines.append("")
-    lines.append(".ic v(vdd)={vdd} v(vddh)={vddh}")
-    lines += macro_cell_ics(lambda row, column: (column + (0 if row == "R" else row)) % 2)
+    lines.append(".ic v(vdd)={vdd} v(vddh)={vddh} v(vddp)={vdd}")
+    for row in rows + ["R"]:
+        for column in range(COLUMNS):
+            lines.append(cell_ic(f"XC{row}_{column}", (column + (0 if row == "R" else row)) % 2))
+    for index in range(ROWS - len(rows)):
+        lines.append(cell_ic(f"XCI{index}_0", index % 2))
     lines.append("")
     start, stop = edges[2], edges[-1] + CYCLE_NS
     lines += [
-        f".meas tran e_vdd integ par('-v(vdd_s)*i(vvdd)') from={start}n to={stop}n",
-        f".meas tran e_vddh integ par('-v(vddh_s)*i(vvddh)') from={start}n to={stop}n",
-        f".meas tran power_uw param='(e_vdd + e_vddh) / {(stop - start) * 1e-9} * 1e6'",
-        f".meas tran power_vdd_uw param='e_vdd / {(stop - start) * 1e-9} * 1e6'",
-        f".meas tran power_vddh_uw param='e_vddh / {(stop - start) * 1e-9} * 1e6'",
+        f".meas tran q_vdd integ i(vvdd) from={start}n to={stop}n",
+        f".meas tran q_vddh integ i(vvddh) from={start}n to={stop}n",
+        f"*@ window {stop - start}",
         "",
         ".control",
         "set num_threads=1",
         "save v(vdd_s) v(vddh_s) i(vvdd) i(vvddh)",
         f"tran 1n {stop}n 0 20n uic",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def leakage_bench():
-    lines = banner("leakage.sp", "whole macro in retention")
-    lines += [
-        "* VDD at the retention rail, both power switches off, the clock stopped",
-        "* low and every node input low. Cells hold a checkerboard. The current",
-        "* of each source is averaged over the last microsecond, and every rail",
-        "* counts as its power divided by the retention voltage. gmin is cut so",
-        "* that the solver's own conductance does not add to the junctions.",
-        "",
-        ".options gmin=1e-15 method=gear",
-        "",
-    ]
-    lines += supplies(vdd="{vret}")
-    lines.append("")
-    lines.append("* clock stopped low, node inputs low")
-    lines += static_source("CLK", "CLK", "0")
-    for name in [f"A{i}" for i in range(7)] + [f"D{i}" for i in range(COLUMNS)] + ["WE", "EN"]:
-        lines += static_source(name, name, "0")
-    for pin in ("PWR_ON_WEAK", "PWR_ON", "CAL", "CAL_WE", "CAL_D"):
-        lines += static_source(pin, pin, "0")
-    lines += code_pins(3)
-    lines.append("")
-    lines += macro_instance()
-    lines.append("")
-    lines += dout_loads(receivers=True)
-    lines.append("")
-    lines.append(".ic v(vdd)={vret} v(vddh)={vddh} v(xmac.vddp)=0")
-    lines += macro_cell_ics(lambda row, column: (column + (0 if row == "R" else row)) % 2)
-    lines.append("")
-    bits = ROWS * COLUMNS
-    lines += [
-        ".meas tran i_vdd avg par('-i(vvdd)') from=2u to=3u",
-        ".meas tran i_vddh avg par('-i(vvddh)') from=2u to=3u",
-        ".meas tran leak_vdd_na param='i_vdd * 1e9'",
-        ".meas tran leak_vddh_na param='i_vddh * 1e9'",
-        f".meas tran leak_pa_per_bit param='(vret * i_vdd + vddh * i_vddh) / vret / {bits} * 1e12'",
-        "",
-        ".control",
-        "set num_threads=1",
-        "save i(vvdd) i(vvddh)",
-        "tran 10n 3u 0 100n uic",
         ".endc",
         ".end",
     ]
@@ -699,8 +812,10 @@ def outputs():
         "cells/etaram.spice": macro_netlist(),
         "benches/margin.sp": margin_bench(),
         "benches/array.sp": array_bench(),
-        "benches/power.sp": power_bench(),
-        "benches/leakage.sp": leakage_bench(),
+        "benches/leakage_core.sp": leakage_core_bench(),
+        "benches/power_core.sp": power_core_bench(),
+        "benches/idle_rows.sp": rows_bench(),
+        "benches/idle_cells.sp": cells_bench(),
     }
 
 

@@ -103,24 +103,24 @@ XN OUT IN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1
 .ends bench_latch_driver
 
 * Supplies
-VH vddh 0 {vddh}
-VA vdd 0 {vdd}
+VH vddh_rail 0 {vddh}
+VA vdd_rail 0 {vdd}
 
 * Address
 VA0 address_source0 0 PWL(0n {vddh} 1020n {vddh} 1021n 0 2020n 0 2021n 0 3020n 0 3021n {vddh} 4020n {vddh} 4021n 0 5020n 0 5021n 0 6000n 0)
-XDRIVE0 address_source0 a0 vddh 0 bench_latch_driver
+XDRIVE0 address_source0 a0 vddh_rail 0 bench_latch_driver
 VA1 address_source1 0 PWL(0n {vddh} 1020n {vddh} 1021n 0 2020n 0 2021n {vddh} 3020n {vddh} 3021n 0 4020n 0 4021n {vddh} 5020n {vddh} 5021n {vddh} 6000n {vddh})
-XDRIVE1 address_source1 a1 vddh 0 bench_latch_driver
+XDRIVE1 address_source1 a1 vddh_rail 0 bench_latch_driver
 VA2 address_source2 0 PWL(0n {vddh} 1020n {vddh} 1021n 0 2020n 0 2021n 0 3020n 0 3021n {vddh} 4020n {vddh} 4021n 0 5020n 0 5021n 0 6000n 0)
-XDRIVE2 address_source2 a2 vddh 0 bench_latch_driver
+XDRIVE2 address_source2 a2 vddh_rail 0 bench_latch_driver
 VA3 address_source3 0 PWL(0n {vddh} 1020n {vddh} 1021n 0 2020n 0 2021n {vddh} 3020n {vddh} 3021n 0 4020n 0 4021n {vddh} 5020n {vddh} 5021n {vddh} 6000n {vddh})
-XDRIVE3 address_source3 a3 vddh 0 bench_latch_driver
+XDRIVE3 address_source3 a3 vddh_rail 0 bench_latch_driver
 VA4 address_source4 0 PWL(0n {vddh} 1020n {vddh} 1021n 0 2020n 0 2021n 0 3020n 0 3021n {vddh} 4020n {vddh} 4021n 0 5020n 0 5021n 0 6000n 0)
-XDRIVE4 address_source4 a4 vddh 0 bench_latch_driver
+XDRIVE4 address_source4 a4 vddh_rail 0 bench_latch_driver
 VA5 address_source5 0 PWL(0n {vddh} 1020n {vddh} 1021n 0 2020n 0 2021n {vddh} 3020n {vddh} 3021n 0 4020n 0 4021n {vddh} 5020n {vddh} 5021n {vddh} 6000n {vddh})
-XDRIVE5 address_source5 a5 vddh 0 bench_latch_driver
+XDRIVE5 address_source5 a5 vddh_rail 0 bench_latch_driver
 VA6 address_source6 0 PWL(0n {vddh} 1020n {vddh} 1021n 0 2020n 0 2021n 0 3020n 0 3021n {vddh} 4020n {vddh} 4021n 0 5020n 0 5021n 0 6000n 0)
-XDRIVE6 address_source6 a6 vddh 0 bench_latch_driver
+XDRIVE6 address_source6 a6 vddh_rail 0 bench_latch_driver
 
 * Enables through 1 kohm
 VRWLEN rwlen_source 0 PWL(0n 0 510n 0 511n {vddh} 990n {vddh} 991n 0 2510n 0 2511n {vddh} 2990n {vddh} 2991n 0 6000n 0)
@@ -155,11 +155,11 @@ XDEC a0 a1 a2 a3 a4 a5 a6 rwlen wwlen rwlen_r wwlen_r rwl0 rwl1 rwl2 rwl3 rwl4
 + wwl94 wwl95 wwl96 wwl97 wwl98 wwl99 wwl100 wwl101 wwl102 wwl103 wwl104
 + wwl105 wwl106 wwl107 wwl108 wwl109 wwl110 wwl111 wwl112 wwl113 wwl114 wwl115
 + wwl116 wwl117 wwl118 wwl119 wwl120 wwl121 wwl122 wwl123 wwl124 wwl125 wwl126
-+ wwl127 rwlr wwlr vddh 0 etaram_decoder
++ wwl127 rwlr wwlr vddh_rail 0 etaram_decoder
 
 * Wordline loads: cell gates on the exercised rows, capacitance elsewhere
-XLOADR0 rwl0 vdd 0 bench_rwl_load
-XLOADW0 wwl0 vdd 0 bench_wwl_load
+XLOADR0 rwl0 vdd_rail 0 bench_rwl_load
+XLOADW0 wwl0 vdd_rail 0 bench_wwl_load
 CR1 rwl1 0 30f
 CW1 wwl1 0 22f
 CR2 rwl2 0 30f
@@ -242,8 +242,8 @@ CR40 rwl40 0 30f
 CW40 wwl40 0 22f
 CR41 rwl41 0 30f
 CW41 wwl41 0 22f
-XLOADR42 rwl42 vdd 0 bench_rwl_load
-XLOADW42 wwl42 vdd 0 bench_wwl_load
+XLOADR42 rwl42 vdd_rail 0 bench_rwl_load
+XLOADW42 wwl42 vdd_rail 0 bench_wwl_load
 CR43 rwl43 0 30f
 CW43 wwl43 0 22f
 CR44 rwl44 0 30f
@@ -328,8 +328,8 @@ CR83 rwl83 0 30f
 CW83 wwl83 0 22f
 CR84 rwl84 0 30f
 CW84 wwl84 0 22f
-XLOADR85 rwl85 vdd 0 bench_rwl_load
-XLOADW85 wwl85 vdd 0 bench_wwl_load
+XLOADR85 rwl85 vdd_rail 0 bench_rwl_load
+XLOADW85 wwl85 vdd_rail 0 bench_wwl_load
 CR86 rwl86 0 30f
 CW86 wwl86 0 22f
 CR87 rwl87 0 30f
@@ -412,18 +412,18 @@ CR125 rwl125 0 30f
 CW125 wwl125 0 22f
 CR126 rwl126 0 30f
 CW126 wwl126 0 22f
-XLOADR127 rwl127 vdd 0 bench_rwl_load
-XLOADW127 wwl127 vdd 0 bench_wwl_load
-XLOADRR rwlr vdd 0 bench_rwl_load
-XLOADWR wwlr vdd 0 bench_wwl_load
+XLOADR127 rwl127 vdd_rail 0 bench_rwl_load
+XLOADW127 wwl127 vdd_rail 0 bench_wwl_load
+XLOADRR rwlr vdd_rail 0 bench_rwl_load
+XLOADWR wwlr vdd_rail 0 bench_wwl_load
 
 .control
 set num_threads=1
 tran 0.02n 6000n 0 5n
 
-let half = v(vddh)[0]/2
-let high = 0.9*v(vddh)[0]
-let low = 0.1*v(vddh)[0]
+let half = v(vddh_rail)[0]/2
+let high = 0.9*v(vddh_rail)[0]
+let low = 0.1*v(vddh_rail)[0]
 
 * Sum of all wordlines
 let part0 = v(rwl0) + v(rwl1) + v(rwl2) + v(rwl3) + v(rwl4) + v(rwl5) + v(rwl6) + v(rwl7) + v(rwl8) + v(rwl9) + v(rwl10) + v(rwl11) + v(rwl12) + v(rwl13) + v(rwl14) + v(rwl15)

@@ -1,0 +1,302 @@
+# ==============================================================================
+# test_wake.py              wake bench measurement and generated deck
+# ==============================================================================
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import wake  # noqa: E402
+from measure.wave import MeasureError, read_table  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+MARKS = CASES / "wake_marks.sp"
+WAVE = CASES / "wake_good.txt"
+VDD = 0.6
+VDDH = 1.8
+
+
+def table():
+    return read_table(WAVE, list(wake.SIGNALS))
+
+
+def figures(data):
+    return wake.analyse(data, wake.deck_marks(MARKS), VDD, VDDH)
+
+
+def set_from(data, name, time_ns, value):
+    data[name] = np.where(data["time"] >= time_ns, value, data[name])
+
+
+def set_at(data, name, time_ns, value):
+    index = int(np.flatnonzero(data["time"] == time_ns)[0])
+    data[name][index] = value
+
+
+# ------------------------------------------------------------------------------
+# Known answers
+# ------------------------------------------------------------------------------
+
+def test_good_run():
+    result = figures(table())
+    assert result["cycles"] == 5
+    assert (result["code_a"], result["code_b"], result["cal_err"]) == (3, 3, 0)
+    assert result["errors"] == 0
+    assert result["last_read_errors"] == 0
+    assert result["vdd_min_mv"] == pytest.approx(390, abs=0.01)
+    assert result["vddp_max_mv"] == pytest.approx(620, abs=0.01)
+    assert result["vddh_peak_ua"] == pytest.approx(250, abs=0.01)
+    assert wake.judge(result, 3) == (5, [])
+
+
+def test_ready_before_its_edge_counts_one_less():
+    data = table()
+    set_from(data, "ready", 5990, VDDH)
+    assert figures(data)["cycles"] == 4
+
+
+def test_ready_an_edge_later_counts_one_more():
+    data = table()
+    data["ready"] = np.where(data["time"] >= 7500, VDDH, 0.0)
+    assert figures(data)["cycles"] == 6
+
+
+def test_ready_never_rising_is_over_the_edges_to_the_first_read():
+    data = table()
+    data["ready"] = np.zeros_like(data["ready"])
+    result = figures(data)
+    # edges 2000 to 8000 ns, and one more
+    assert result["cycles"] == 8
+    assert "code_a" not in result
+    lines = wake.report(result, 3, "search")
+    assert "cycles = 8" in lines
+    assert not any(line.startswith(("code_a", "code_b", "cal_err")) for line in lines)
+    assert any("READY had not risen" in line for line in lines)
+
+
+def test_cal_err_high_fails_the_cycles():
+    data = table()
+    set_from(data, "cal_err", 6010, VDDH)
+    result = figures(data)
+    assert result["cal_err"] == 1
+    cycles, reasons = wake.judge(result, 3)
+    assert cycles == wake.FAILED_CYCLES
+    assert reasons == ["CAL_ERR was high at READY"]
+
+
+@pytest.mark.parametrize("group", ["a", "b"])
+def test_code_mismatch_fails_the_cycles(group):
+    data = table()
+    set_from(data, f"code_{group}2", 6010, VDDH)
+    result = figures(data)
+    assert result[f"code_{group}"] == 7
+    cycles, reasons = wake.judge(result, 3)
+    assert cycles == wake.FAILED_CYCLES
+    assert len(reasons) == 1 and f"CODE_{group.upper()} was 7" in reasons[0]
+    assert "cycles = 99" in wake.report(result, 3, "search")
+
+
+def test_search_code_differing_from_both_codes():
+    cycles, reasons = wake.judge(figures(table()), 4)
+    assert cycles == wake.FAILED_CYCLES
+    assert len(reasons) == 2
+
+
+def test_wrong_bits_in_the_second_read():
+    data = table()
+    window = (data["time"] >= 9300) & (data["time"] <= 10002)
+    data["dout4"][window] = VDD
+    data["dout5"][window] = 0.0
+    result = figures(data)
+    assert result["errors"] == 2
+    assert result["last_read_errors"] == 0
+
+
+def test_first_read_wrong():
+    data = table()
+    data["dout0"][(data["time"] >= 8300) & (data["time"] < 9300)] = 0.0
+    result = figures(data)
+    assert result["errors"] == 1
+    assert result["last_read_errors"] == 0
+
+
+def test_dout_lost_before_the_sleep_sample():
+    data = table()
+    for column in range(16):
+        data[f"dout{column}"][data["time"] >= 10500] = 0.0
+    result = figures(data)
+    assert result["errors"] == 0
+    assert result["last_read_errors"] == 8
+
+
+# ------------------------------------------------------------------------------
+# Worst values, in both orders
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("later, expected", [(0.395, 390), (0.37, 370)])
+def test_vdd_minimum(later, expected):
+    data = table()
+    set_at(data, "vdd", 5000, later)
+    assert figures(data)["vdd_min_mv"] == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("later, expected", [(0.61, 620), (0.64, 640)])
+def test_vddp_maximum(later, expected):
+    data = table()
+    set_at(data, "vddp", 9000, later)
+    assert figures(data)["vddp_max_mv"] == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("later, expected", [(-100e-6, 250), (-300e-6, 300)])
+def test_vddh_peak(later, expected):
+    data = table()
+    set_at(data, "ivddh", 9000, later)
+    assert figures(data)["vddh_peak_ua"] == pytest.approx(expected, abs=0.01)
+
+
+# ------------------------------------------------------------------------------
+# Bad inputs
+# ------------------------------------------------------------------------------
+
+def test_measure_reads_a_run_folder(tmp_path):
+    shutil.copy(MARKS, tmp_path / "run.sp")
+    shutil.copy(WAVE, tmp_path / wake.WAVE_FILE)
+    assert wake.measure(tmp_path, VDD, VDDH)["cycles"] == 5
+
+
+def test_missing_waveform(tmp_path):
+    shutil.copy(MARKS, tmp_path / "run.sp")
+    with pytest.raises(MeasureError, match="no such file"):
+        wake.measure(tmp_path, VDD, VDDH)
+
+
+def test_garbled_waveform(tmp_path):
+    lines = WAVE.read_text().splitlines()
+    lines[20] = " ".join(lines[20].split()[:-1])
+    (tmp_path / "wave.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="columns"):
+        read_table(tmp_path / "wave.txt", list(wake.SIGNALS))
+
+
+def test_run_that_stops_early():
+    data = table()
+    keep = data["time"] <= 10500
+    short = {name: values[keep] for name, values in data.items()}
+    with pytest.raises(MeasureError, match="before the last sample"):
+        figures(short)
+
+
+def test_wake_never_rising():
+    data = table()
+    data["wake"] = np.zeros_like(data["wake"])
+    with pytest.raises(MeasureError, match="WAKE never rose"):
+        figures(data)
+
+
+@pytest.mark.parametrize("change, message", [
+    (("*@ step 2000\n", ""), "no '\\*@ step' line"),
+    (("*@ sleep 10000 0xaaaa\n", ""), "no '\\*@ sleep' line"),
+    (("*@ step 2000", "*@ step two"), "garbled mark"),
+    (("*@ step 2000", "*@ step 9500"), "out of order"),
+    (("*@ cycle 8000 read 0x5555", "*@ cycle 8000 write 0x5555"), "not a read"),
+])
+def test_garbled_marks(tmp_path, change, message):
+    deck = tmp_path / "run.sp"
+    deck.write_text(MARKS.read_text().replace(*change))
+    with pytest.raises(MeasureError, match=message):
+        wake.deck_marks(deck)
+
+
+def test_missing_marks_file(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        wake.deck_marks(tmp_path / "run.sp")
+
+
+# ------------------------------------------------------------------------------
+# Deck composition and ngspice logs
+# ------------------------------------------------------------------------------
+
+def test_root_is_resolved_and_the_image_linked(tmp_path):
+    image = tmp_path / "Root" / "build" / "cosim" / "logic.vvp"
+    image.parent.mkdir(parents=True)
+    image.write_text("image")
+    text = '.model m d_cosim simulation="ivlng"\n+ sim_args=["$ROOT/build/cosim/logic.vvp"]\n'
+    out = wake.resolve_root(text, tmp_path / "Root", tmp_path)
+    assert "$ROOT" not in out
+    assert 'sim_args=["./cosim0.vvp"]' in out
+    assert (tmp_path / "cosim0.vvp").resolve() == image.resolve()
+
+
+def test_missing_cosim_image_fails(tmp_path):
+    text = '+ sim_args=["$ROOT/build/cosim/absent.vvp"]\n'
+    with pytest.raises(MeasureError, match="absent.vvp: no such file"):
+        wake.resolve_root(text, tmp_path, tmp_path)
+
+
+def test_compose_puts_settings_after_the_body(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    text = wake.compose(MARKS, "title", tmp_path, header, netlist, [("decap", "20p")])
+    lines = text.splitlines()
+    assert lines[0] == "title"
+    assert lines[1:3] == [f'.include "{header}"', f'.include "{netlist}"']
+    assert "Marks of a short wake-up run" not in text
+    assert lines[-2:] == [".param decap=20p", ".end"]
+    assert text.count(".end\n") == 1
+
+
+def test_compose_of_a_missing_deck(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        wake.compose(tmp_path / "absent.sp", "title", tmp_path, tmp_path, tmp_path)
+
+
+def test_log_errors():
+    log = "\n".join([
+        "Warning: redefinition of .subckt sky130_fd_sc_hd__buf_1, ignored",
+        "Error: no such vector v(absent)",
+        "Warning: IC on non-existent node xc0_0.q",
+        "doAnalyses: TRAN:  Timestep too small; time = 1e-06",
+        "Note: Simulation executed from .control section",
+    ])
+    found = wake.log_errors(log)
+    assert len(found) == 3
+    assert not any("redefinition" in line for line in found)
+
+
+def test_main_without_signoff_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert wake.main([]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Generated bench
+# ------------------------------------------------------------------------------
+
+def test_bench_is_current():
+    run = subprocess.run([sys.executable, str(ROOT / "tools" / "gen_wake.py"), "--check"],
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+
+
+def test_bench_marks_and_signals():
+    deck = ROOT / "benches" / "wake.sp"
+    step, readback, (sleep, word) = wake.deck_marks(deck)
+    edges = [edge for edge, _, _ in readback]
+    assert edges[0] - step == 34000
+    assert np.all(np.diff(edges) == 1000)
+    assert len(edges) == 16
+    assert [data for _, _, data in readback] == [0x5555, 0xAAAA] * 8
+    assert (sleep, word) == (edges[-1] + 1000, 0xAAAA)
+    text = deck.read_text()
+    assert text.splitlines()[0].startswith("Etaram wake-up")
+    assert "generated by tools/gen_wake.py" in "\n".join(text.splitlines()[:6])
+    saved = next(line for line in text.splitlines() if line.startswith("wrdata"))
+    assert saved.split()[2:] == list(wake.SIGNALS.values())

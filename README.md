@@ -1,0 +1,129 @@
+# Etaram
+
+Etaram is a 2 kb near-threshold SRAM macro for SKY130: 128 words of 16 bits,
+read and written at 1 MHz from a 0.55 to 0.65 V array rail (VDD) and retained
+at 0.40 V, from 0 to 70 C. Its cell is a decoupled 10T cell whose read port
+leaks the same whatever it stores. Each column ends in a static inverter read
+buffer whose ground is a virtual ground (VGND) made by a replica read
+bitline, so that the buffer's trip point follows the bitline's low level. A
+state machine on the node's always-on 1.8 V rail (VDDH) powers the array,
+trims the replica at every wake-up and raises READY. The circuits are
+hand-written SPICE on the kit's devices; the state machine is SystemVerilog.
+
+## 1. Block diagram
+
+```
+                 VDDH (1.62-1.98 V)                              VDD / VDDP (0.40 or 0.55-0.65 V)
+ CLK -----> clock buffer, phase generator (etaram_ctrl) -------> precharge, latches, write drivers
+ A, WE, EN (VDD) -> etaram_ls -> input latches -> etaram_decoder -> RWL/WWL (0..VDDH) -> 129 x 16 etaram_array
+ RST_N, WAKE -> etaram_cal --PWR_ON_WEAK, PWR_ON--------------> power switch in etaram_ctrl, VDD -> VDDP
+ READY, CAL_ERR <-   |     --CAL, CAL_WE, CAL_D, CODE_A, CODE_B -> etaram_ctrl, two etaram_vgnd
+                     +<-- etaram_ls <-- calibration latches <-- etaram_rbuf on VGNDA / VGNDB
+ D (VDD) -> data latches in etaram_wdrv -> WBL/WBLB      RBL -> etaram_rbuf -> output latches -> DOUT
+```
+
+## 2. Results
+
+The table gives each row of the specification with the figure of the named
+run. Every figure comes from the schematic (estimated wire loads, junction
+areas on every device); nothing is drawn or extracted yet, and no figure
+comes from the model, which is not built. "CI" means the `signoff run` of
+`make test` on 2026-12-21; "sim" means `signoff sim signoff/etaram.toml BENCH
+--corner CORNER` on the same day.
+
+| Row | Limit | Figure | Source |
+|---|---|---|---|
+| function_typical (errors, tt, codes on pins) | 0 bits | RESULT_ARRAY | schematic, CI |
+| function (errors after calibration) | 0 bits | RESULT_FUNCTION | schematic, CI |
+| read_access | at most 350 ns | RESULT_ACCESS | schematic, CI |
+| sensing_margin | at least 50 mV | RESULT_MARGIN | schematic, CI |
+| sensing_margin_mismatch (20 samples, tt) | at least 30 mV | RESULT_MISMATCH | schematic, CI |
+| sensing_margin_uncalibrated | reported | RESULT_UNCAL | schematic, CI |
+| sensing_margin_050 (stretch) | at least 50 mV | RESULT_050 | schematic, CI |
+| hold_snm | at least 40 mV | RESULT_SNM | schematic, CI |
+| hold_snm_mismatch (30 samples) | at least 40 mV | RESULT_SNM_MM | schematic, CI |
+| retention_leakage (tt, 27 C) | at most 50 pA a bit | RESULT_LEAK | schematic, CI |
+| retention_leakage_hot (stretch, ff, 70 C) | at most 500 pA a bit | RESULT_LEAK_HOT | schematic, CI |
+| active_power (tt, 0.60 V) | at most 5 uW | RESULT_POWER | schematic, CI |
+| wakeup_cycles | at most 32 cycles | RESULT_WAKE | schematic, CI |
+| wakeup_data_intact | 0 bits | RESULT_WAKE_ERR | schematic, CI |
+
+Rows that are not met, and parts that are not built, are listed with their
+reasons in `signoff/pending`, which CI prints.
+
+## 3. Set-up and use
+
+Two commands do all the set-up on a fresh machine, from the project's root:
+
+    make array     # the array bench at the typical corner
+    make test      # CI's command: unit tests, every sign-off configuration, the pending list
+
+The project needs `signoff`, the project's sign-off command, which judges
+every row of `signoff/etaram.limits.toml` over the corners and prints a last
+line. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that
+failed is on the pending list. It also needs ngspice 45 with its XSPICE code
+models, Icarus Verilog 13, Python 3.11 and the sky130A kit under
+`$PDK_ROOT`. `make test` installs the Python packages that the project
+imports (`requirements.txt`).
+
+## 4. Ports and supply domains
+
+The macro's pins are listed below; CAL to QCAL_H connect the state machine,
+which sits outside `cells/etaram.spice`.
+
+| Port | Level | Direction | Function |
+|---|---|---|---|
+| VDD, VSS | | supply | Array rail, 0.55 to 0.65 V active, 0.40 V in retention |
+| VDDH | | supply | Always-on 1.62 to 1.98 V rail |
+| CLK | VDDH | in | 1 MHz clock; access while high, precharge while low |
+| A[6:0], D[15:0], WE, EN | VDD | in | Address, data, write enable, access enable; set up before the rising edge and held 20 ns after it |
+| DOUT[15:0] | VDD | out | Read data, valid at most 350 ns after the rising edge, held until the next read |
+| PWR_ON_WEAK, PWR_ON | VDDH | in | Narrow and wide power switch, from the state machine |
+| CAL, CAL_WE, CAL_D | VDDH | in | Calibration mode, write, data (column j stores CAL_D xor j odd) |
+| CODE_A[2:0], CODE_B[2:0] | VDDH | in | Trim codes of the generators of columns 0-7 and 8-15 |
+| QCAL_H[15:0] | VDDH | out | Replica-row read data to the state machine |
+
+Every signal that crosses between the two domains is listed below. A VDDH
+signal reaches the array domain only on a gate, never on a diffusion.
+
+| Signal | From | To | Crossing |
+|---|---|---|---|
+| A, WE, EN | node (VDD) | input latches (VDDH) | etaram_ls, input side on VDD |
+| QCAL | etaram_rbuf (VDDP) | state machine (VDDH) | etaram_ls, input side on VDD |
+| RWL, WWL | decoder (VDDH) | cell gates M7, M9, M10, access devices | gates only |
+| PRE_B | etaram_ctrl (VDDH) | precharge pfet gates | gates only |
+| LATO, LATOB, LATC, LATCB | etaram_ctrl (VDDH) | nfet pass gates in etaram_rbuf | gates only |
+| DLAT, DLATB, WEN, WPH, CWD0, CWD1 | etaram_ctrl (VDDH) | gates in etaram_wdrv | gates only |
+| CODE_A, CODE_B | state machine (VDDH) | nfet_01v8 switches in etaram_vgnd | gates only |
+| SWW, SWS | etaram_ctrl (VDDH) | power switch gates | gates only |
+
+## 5. Verification and CPU time
+
+The benches are plain ngspice decks under `benches/`, except the function,
+wake, leakage and power benches, which are commands in `measure/` that run
+several decks. `tools/gen_netlists.py` writes the array netlists and the
+array benches (the generated files say so); `tools/gen_wake.py` writes the
+wake bench. The Python under `measure/` measures every figure and has its
+own tests under `tests/`.
+
+The CPU time of each bench at tt is given below beside the plan's estimate.
+
+| Bench | Plan estimate | This design at tt |
+|---|---|---|
+| array | 16 min | CPU_ARRAY |
+| function | 18 min | CPU_FUNCTION |
+| margin | 2 min | CPU_MARGIN |
+| snm | 10 s | CPU_SNM |
+| leakage | 3 min | CPU_LEAK |
+| power | 5 min | CPU_POWER |
+| wake | 8 min | CPU_WAKE |
+| whole CI run | 35 min | CPU_CI |
+
+## 6. Documents
+
+- `doc/design_review.rst`: the review table of the plan.
+- `doc/failures.rst`: each design failure met, its cause and fix.
+- `doc/tables/`: device tables from `tools/device_tables.py` (generated).
+- References: "A 0.2 V, 480 kb Subthreshold SRAM With 1 k Cells Per Bitline for
+  Ultra-Low-Voltage Computing" (Kim, Liu, Keane and Kim, IEEE Journal of
+  Solid-State Circuits, 2008), Sections II-D to II-F.
