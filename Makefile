@@ -4,6 +4,9 @@
 
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# An array-size ngspice run holds about 4 GB with the kit's per-instance
+# models, so at most five run at once on a 24 GB machine.
+JOBS    ?= 5
 STAMP   := build/.deps
 
 .PHONY: all deps netlists cosim tables array test signoff pending clean
@@ -35,13 +38,13 @@ array: deps netlists cosim
 test: deps netlists cosim
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do \
-	    signoff run $$config || status=1; \
+	    signoff run -j $(JOBS) $$config || status=1; \
 	done; \
 	echo "---- signoff/pending"; cat signoff/pending; \
 	exit $$status
 
 signoff: deps netlists cosim
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || exit 1; done
 
 pending:
 	@cat signoff/pending

@@ -42,7 +42,8 @@ XNWB1 write_en_b WWLEN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.18 ad=0.29 as=0.2
 XPWB2 write_en write_en_b VDDH VDDH sky130_fd_pr__pfet_01v8 W=8 L=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 128 NAND2 gates and 50 fF of wire in 1 ns at ss_cold
 XNWB2 write_en write_en_b VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 128 NAND2 gates and 50 fF of wire in 1 ns at ss_cold
 
-* Estimated line wire, to be replaced by extraction once the core is drawn
+* Line wire. These values are an estimate until the core is drawn: each
+* line runs about 320 um of metal 2 past 129 rows, 50 fF at 0.15 fF/um.
 CW_pa0 pa0 VSS 50f
 CW_pa1 pa1 VSS 50f
 CW_pa2 pa2 VSS 50f

@@ -59,3 +59,28 @@ which is off in retention, so both input devices were off, the cross-coupled
 pair floated to mid-rail, and each output buffer and its receiver conducted.
 Their input side is now on VDD, which stays at the retention level, while
 Q_CAL still comes from the VDDP domain and falls to 0 V with it.
+
+7. Bench time
+=============
+
+At the default reltol of 1e-3 the array bench took about 37 CPU-minutes at
+tt, with 5.5 Newton iterations a time point and one step in five rejected
+(``rusage`` on its first 4 us). With reltol at 2e-3 it took a third fewer
+iterations, and the margin bench's figures moved by 0.2 mV (sensing margin
+293.09 against 292.88 mV, trip point 313.68 against 313.97 mV at tt), so
+every bench runs at 2e-3. Device bypass saved another quarter but moved the
+trip point by 6 mV, and is not used.
+
+8. Input latches lost their data at a clock edge
+================================================
+
+The first array run at tt read row 4 back as 0xaa00 against 0x5555 (12 of
+2,112 checked bits wrong). At the rising edge that began the write of row 5,
+all nine input latches of etaram_ctrl (sky130_fd_sc_hd__dlxtn_1) fell to 0
+together within one 0.6 ns time step, with their inputs steady at VDDH, so
+that cycle wrote nothing and the next row's data reached row 4 in part. The
+same edge one cycle earlier had passed with the same step sizes. Nothing in
+the latch can do this with a steady input; the solver stepped across the
+latch's internal switching, whose nodes carry only device capacitance. The
+benches' clock sources now carry extra points along and just after each
+edge, which hold the time step under 0.5 ns there.

@@ -21,7 +21,7 @@ def main():
 
         search = simulate.compose(MARGIN_DECK, folder / "margin", header, netlist)
         simulate.run(search, ["margin_tran.txt"])
-        lines, code = margin.measure(search.parent, MARGIN_DECK, vddh)
+        lines, code = margin.measure(search.parent, vddh, MARGIN_DECK)
 
         deck = simulate.compose(ARRAY_DECK, folder / "array", header, netlist,
                                 replace={CODE_LINE: f".param code={code}"})

@@ -9,7 +9,9 @@ run one after another: the periphery with rows 0 to 15, the replica row and
 column 0 (leakage_core.sp or power_core.sp), the 111 idle row drivers
 (idle_rows.sp), and one of the seven equal slices of idle cells
 (idle_cells.sp), counted seven times. Every rail counts as its power; for
-leakage that power is divided by the retention voltage and by 2048 bits.
+leakage that power is divided by the retention voltage and by 2048 bits. A
+rail whose net current flows back into its source (the dead VDDP domain
+still settling) counts as zero, not as a credit.
 
     python3 -m measure.macro leakage
     python3 -m measure.macro power
@@ -67,7 +69,8 @@ def leakage(header, netlist, folder, vret, vddh):
     vdd_current = core["i_vdd"] + SLICES * slice_current(cells)
     vdd_current += rows["i_vdd"]
     vddh_current = core["i_vddh"] + rows["i_vddh"]
-    per_bit = (vret * vdd_current + vddh * vddh_current) / vret / BITS
+    # a rail that takes current back is not credited
+    per_bit = (max(0.0, vret * vdd_current) + max(0.0, vddh * vddh_current)) / vret / BITS
     return [
         f"leak_core_vdd_na = {core['i_vdd'] * 1e9:.4f}",
         f"leak_core_vddh_na = {core['i_vddh'] * 1e9:.4f}",

@@ -16,6 +16,7 @@ from pathlib import Path
 from measure.codes import choose_code
 from measure.wave import MeasureError, crossings, read_table, run_folder, value_at
 
+DECK = Path(__file__).resolve().parent.parent / "benches" / "margin.sp"
 SIGNALS = ["clk", "rbl0", "rbl1", "vgnd", "x0", "x1", "dout0", "dout1", "vddp", "sw"]
 CODES = 8
 
@@ -107,7 +108,7 @@ def report(per_code):
     return lines, chosen
 
 
-def measure(folder, deck, vddh):
+def measure(folder, vddh, deck=DECK):
     reads, windows, length = deck_marks(deck)
     table = read_table(Path(folder) / "margin_tran.txt", SIGNALS)
     return report(analyse(table, reads, windows, length, vddh))
@@ -120,7 +121,7 @@ def main(argv=None):
         if len(argv) != 1:
             raise MeasureError("usage: python3 -m measure.margin DECK (run folder from SIGNOFF_DIR)")
         folder = run_folder([])
-        lines, _ = measure(folder, argv[0], env_float("SIGNOFF_VDDH"))
+        lines, _ = measure(folder, env_float("SIGNOFF_VDDH"), argv[0])
     except MeasureError as error:
         print(f"margin: {error}", file=sys.stderr)
         return 1

@@ -13,9 +13,6 @@ cycles counts the rising CLK edges from the rail step to READY rising, the
 edge that raises READY included. It is printed as 99 when CAL_ERR is high
 at READY or either code differs from the search's code. When READY has not
 risen by the first read, it is one more than the edges up to that read.
-
-    python3 -m measure.wake                        as the sign-off command
-    python3 -m measure.wake --set decap=20p        with a deck parameter changed
 """
 
 import argparse
@@ -150,6 +147,8 @@ def analyse(table, marks, vdd, vddh):
         result["notes"].append(f"read entering retention at {sleep_edge:.0f} ns: "
                                f"DOUT 0x{got:04x}, expected 0x{sleep_word:04x}")
     result["last_read_errors"] = wrong
+    falls = crossings(table, "pwr_on", vddh / 2, sleep_edge - EDGE_WINDOW_NS, end, direction=-1)
+    result["switch_off_ns"] = falls[0] if falls else None
 
     result["vdd_min_mv"] = extreme(table, "vdd", wake, stop, np.min) * 1e3
     result["vddp_max_mv"] = extreme(table, "vddp", SETTLE_NS, end, np.max) * 1e3
@@ -176,7 +175,10 @@ def report(result, search_code, search_note):
     cycles, reasons = judge(result, search_code)
     lines = [f"* {search_note}"]
     if result["ready_ns"] is not None:
-        lines.append(f"* READY rose at {result['ready_ns']:.1f} ns, rail step at {result['step_ns']:.0f} ns")
+        lines.append(f"* READY rose at {result['ready_ns']:.1f} ns, {result['cycles'] - 1} edges "
+                     f"after the one that starts the rail step at {result['step_ns']:.0f} ns")
+    if result["switch_off_ns"] is not None:
+        lines.append(f"* PWR_ON fell at {result['switch_off_ns']:.1f} ns")
     lines += [f"* {note}" for note in result["notes"]]
     lines += [f"* cycles not counted: {reason}" for reason in reasons]
     lines.append(f"cycles = {cycles}")
@@ -193,10 +195,9 @@ def report(result, search_code, search_note):
     return lines
 
 
-def measure(folder, vdd, vddh):
-    folder = Path(folder)
-    marks = deck_marks(folder / "run.sp")
-    table = read_table(folder / WAVE_FILE, list(SIGNALS))
+def measure(folder, vdd, vddh, deck=WAKE_DECK):
+    marks = deck_marks(deck)
+    table = read_table(Path(folder) / WAVE_FILE, list(SIGNALS))
     return analyse(table, marks, vdd, vddh)
 
 
@@ -233,6 +234,7 @@ def resolve_root(text, root, folder):
             raise MeasureError(f"{target}: no such file (run tools/build_cosim.sh build/cosim)")
         name = links.setdefault(target, f"cosim{len(links)}.vvp")
         place = Path(folder) / name
+        place.parent.mkdir(parents=True, exist_ok=True)
         place.unlink(missing_ok=True)
         place.symlink_to(target)
         return f'sim_args=["./{name}"]'
@@ -303,13 +305,13 @@ def main(argv=None):
         search_folder = folder / "margin"
         run_ngspice(search_folder, compose(MARGIN_DECK, f"Etaram trim search at {corner}",
                                            search_folder, header, netlist))
-        search_lines, code = margin.measure(search_folder, vddh)
+        search_lines, code = margin.measure(search_folder, vddh, MARGIN_DECK)
 
         wake_folder = folder / "wake"
         run_ngspice(wake_folder, compose(WAKE_DECK, f"Etaram wake-up at {corner}",
                                          wake_folder, header, netlist, settings))
         result = measure(wake_folder, vdd, vddh)
-    except MeasureError as error:
+    except (MeasureError, OSError) as error:
         print(f"wake: {error}", file=sys.stderr)
         return 1
     print("\n".join(report(result, code, search_note(search_lines, code))))

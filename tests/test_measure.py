@@ -241,3 +241,49 @@ def test_buffer_that_never_switches_fails():
     table["x0"][:] = 0.6
     with pytest.raises(MeasureError, match="never switched"):
         margin.analyse(table, reads, windows, 700.0, 1.8)
+
+
+# ------------------------------------------------------------------------------
+# Deck composition and measure results
+# ------------------------------------------------------------------------------
+
+from measure import macro, simulate  # noqa: E402
+
+
+def test_measure_lines_are_read_and_missing_ones_fail(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("i_vdd               =  -1.250000e-09 from=  2.0e-06 to=  3.0e-06\n"
+                   "i_vddh = 4.0e-09\n")
+    assert simulate.measures(log, ["i_vdd", "i_vddh"]) == {"i_vdd": -1.25e-09, "i_vddh": 4.0e-09}
+    with pytest.raises(MeasureError, match="no result for q_vdd"):
+        simulate.measures(log, ["q_vdd"])
+    log.write_text("i_vdd = failed\n")
+    with pytest.raises(MeasureError, match="garbled"):
+        simulate.measures(log, ["i_vdd"])
+
+
+def test_drawn_current_flips_sign_of_currents_only():
+    # ngspice gives the current into a source's positive end
+    assert macro.drawn({"i_vdd": -2e-9, "q_vddh": -1e-15, "v_vddp": 0.01}) == \
+        {"i_vdd": 2e-9, "q_vddh": 1e-15, "v_vddp": 0.01}
+
+
+def test_compose_replaces_exact_lines_and_refuses_missing(tmp_path):
+    bench = tmp_path / "bench.sp"
+    bench.write_text("* title\n.param code=3\nR1 a 0 1k\n")
+    deck = simulate.compose(bench, tmp_path / "run", "h.spice", "n.spice",
+                            replace={".param code=3": ".param code=5"})
+    text = deck.read_text().splitlines()
+    assert text[1:3] == [".include h.spice", ".include n.spice"]
+    assert ".param code=5" in text and "* title" not in text
+    with pytest.raises(MeasureError, match="no line"):
+        simulate.compose(bench, tmp_path / "run", "h", "n", replace={".param x=1": ""})
+
+
+def test_power_window_is_read_from_the_deck(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* t\n*@ window 4000\n")
+    assert macro.deck_window(deck) == pytest.approx(4e-6)
+    deck.write_text("* t\n")
+    with pytest.raises(MeasureError, match="window"):
+        macro.deck_window(deck)

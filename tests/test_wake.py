@@ -166,15 +166,13 @@ def test_vddh_peak(later, expected):
 # ------------------------------------------------------------------------------
 
 def test_measure_reads_a_run_folder(tmp_path):
-    shutil.copy(MARKS, tmp_path / "run.sp")
     shutil.copy(WAVE, tmp_path / wake.WAVE_FILE)
-    assert wake.measure(tmp_path, VDD, VDDH)["cycles"] == 5
+    assert wake.measure(tmp_path, VDD, VDDH, MARKS)["cycles"] == 5
 
 
 def test_missing_waveform(tmp_path):
-    shutil.copy(MARKS, tmp_path / "run.sp")
     with pytest.raises(MeasureError, match="no such file"):
-        wake.measure(tmp_path, VDD, VDDH)
+        wake.measure(tmp_path, VDD, VDDH, MARKS)
 
 
 def test_garbled_waveform(tmp_path):
@@ -228,10 +226,10 @@ def test_root_is_resolved_and_the_image_linked(tmp_path):
     image.parent.mkdir(parents=True)
     image.write_text("image")
     text = '.model m d_cosim simulation="ivlng"\n+ sim_args=["$ROOT/build/cosim/logic.vvp"]\n'
-    out = wake.resolve_root(text, tmp_path / "Root", tmp_path)
+    out = wake.resolve_root(text, tmp_path / "Root", tmp_path / "run")
     assert "$ROOT" not in out
     assert 'sim_args=["./cosim0.vvp"]' in out
-    assert (tmp_path / "cosim0.vvp").resolve() == image.resolve()
+    assert (tmp_path / "run" / "cosim0.vvp").resolve() == image.resolve()
 
 
 def test_missing_cosim_image_fails(tmp_path):

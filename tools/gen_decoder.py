@@ -82,7 +82,8 @@ def netlist():
 
     lines += [
         "",
-        "* Estimated line wire, to be replaced by extraction once the core is drawn",
+        "* Line wire. These values are an estimate until the core is drawn: each",
+        f"* line runs about 320 um of metal 2 past 129 rows, {LINE_WIRE_FF} fF at 0.15 fF/um.",
     ]
     nets = [f"pa{k}" for k in range(4)] + [f"pb{k}" for k in range(4)]
     nets += [f"pc{k}" for k in range(8)] + ["read_en", "write_en"]

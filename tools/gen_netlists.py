@@ -197,13 +197,25 @@ def supplies(vdd="{vdd}"):
     ]
 
 
-def clock_source(edges):
+def frac(low, high, share):
+    """Expression for a point part way along an edge between 0 and VDDH."""
+    return f"vddh * {share}" if low == "0" else f"vddh * {1 - share}"
+
+
+def clock_source(edges, last_fall=None):
     """CLK from the node's clock tree: high for the first half of each cycle
     whose rising edge (in ns) is listed."""
+    # Extra points along and just after each edge hold the time step under
+    # 0.5 ns there. With longer steps the solver once jumped every input
+    # latch to the wrong state as the clock rose.
     points = ["0 0"]
-    for edge in edges:
-        points += [f"{edge}n 0", f"{edge + 2}n {{vddh}}",
-                   f"{edge + 500}n {{vddh}}", f"{edge + 502}n 0"]
+    for index, edge in enumerate(edges):
+        fall = last_fall if last_fall and index == len(edges) - 1 else edge + 500
+        for start, low, high in ((edge, "0", "{vddh}"), (fall, "{vddh}", "0")):
+            points += [f"{start}n {low}", f"{start + 0.5}n {{{frac(low, high, 0.25)}}}",
+                       f"{start + 1}n {{{frac(low, high, 0.5)}}}",
+                       f"{start + 1.5}n {{{frac(low, high, 0.75)}}}", f"{start + 2}n {high}"]
+            points += [f"{start + 2 + step}n {high}" for step in (0.5, 1, 1.5, 2, 3, 4)]
     return [
         "* clock, 1 MHz at VDDH, from the node's clock buffer",
         "VCLK CLK_S 0 pwl(" + " ".join(points) + ")",
@@ -459,10 +471,8 @@ def margin_bench():
     ramp_start = read_edges[-1] + CYCLE_NS
     ramp_windows = [ramp_start + 200 + RAMP_PITCH_NS * code for code in range(8)]
     hold = ramp_windows[-1] + RAMP_PITCH_NS
-    lines += clock_source(read_edges + [ramp_start])
-    # hold CLK high through the ramps: move the last falling edge
-    lines[-3] = lines[-3].replace(f"{ramp_start + 500}n {{vddh}} {ramp_start + 502}n 0",
-                                  f"{hold}n {{vddh}} {hold + 2}n 0")
+    # CLK stays high through the ramps
+    lines += clock_source(read_edges + [ramp_start], last_fall=hold)
     lines.append("")
     lines.append("* node inputs: read row 0 every cycle; EN low for the ramps")
     for index in range(7):
@@ -591,8 +601,8 @@ def code_pins(code):
 
 
 # currents into each source's positive end; the command negates them
-LEAK_WINDOW = (".meas tran i_vdd avg i(vvdd) from=2u to=3u",
-               ".meas tran i_vddh avg i(vvddh) from=2u to=3u")
+LEAK_WINDOW = (".meas tran i_vdd avg i(vvdd) from=8u to=10u",
+               ".meas tran i_vddh avg i(vvddh) from=8u to=10u")
 
 
 def retention_pins():
@@ -614,7 +624,9 @@ def leakage_core_bench():
         "* once: all of the periphery, rows 0 to 15 and the replica row, and the",
         "* 112 idle cells of column 0 on one row driver. VDD is at the retention",
         "* rail, both switches off and the clock stopped. gmin is cut so that the",
-        "* solver's own conductance does not add to the junctions.",
+        "* solver's own conductance does not add to the junctions. The floating",
+        "* nodes of the dead VDDP domain settle for microseconds after the start,",
+        "* so the currents are averaged from 8 to 10 us.",
         "",
         ".options gmin=1e-15 method=gear",
         "",
@@ -636,13 +648,13 @@ def leakage_core_bench():
     lines.append("")
     lines += list(LEAK_WINDOW)
     lines += [
-        ".meas tran v_vddp avg v(vddp) from=2u to=3u",
-        ".meas tran v_rbl avg v(rbl1) from=2u to=3u",
+        ".meas tran v_vddp avg v(vddp) from=8u to=10u",
+        ".meas tran v_rbl avg v(rbl1) from=8u to=10u",
         "",
         ".control",
         "set num_threads=1",
         "save i(vvdd) i(vvddh) v(vddp) v(rbl1)",
-        "tran 10n 3u 0 100n uic",
+        "tran 10n 10u 0 200n uic",
         ".endc",
         ".end",
     ]
@@ -687,7 +699,7 @@ def rows_bench():
         ".control",
         "set num_threads=1",
         "save i(vvdd) i(vvddh)",
-        "tran 10n 3u 0 100n uic",
+        "tran 10n 10u 0 200n uic",
         ".endc",
         ".end",
     ]
@@ -734,15 +746,15 @@ def cells_bench():
     lines.append(".ic v(vdd)={vsup} v(vddh)={vddh}")
     lines += ics
     lines += [
-        ".meas tran i_vdd avg i(vvdd) from=2u to=3u",
-        ".meas tran i_bl avg i(vbl) from=2u to=3u",
-        ".meas tran i_rbl avg i(vrbl) from=2u to=3u",
-        ".meas tran i_vddp avg i(vvddp) from=2u to=3u",
+        ".meas tran i_vdd avg i(vvdd) from=8u to=10u",
+        ".meas tran i_bl avg i(vbl) from=8u to=10u",
+        ".meas tran i_rbl avg i(vrbl) from=8u to=10u",
+        ".meas tran i_vddp avg i(vvddp) from=8u to=10u",
         "",
         ".control",
         "set num_threads=1",
         "save i(vvdd) i(vbl) i(vrbl) i(vvddp)",
-        "tran 10n 3u 0 100n uic",
+        "tran 10n 10u 0 200n uic",
         ".endc",
         ".end",
     ]

@@ -1,4 +1,9 @@
 * etaram_decoder enable-to-wordline and address-to-select timing
+* ==============================================================================
+* dec_timing.sp                  Decoder wordline and select timing
+* ==============================================================================
+* By hand, run with the kit's combined/spinit copied to .spiceinit. Without
+* ng_nomodcheck ngspice takes minutes to load this many devices.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../cells/etaram_predec2.spice
 .include ../../cells/etaram_predec3.spice
@@ -106,7 +111,7 @@ XN OUT IN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1
 VH vddh_rail 0 {vddh}
 VA vdd_rail 0 {vdd}
 
-* Address
+* Address, each source carrying the complement of its bit
 VA0 address_source0 0 PWL(0n {vddh} 1020n {vddh} 1021n 0 2020n 0 2021n 0 3020n 0 3021n {vddh} 4020n {vddh} 4021n 0 5020n 0 5021n 0 6000n 0)
 XDRIVE0 address_source0 a0 vddh_rail 0 bench_latch_driver
 VA1 address_source1 0 PWL(0n {vddh} 1020n {vddh} 1021n 0 2020n 0 2021n {vddh} 3020n {vddh} 3021n 0 4020n 0 4021n {vddh} 5020n {vddh} 5021n {vddh} 6000n {vddh})
@@ -445,37 +450,37 @@ let part15 = v(wwl112) + v(wwl113) + v(wwl114) + v(wwl115) + v(wwl116) + v(wwl11
 let part16 = v(rwlr) + v(wwlr)
 let wordline_sum = part0 + part1 + part2 + part3 + part4 + part5 + part6 + part7 + part8 + part9 + part10 + part11 + part12 + part13 + part14 + part15 + part16
 
-* Enable to wordline
+* Enable to wordline, and one wordline high only while enabled
 meas tran rise0 trig v(rwlen) val=$&half rise=1 td=500n targ v(rwl0) val=$&high rise=1 td=500n
 meas tran fall0 trig v(rwlen) val=$&half fall=1 td=900n targ v(rwl0) val=$&low fall=1 td=900n
 meas tran on0 find v(rwl0) at=900n
 meas tran sum_on0 find wordline_sum at=900n
-meas tran sum_off0 find wordline_sum at=400n
+meas tran sum_off0 max wordline_sum from=25n to=505n
 meas tran rise1 trig v(wwlen) val=$&half rise=1 td=1500n targ v(wwl127) val=$&high rise=1 td=1500n
 meas tran fall1 trig v(wwlen) val=$&half fall=1 td=1900n targ v(wwl127) val=$&low fall=1 td=1900n
 meas tran on1 find v(wwl127) at=1900n
 meas tran sum_on1 find wordline_sum at=1900n
-meas tran sum_off1 find wordline_sum at=1400n
+meas tran sum_off1 max wordline_sum from=1025n to=1505n
 meas tran rise2 trig v(rwlen) val=$&half rise=1 td=2500n targ v(rwl85) val=$&high rise=1 td=2500n
 meas tran fall2 trig v(rwlen) val=$&half fall=1 td=2900n targ v(rwl85) val=$&low fall=1 td=2900n
 meas tran on2 find v(rwl85) at=2900n
 meas tran sum_on2 find wordline_sum at=2900n
-meas tran sum_off2 find wordline_sum at=2400n
+meas tran sum_off2 max wordline_sum from=2025n to=2505n
 meas tran rise3 trig v(wwlen) val=$&half rise=1 td=3500n targ v(wwl42) val=$&high rise=1 td=3500n
 meas tran fall3 trig v(wwlen) val=$&half fall=1 td=3900n targ v(wwl42) val=$&low fall=1 td=3900n
 meas tran on3 find v(wwl42) at=3900n
 meas tran sum_on3 find wordline_sum at=3900n
-meas tran sum_off3 find wordline_sum at=3400n
+meas tran sum_off3 max wordline_sum from=3025n to=3505n
 meas tran rise4 trig v(rwlen_r) val=$&half rise=1 td=4500n targ v(rwlr) val=$&high rise=1 td=4500n
 meas tran fall4 trig v(rwlen_r) val=$&half fall=1 td=4900n targ v(rwlr) val=$&low fall=1 td=4900n
 meas tran on4 find v(rwlr) at=4900n
 meas tran sum_on4 find wordline_sum at=4900n
-meas tran sum_off4 find wordline_sum at=4400n
+meas tran sum_off4 max wordline_sum from=4025n to=4505n
 meas tran rise5 trig v(wwlen_r) val=$&half rise=1 td=5500n targ v(wwlr) val=$&high rise=1 td=5500n
 meas tran fall5 trig v(wwlen_r) val=$&half fall=1 td=5900n targ v(wwlr) val=$&low fall=1 td=5900n
 meas tran on5 find v(wwlr) at=5900n
 meas tran sum_on5 find wordline_sum at=5900n
-meas tran sum_off5 find wordline_sum at=5400n
+meas tran sum_off5 max wordline_sum from=5025n to=5505n
 
 * Address to row select
 meas tran select_on1 trig v(a0) val=$&half rise=1 td=1000n targ v(xdec.xrow127.sel) val=$&high rise=1 td=1000n
@@ -513,12 +518,15 @@ let worst = (worst gt select_off3)*worst + (worst le select_off3)*select_off3
 let worst = (worst gt select_on4)*worst + (worst le select_on4)*select_on4
 let worst = (worst gt select_off4)*worst + (worst le select_off4)*select_off4
 let dec_select_ns = worst*1e9
-let dec_errors = (on0 lt high) + (sum_on0 - on0 gt low) + (sum_off0 gt low)
-let dec_errors = dec_errors + (on1 lt high) + (sum_on1 - on1 gt low) + (sum_off1 gt low)
-let dec_errors = dec_errors + (on2 lt high) + (sum_on2 - on2 gt low) + (sum_off2 gt low)
-let dec_errors = dec_errors + (on3 lt high) + (sum_on3 - on3 gt low) + (sum_off3 gt low)
-let dec_errors = dec_errors + (on4 lt high) + (sum_on4 - on4 gt low) + (sum_off4 gt low)
-let dec_errors = dec_errors + (on5 lt high) + (sum_on5 - on5 gt low) + (sum_off5 gt low)
+
+* Wrong, missing or extra wordlines
+let dec_errors = (on0 lt high) + ((sum_on0 - on0) gt low) + (sum_off0 gt low)
+let dec_errors = dec_errors + (on1 lt high) + ((sum_on1 - on1) gt low) + (sum_off1 gt low)
+let dec_errors = dec_errors + (on2 lt high) + ((sum_on2 - on2) gt low) + (sum_off2 gt low)
+let dec_errors = dec_errors + (on3 lt high) + ((sum_on3 - on3) gt low) + (sum_off3 gt low)
+let dec_errors = dec_errors + (on4 lt high) + ((sum_on4 - on4) gt low) + (sum_off4 gt low)
+let dec_errors = dec_errors + (on5 lt high) + ((sum_on5 - on5) gt low) + (sum_off5 gt low)
+
 print dec_rwl_rise_ns dec_rwl_fall_ns dec_wwl_rise_ns dec_wwl_fall_ns dec_select_ns dec_errors
 .endc
 .end

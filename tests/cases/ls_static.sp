@@ -1,4 +1,7 @@
 * etaram_ls static current, active and retention
+* ==============================================================================
+* ls_static.sp                   Level shifter static current
+* ==============================================================================
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../cells/etaram_ls.spice
 .param vdd=0.60 vddh=1.80 vret=0.40
