@@ -84,3 +84,18 @@ the latch can do this with a steady input; the solver stepped across the
 latch's internal switching, whose nodes carry only device capacitance. The
 benches' clock sources now carry extra points along and just after each
 edge, which hold the time step under 0.5 ns there.
+
+9. Read buffer too slow at ss_cold
+==================================
+
+In the CI run of 2026-12-21 the function bench at ss_cold read every word
+as 0, and the margin circuit at ss_cold failed all eight codes although its
+margin was 230 mV: column 1's bitline fell to 38 mV by the strobe, yet the
+read inverter's output had risen only to 0.13 V. Its pfet_01v8_lvt of
+0.42/1 um carries about 40 nA at 0.55 V, ss, 0 C (the tables give 429 nA/um
+at 0.5 um and far less at 1 um), too little to charge the output and the
+output latch's input within the high phase, though enough for the slow
+ramp that gives the static trip point. The planned fix is a pfet of
+0.84/0.5 um, which carries about ten times more at ss_cold and moves the
+trip point at tt by an estimated 20 to 30 mV. It is not applied yet: the
+rows function and read_access at ss_cold stay in ``signoff/pending``.

@@ -260,22 +260,22 @@ def log_errors(text):
     return [line.strip()[:200] for line in text.splitlines() if ERROR.search(line)]
 
 
-def run_ngspice(folder, text):
-    folder = Path(folder)
+def run_ngspice(folder, name, text):
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "run.sp"
-    log = folder / "run.log"
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
     deck.write_text(text)
     try:
         with log.open("w") as output:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
+            done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output,
                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     except FileNotFoundError:
         raise MeasureError("ngspice is not installed") from None
     errors = log_errors(log.read_text(errors="replace"))
     if errors or done.returncode != 0:
         cause = errors[0] if errors else f"exit code {done.returncode}"
-        raise MeasureError(f"ngspice failed in {folder}: {cause}")
+        raise MeasureError(f"ngspice failed on {deck}: {cause}")
 
 
 def search_note(lines, code):
@@ -303,12 +303,12 @@ def main(argv=None):
         corner = os.environ.get("SIGNOFF_CORNER", "?")
 
         search_folder = folder / "margin"
-        run_ngspice(search_folder, compose(MARGIN_DECK, f"Etaram trim search at {corner}",
+        run_ngspice(search_folder, "search", compose(MARGIN_DECK, f"Etaram trim search at {corner}",
                                            search_folder, header, netlist))
         search_lines, code = margin.measure(search_folder, vddh, MARGIN_DECK)
 
         wake_folder = folder / "wake"
-        run_ngspice(wake_folder, compose(WAKE_DECK, f"Etaram wake-up at {corner}",
+        run_ngspice(wake_folder, "wake", compose(WAKE_DECK, f"Etaram wake-up at {corner}",
                                          wake_folder, header, netlist, settings))
         result = measure(wake_folder, vdd, vddh)
     except (MeasureError, OSError) as error:

@@ -33,20 +33,20 @@ comes from the model, which is not built. "CI" means the `signoff run` of
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
-| function_typical (errors, tt, codes on pins) | 0 bits | RESULT_ARRAY | schematic, CI |
-| function (errors after calibration) | 0 bits | RESULT_FUNCTION | schematic, CI |
-| read_access | at most 350 ns | RESULT_ACCESS | schematic, CI |
-| sensing_margin | at least 50 mV | RESULT_MARGIN | schematic, CI |
-| sensing_margin_mismatch (20 samples, tt) | at least 30 mV | RESULT_MISMATCH | schematic, CI |
-| sensing_margin_uncalibrated | reported | RESULT_UNCAL | schematic, CI |
-| sensing_margin_050 (stretch) | at least 50 mV | RESULT_050 | schematic, CI |
-| hold_snm | at least 40 mV | RESULT_SNM | schematic, CI |
-| hold_snm_mismatch (30 samples) | at least 40 mV | RESULT_SNM_MM | schematic, CI |
-| retention_leakage (tt, 27 C) | at most 50 pA a bit | RESULT_LEAK | schematic, CI |
-| retention_leakage_hot (stretch, ff, 70 C) | at most 500 pA a bit | RESULT_LEAK_HOT | schematic, CI |
-| active_power (tt, 0.60 V) | at most 5 uW | RESULT_POWER | schematic, CI |
-| wakeup_cycles | at most 32 cycles | RESULT_WAKE | schematic, CI |
-| wakeup_data_intact | 0 bits | RESULT_WAKE_ERR | schematic, CI |
+| function_typical (errors, tt, codes on pins) | 0 bits | 0 bits; access 87.3 ns | schematic, CI |
+| function (errors after calibration) | 0 bits | 0 bits at tt, ff_hot, fs_cold and sf_hot; every word reads 0 at ss_cold (pending) | schematic, CI |
+| read_access | at most 350 ns | 87.3 ns (tt), 19.1 ns (ff_hot), 188.8 ns (fs_cold), 110.3 ns (sf_hot); not measured at ss_cold (pending) | schematic, CI |
+| sensing_margin | at least 50 mV | 172.6 mV (fs_cold) to 296.4 mV (tt); 229.9 mV at ss_cold, where no code reads correctly (doc/failures.rst, note 9) | schematic, CI |
+| sensing_margin_mismatch (20 samples, tt) | at least 30 mV | 271.5 mV, lowest of 20 samples | schematic, CI |
+| sensing_margin_uncalibrated | reported | 170.0 mV (fs_cold) to 289.1 mV (tt) | schematic, CI |
+| sensing_margin_050 (stretch) | at least 50 mV | 146.3 to 248.3 mV at four corners; ss_cold not measured (a read buffer never switched) | schematic, CI |
+| hold_snm | at least 40 mV | 129.5 mV (sf_hot) to 156.9 mV (ff_hot) | schematic, CI |
+| hold_snm_mismatch (30 samples) | at least 40 mV | 129.5 mV (sf_hot) to 156.9 mV (ff_hot)_MM | schematic, CI |
+| retention_leakage (tt, 27 C) | at most 50 pA a bit | 1.67 pA a bit | schematic, CI |
+| retention_leakage_hot (stretch, ff, 70 C) | at most 500 pA a bit | 1.67 pA a bit_HOT | schematic, CI |
+| active_power (tt, 0.60 V) | at most 5 uW | 2.76 uW (VDDH 2.27 uW) | schematic, CI |
+| wakeup_cycles | at most 32 cycles | fails at ss_cold (pending); other corners in the CI log | schematic, CI |
+| wakeup_data_intact | 0 bits | fails at ss_cold (pending); other corners in the CI log | schematic, CI |
 
 Rows that are not met, and parts that are not built, are listed with their
 reasons in `signoff/pending`, which CI prints.
@@ -101,23 +101,44 @@ signal reaches the array domain only on a gate, never on a diffusion.
 
 The benches are plain ngspice decks under `benches/`, except the function,
 wake, leakage and power benches, which are commands in `measure/` that run
-several decks. `tools/gen_netlists.py` writes the array netlists and the
+several decks. They are listed below.
+
+| Bench | Circuit and sequence | Figures |
+|---|---|---|
+| array | Rows 0 to 15 of all 16 columns and the replica row, column 0 with its 112 idle rows on one row driver held off, the real predecoders, level shifters, phase generator, precharge, both generators, read buffers and write drivers; codes on pins. Checkerboard and complement written and read back, adjacent rows back to back with inputs changing 100 ns after each edge, then read, idle, write, read | errors, access_ns |
+| function | The trim search on the margin circuit, then the array deck at the chosen code | code, errors, access_ns |
+| margin | Two columns of 129 cells with opposite data, their generator with six more read buffers, codes 0 to 7 read in turn, then a triangular ramp on each bitline at each code for the static trip points | margin_mv, margin_uncal_mv, code, vgnd_mv, trip_mv and per-code figures |
+| snm | One cell at the retention rail, butterfly curves with the write bitlines at VDD and at ground | hold_snm_mv, hold_snm_wbl_low_mv |
+| leakage | The whole macro in retention as three decks that hold each device once | leak_pa_per_bit and its parts |
+| power | The whole macro at 1 MHz, write and read alternating, as three decks | power_uw and its parts |
+| wake | The trim search, then the array deck started in a checkerboard at 0.40 V, the rail step through 100 ohm and 100 pF, and the state machine in d_cosim behind sky130_fd_sc_hd cells | cycles, errors, vdd_min_mv, vddp_max_mv, vddh_peak_ua, last_read_errors |
+
+A deck of the whole macro needs about 16 GB in ngspice, because the kit's
+device models carry their bins inside each device's subcircuit, so the
+leakage and power benches split the macro into three decks and `make test`
+runs at most five simulations at once. Every bench starts its transient with
+`uic` from rails and cells set by `.ic`, and runs at reltol 2e-3
+(doc/failures.rst, notes 4 and 7). `tools/gen_netlists.py` writes the array netlists and the
 array benches (the generated files say so); `tools/gen_wake.py` writes the
 wake bench. The Python under `measure/` measures every figure and has its
 own tests under `tests/`.
 
-The CPU time of each bench at tt is given below beside the plan's estimate.
+The CPU time of each bench is given below beside the plan's estimate, read
+from the process times of the CI run of 2026-12-21 (20:28 to about 22:15 on
+eight cores, `make test` with five simulations at once). The kit's device
+models make every device evaluation several times dearer than the plan's
+2.2 us, so the CI run is close to its two-hour limit.
 
 | Bench | Plan estimate | This design at tt |
 |---|---|---|
-| array | 16 min | CPU_ARRAY |
-| function | 18 min | CPU_FUNCTION |
-| margin | 2 min | CPU_MARGIN |
-| snm | 10 s | CPU_SNM |
-| leakage | 3 min | CPU_LEAK |
-| power | 5 min | CPU_POWER |
-| wake | 8 min | CPU_WAKE |
-| whole CI run | 35 min | CPU_CI |
+| array | 16 min | about 27 min |
+| function | 18 min | about 32 min a corner |
+| margin | 2 min | about 2.5 min a run |
+| snm | 10 s | about 5 s a run |
+| leakage | 3 min | about 1.5 min |
+| power | 5 min | about 3 min |
+| wake | 8 min | over 45 min a corner |
+| whole CI run | 35 min | about 107 min of wall time with five simulations at once |
 
 ## 6. Documents
 
