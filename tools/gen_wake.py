@@ -205,7 +205,7 @@ def wake_bench():
         lines.append(f"*@ cycle {edge} read 0x{word:04x}")
     lines.append(f"*@ sleep {sleep_ns} 0x{sleep_word:04x}")
     lines.append("")
-    lines += net.tran_control(stop_ns, WAVE_FILE, list(SIGNALS.values()))
+    lines += net.tran_control(stop_ns, WAVE_FILE, list(SIGNALS.values()), tmax_ns=50)
     lines.append(".end")
     return "\n".join(lines) + "\n"
 

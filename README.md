@@ -137,7 +137,7 @@ models make every device evaluation several times dearer than the plan's
 | snm | 10 s | about 5 s a run |
 | leakage | 3 min | about 1.5 min |
 | power | 5 min | about 3 min |
-| wake | 8 min | over 45 min a corner |
+| wake | 8 min | over 45 min a corner at a 20 ns maximum step; now run at 50 ns, not yet timed |
 | whole CI run | 35 min | about 107 min of wall time with five simulations at once |
 
 ## 6. Documents
