@@ -45,8 +45,8 @@ comes from the model, which is not built. "CI" means the `signoff run` of
 | retention_leakage (tt, 27 C) | at most 50 pA a bit | 1.67 pA a bit | schematic, CI |
 | retention_leakage_hot (stretch, ff, 70 C) | at most 500 pA a bit | 1.67 pA a bit_HOT | schematic, CI |
 | active_power (tt, 0.60 V) | at most 5 uW | 2.76 uW (VDDH 2.27 uW) | schematic, CI |
-| wakeup_cycles | at most 32 cycles | fails at ss_cold (pending); other corners in the CI log | schematic, CI |
-| wakeup_data_intact | 0 bits | fails at ss_cold (pending); other corners in the CI log | schematic, CI |
+| wakeup_cycles | at most 32 cycles | 25 at tt and ff_hot, codes equal to the trim search's; 99 at ss_cold, where CAL_ERR rose (pending) | schematic, CI |
+| wakeup_data_intact | 0 bits | 0 at tt and ff_hot; 128 at ss_cold (pending) | schematic, CI |
 
 Rows that are not met, and parts that are not built, are listed with their
 reasons in `signoff/pending`, which CI prints.
