@@ -210,7 +210,7 @@ ERROR = re.compile(
     r"interrupted due to error|Timestep too small|no such command|"
     r"is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
     r"Message: .*(failed to|cannot open|mismatched)|^Too (few|many) parameters for subcircuit|"
-    r"^Warning: IC on non-existent node|^Warning from checkvalid|^Warning: (upper|lower) limit")
+    r"^Warning ?: IC on non-existent node|^Warning from checkvalid|^Warning: (upper|lower) limit")
 
 
 def env_path(name):
@@ -303,13 +303,15 @@ def main(argv=None):
         corner = os.environ.get("SIGNOFF_CORNER", "?")
 
         search_folder = folder / "margin"
-        run_ngspice(search_folder, "search", compose(MARGIN_DECK, f"Etaram trim search at {corner}",
-                                           search_folder, header, netlist))
+        search_deck = compose(MARGIN_DECK, f"Etaram trim search at {corner}", search_folder,
+                              header, netlist)
+        run_ngspice(search_folder, "search", search_deck)
         search_lines, code = margin.measure(search_folder, vddh, MARGIN_DECK)
 
         wake_folder = folder / "wake"
-        run_ngspice(wake_folder, "wake", compose(WAKE_DECK, f"Etaram wake-up at {corner}",
-                                         wake_folder, header, netlist, settings))
+        wake_deck = compose(WAKE_DECK, f"Etaram wake-up at {corner}", wake_folder,
+                            header, netlist, settings)
+        run_ngspice(wake_folder, "wake", wake_deck)
         result = measure(wake_folder, vdd, vddh)
     except (MeasureError, OSError) as error:
         print(f"wake: {error}", file=sys.stderr)

@@ -258,7 +258,7 @@ def test_log_errors():
     log = "\n".join([
         "Warning: redefinition of .subckt sky130_fd_sc_hd__buf_1, ignored",
         "Error: no such vector v(absent)",
-        "Warning: IC on non-existent node xc0_0.q",
+        "Warning : IC on non-existent node xc0_0.q",
         "doAnalyses: TRAN:  Timestep too small; time = 1e-06",
         "Note: Simulation executed from .control section",
     ])
