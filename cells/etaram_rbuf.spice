@@ -7,8 +7,8 @@
 .subckt etaram_rbuf RBL VGND LATO LATOB LATC LATCB DOUT QCAL VDDP VSS
 
 * read inverter, source on VGND
-XIP X RBL VDDP VDDP sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long pair keeps the trip point near mid-swing
-XIN X RBL VGND VSS  sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for RSCE and matching
+XIP X RBL VDDP VDDP sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 250 nA at ss_cold charges X and the latch in time; trip 40 mV above mid-swing there
+XIN X RBL VGND VSS  sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for RSCE, same area as the pfet for matching
 
 * output latch, open during a read, closed from the falling edge
 XOT X   LATO  L   VSS  sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass gate, 1 V overdrive

@@ -91,12 +91,39 @@ def analyse(table, cycles, vdd, vddh):
     return errors, access, failures
 
 
+def vgnd_peaks(table, cycles, vddh):
+    """Highest level of each VGND in the high phase of every read, as
+    (edge, peak of VGNDA, peak of VGNDB) in volts."""
+    peaks = []
+    for edge, kind, _ in cycles:
+        if kind != "read":
+            continue
+        start = clock_edge(table, edge, vddh)
+        falls = crossings(table, "clk", vddh / 2, start + 100, start + CYCLE_NS - 100, direction=-1)
+        if not falls:
+            raise MeasureError(f"no falling clock edge after the read at {edge:.0f} ns")
+        inside = (table["time"] >= start) & (table["time"] <= falls[0])
+        if not inside.any():
+            raise MeasureError(f"no VGND sample in the read at {edge:.0f} ns")
+        peaks.append((edge, float(table["vgnda"][inside].max()), float(table["vgndb"][inside].max())))
+    return peaks
+
+
+def vgnd_lines(peaks):
+    lines = [f"* read at {edge:.0f} ns: VGNDA peak {a * 1e3:.2f} mV, VGNDB peak {b * 1e3:.2f} mV"
+             for edge, a, b in peaks]
+    worst = max(max(a, b) for _, a, b in peaks)
+    return lines + [f"vgnd_peak_mv = {worst * 1e3:.2f}"]
+
+
 def measure(folder, deck, vdd, vddh):
+    """Errors, access time, failures and the VGND peak lines of an array run."""
     folder = Path(folder)
     cycles = deck_cycles(deck)
-    names = ["clk"] + [f"dout{column}" for column in range(COLUMNS)]
+    names = ["clk"] + [f"dout{column}" for column in range(COLUMNS)] + ["vgnda", "vgndb"]
     table = read_table(folder / "array_tran.txt", names)
-    return analyse(table, cycles, vdd, vddh)
+    errors, access, failures = analyse(table, cycles, vdd, vddh)
+    return errors, access, failures, vgnd_lines(vgnd_peaks(table, cycles, vddh))
 
 
 def main(argv=None):
@@ -105,13 +132,14 @@ def main(argv=None):
         if len(argv) != 1:
             raise MeasureError("usage: python3 -m measure.access DECK (run folder from SIGNOFF_DIR)")
         folder = run_folder([])
-        errors, access, failures = measure(folder, argv[0], env_float("SIGNOFF_VDD"),
-                                           env_float("SIGNOFF_VDDH"))
+        errors, access, failures, vgnd = measure(folder, argv[0], env_float("SIGNOFF_VDD"),
+                                                 env_float("SIGNOFF_VDDH"))
     except MeasureError as error:
         print(f"access: {error}", file=sys.stderr)
         return 1
     for edge, kind, got, want in failures[:8]:
         print(f"* {kind} at {edge:.0f} ns: DOUT 0x{got:04x}, expected 0x{want:04x}")
+    print("\n".join(vgnd))
     print(f"errors = {errors}")
     print(f"access_ns = {access:.2f}")
     return 0

@@ -26,7 +26,7 @@ def main():
         deck = simulate.compose(ARRAY_DECK, folder / "array", header, netlist,
                                 replace={CODE_LINE: f".param code={code}"})
         simulate.run(deck, ["array_tran.txt"])
-        errors, delay, failures = access.measure(deck.parent, ARRAY_DECK, vdd, vddh)
+        errors, delay, failures, vgnd = access.measure(deck.parent, ARRAY_DECK, vdd, vddh)
     except MeasureError as error:
         print(f"function: {error}", file=sys.stderr)
         return 1
@@ -35,6 +35,7 @@ def main():
             print(line)
     for edge, kind, got, want in failures[:8]:
         print(f"* {kind} at {edge:.0f} ns: DOUT 0x{got:04x}, expected 0x{want:04x}")
+    print("\n".join(vgnd))
     print(f"errors = {errors}")
     print(f"access_ns = {delay:.2f}")
     return 0

@@ -147,6 +147,24 @@ def test_access_without_a_changing_read_fails():
         access.analyse(table, cycles, 0.6, 1.8)
 
 
+def test_vgnd_peak_is_taken_in_each_read_high_phase():
+    words = [0x5555, 0xAAAA]
+    table = dout_table(words, [100, 100])
+    time = table["time"]
+    # a 30 mV bump on VGNDA in the first read and 12 mV on VGNDB in the
+    # second, and 90 mV on VGNDA while the clock is low, which must not count
+    table["vgnda"] = np.where((time > 1200) & (time < 1210), 0.030, 0.0)
+    table["vgnda"] += np.where((time > 1700) & (time < 1710), 0.090, 0.0)
+    table["vgndb"] = np.where((time > 2300) & (time < 2310), 0.012, 0.0)
+    cycles = [(1000.0, "read", 0x5555), (2000.0, "write", None), (2000.0, "read", 0xAAAA)]
+    peaks = access.vgnd_peaks(table, cycles, 1.8)
+    assert [edge for edge, _, _ in peaks] == [1000.0, 2000.0]
+    assert peaks[0][1] == pytest.approx(0.030) and peaks[0][2] == 0.0
+    assert peaks[1][1] == 0.0 and peaks[1][2] == pytest.approx(0.012)
+    assert access.vgnd_lines(peaks)[-1] == "vgnd_peak_mv = 30.00"
+    assert access.vgnd_lines(list(reversed(peaks)))[-1] == "vgnd_peak_mv = 30.00"
+
+
 def test_deck_cycle_lines(tmp_path):
     deck = tmp_path / "deck.sp"
     deck.write_text("* t\n*@ cycle 1000 write none\n*@ cycle 2000 read 0x5555\n")

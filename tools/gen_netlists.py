@@ -378,6 +378,9 @@ def tran_control(stop_ns, outfile, signals, tmax_ns=20):
 # Array bench
 # ------------------------------------------------------------------------------
 
+STRESS_WORDS = (0xFEFE, 0x0101, 0xFFFF, 0x0000)
+
+
 def checkerboard(row):
     return 0x5555 if row % 2 == 0 else 0xAAAA
 
@@ -390,6 +393,11 @@ def array_cycles(rows):
     # read, idle, write, read: DOUT holds the last read through the middle two
     cycles += [("read", rows[0], checkerboard(rows[0]) ^ 0xFFFF), ("idle",),
                ("write", rows[1], 0x0F0F), ("read", rows[1], 0x0F0F)]
+    # Shared-VGND words: one buffer of each eight reads 0 while the other
+    # seven read 1 (and the reverse), then all eight read 1 and then 0
+    words = list(zip(rows[2:], STRESS_WORDS))
+    cycles += [("write", row, word) for row, word in words]
+    cycles += [("read", row, word) for row, word in words]
     return cycles
 
 
@@ -402,7 +410,9 @@ def array_bench(name="array.sp", code="code"):
         "* Rows 0 to 15 are written with a checkerboard and read back, then with",
         "* its complement. Adjacent rows get opposite data back to back, and the",
         "* inputs change 100 ns after each rising edge. A read, an idle cycle, a",
-        "* write and a read close the run, and DOUT is checked in every cycle.",
+        "* write and a read follow, and DOUT is checked in every cycle. Last, rows",
+        "* 2 to 5 take 0xFEFE, 0x0101, 0xFFFF and 0x0000 and are read back in",
+        "* turn, the worst cases for the eight buffers that share each VGND.",
         "* Column 0 carries all 128 rows; the 112 idle ones share one driver that",
         "* is held off. Trim codes are on pins.",
         "",
@@ -441,7 +451,7 @@ def array_bench(name="array.sp", code="code"):
     lines += expectation_lines(expectations)
     lines.append("")
     stop = edges[-1] + CYCLE_NS
-    signals = ["v(clk)"] + [f"v(dout{c})" for c in range(COLUMNS)]
+    signals = ["v(clk)"] + [f"v(dout{c})" for c in range(COLUMNS)] + ["v(vgnda)", "v(vgndb)"]
     lines += tran_control(stop, "array_tran.txt", signals, tmax_ns=50)
     lines.append(".end")
     return "\n".join(lines) + "\n"
