@@ -9,7 +9,7 @@ import sys
 from measure import access, margin, simulate
 from measure.wave import MeasureError, env_float
 
-MARGIN_DECK = simulate.ROOT / "benches" / "margin.sp"
+SEARCH_DECK = simulate.ROOT / "benches" / "search.sp"
 ARRAY_DECK = simulate.ROOT / "benches" / "array.sp"
 CODE_LINE = ".param code=3"
 
@@ -19,9 +19,9 @@ def main():
         header, netlist, folder = simulate.signoff_inputs()
         vdd, vddh = env_float("SIGNOFF_VDD"), env_float("SIGNOFF_VDDH")
 
-        search = simulate.compose(MARGIN_DECK, folder / "margin", header, netlist)
-        simulate.run(search, ["margin_tran.txt"])
-        lines, code = margin.measure(search.parent, vddh, MARGIN_DECK)
+        search = simulate.compose(SEARCH_DECK, folder / "search", header, netlist)
+        simulate.run(search, ["search_tran.txt"])
+        lines, code = margin.search(search.parent, vddh, SEARCH_DECK)
 
         deck = simulate.compose(ARRAY_DECK, folder / "array", header, netlist,
                                 replace={CODE_LINE: f".param code={code}"})
@@ -31,7 +31,7 @@ def main():
         print(f"function: {error}", file=sys.stderr)
         return 1
     for line in lines:
-        if line.startswith(("code =", "cal_err =", "margin_mv =")):
+        if line.startswith(("passing_set =", "code =", "cal_err =")):
             print(line)
     for edge, kind, got, want in failures[:8]:
         print(f"* {kind} at {edge:.0f} ns: DOUT 0x{got:04x}, expected 0x{want:04x}")

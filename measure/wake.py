@@ -3,7 +3,7 @@
 # ==============================================================================
 """Wake-up cycles, kept data and rail figures of the wake bench.
 
-The command first runs the trim search (benches/margin.sp) at the corner,
+The command first runs the trim search (benches/search.sp) at the corner,
 then the wake bench, each composed from the sign-off header and netlist.
 The deck marks the start of the rail step ('*@ step EDGE_NS'), the read-back
 ('*@ cycle EDGE_NS read DATA') and the read in the cycle that enters
@@ -29,7 +29,7 @@ from measure.access import SAMPLE_NS, deck_cycles, word_at
 from measure.wave import MeasureError, crossings, env_float, read_table, value_at
 
 ROOT = Path(__file__).resolve().parent.parent
-MARGIN_DECK = ROOT / "benches" / "margin.sp"
+SEARCH_DECK = ROOT / "benches" / "search.sp"
 WAKE_DECK = ROOT / "benches" / "wake.sp"
 WAVE_FILE = "wake_tran.txt"
 
@@ -302,11 +302,11 @@ def main(argv=None):
         vdd, vddh = env_float("SIGNOFF_VDD"), env_float("SIGNOFF_VDDH")
         corner = os.environ.get("SIGNOFF_CORNER", "?")
 
-        search_folder = folder / "margin"
-        search_deck = compose(MARGIN_DECK, f"Etaram trim search at {corner}", search_folder,
+        search_folder = folder / "search"
+        search_deck = compose(SEARCH_DECK, f"Etaram trim search at {corner}", search_folder,
                               header, netlist)
         run_ngspice(search_folder, "search", search_deck)
-        search_lines, code = margin.measure(search_folder, vddh, MARGIN_DECK)
+        search_lines, code = margin.search(search_folder, vddh, SEARCH_DECK)
 
         wake_folder = folder / "wake"
         wake_deck = compose(WAKE_DECK, f"Etaram wake-up at {corner}", wake_folder,

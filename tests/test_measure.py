@@ -199,6 +199,7 @@ def margin_table(low_levels, trips, vdd=0.6, vddh=1.8):
         table["rbl1"] -= np.where(high | ((time >= edge + 500) & (time < edge + 600)), shape, 0)
         sample = (time >= edge + 600) & (time < edge + 1000)
         table["dout1"][sample] = vdd
+        table["dl0"][sample] = vdd
     for code, window in enumerate(windows):
         inside = (time >= window) & (time <= window + 700)
         ramp = np.where(time - window < 350, (time - window) / 350.0, (window + 700 - time) / 350.0) * vdd
@@ -245,6 +246,69 @@ def test_margin_report_takes_the_chosen_code():
     assert chosen == 3
     assert "margin_mv = 123.00" in lines
     assert "cal_err = 0" in lines
+
+
+def test_no_passing_code_gives_a_failing_margin_and_says_why():
+    table, reads, windows = margin_table([0.05] * 8, [0.30] * 8)
+    table["dout1"][:] = 0.0
+    per_code = margin.analyse(table, reads, windows, 700.0, 1.8)
+    assert not any(figures["pass"] for figures in per_code)
+    # the static figures alone would give 250 mV
+    assert per_code[3]["margin"] == pytest.approx(0.25, abs=3e-3)
+    lines, chosen = margin.report(per_code)
+    assert chosen == 3
+    assert "cal_err = 1" in lines and "margin_mv = 0.00" in lines
+    assert "margin_uncal_mv = 0.00" in lines
+    assert any("no code read back correctly" in line for line in lines)
+
+
+def test_reset_code_that_fails_gives_no_uncalibrated_margin():
+    table, reads, windows = margin_table([0.05] * 8, [0.30] * 8)
+    per_code = margin.analyse(table, reads, windows, 700.0, 1.8)
+    per_code[0]["pass"] = False
+    lines, chosen = margin.report(per_code)
+    assert "margin_uncal_mv = 0.00" in lines
+    assert f"margin_mv = {per_code[chosen]['margin'] * 1e3:.2f}" in lines
+
+
+def test_trim_gain_and_spans_are_reported():
+    lows = [0.05] * 8
+    trips = [0.32, 0.31, 0.30, 0.30, 0.30, 0.30, 0.30, 0.28]
+    table, reads, windows = margin_table(lows, trips)
+    table["vgnd"] += np.interp(table["time"], [0, 9000], [0.0, 0.008])
+    per_code = margin.analyse(table, reads, windows, 700.0, 1.8)
+    lines, chosen = margin.report(per_code)
+    figures = dict(line.split(" = ") for line in lines if " = " in line and not line.startswith("*"))
+    # code 0: low side 0.32 - 0.05; code 3: 0.30 - 0.05
+    assert float(figures["cal_gain_mv"]) == pytest.approx(-20.0, abs=3)
+    assert float(figures["trip_span_mv"]) == pytest.approx(40.0, abs=3)
+    assert float(figures["vgnd_span_mv"]) == pytest.approx(6.2, abs=0.5)
+
+
+def test_vgnd_peak_and_worst_case_flag_of_each_read():
+    table, reads, windows = margin_table([0.05] * 8, [0.30] * 8)
+    time = table["time"]
+    table["vgnd"] += np.where((time > 3200) & (time < 3210), 0.015, 0.0)
+    table["dl0"][(time > 5600) & (time < 6000)] = 0.0
+    per_code = margin.analyse_reads(table, reads, 1.8)
+    assert per_code[2]["vgnd_peak"] == pytest.approx(0.015)
+    assert per_code[1]["vgnd_peak"] == 0.0
+    assert [f["others_read_1"] for f in per_code] == [True] * 4 + [False] + [True] * 3
+    lines, _ = margin.search_report(per_code)
+    assert "vgnd_peak_code2_mv = 15.00" in lines
+    assert any(line.startswith("* code 4: the six other buffers") for line in lines)
+    assert "passing_set = 255" in lines and "code = 3" in lines
+
+
+def test_search_deck_needs_no_ramps(tmp_path):
+    deck = tmp_path / "search.sp"
+    deck.write_text("* t\n*@ reads 1 2 3 4 5 6 7 8\n")
+    assert margin.deck_marks(deck, ramps_needed=False)[1] is None
+    with pytest.raises(MeasureError, match="ramps"):
+        margin.deck_marks(deck)
+    deck.write_text("* t\n*@ reads 1 2 x 4 5 6 7 8\n")
+    with pytest.raises(MeasureError, match="garbled"):
+        margin.deck_marks(deck, ramps_needed=False)
 
 
 def test_margin_deck_marks_missing(tmp_path):

@@ -461,34 +461,53 @@ def array_bench(name="array.sp", code="code"):
 # Margin bench
 # ------------------------------------------------------------------------------
 
-def margin_bench():
-    """Two columns with opposite data on one generator, codes 0 to 7."""
-    lines = banner("margin.sp", "sensing margin at every trim code")
+CLONES = 3
+LEAKER = ("sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 "
+          "ad=0.1218 as=0.1218 pd=1.42 ps=1.42")
+
+
+def margin_bench(search=False):
+    """Two columns with opposite data on one generator, codes 0 to 7. The
+    search variant stops after the reads, for the trim search alone."""
+    name = "search.sp" if search else "margin.sp"
+    title = "trim search: codes 0 to 7 read once" if search else "sensing margin at every trim code"
+    lines = banner(name, title)
     lines += [
         "* Row 0 holds 0 in column 0 (its bitline stays high) and 1 in column 1",
         "* (its bitline falls); the 128 idle cells of each column hold the",
-        "* opposite data. Six more read buffers load the generator, three on each",
-        "* bitline. Row 0 is read at codes 0 to 7, one a cycle, the code changing",
-        "* at each rising edge as the state machine changes it. Then CLK stays",
-        "* high with EN low, and a 2 um nfet_01v8 fixture on each bitline ramps",
-        "* both up and down once for each code; the mean of the two crossings of",
-        "* each buffer is its static trip point.",
-        "",
+        "* opposite data. The six other buffers of the generator read 1 in the",
+        "* same cycles, the worst case for column 0 that reads 0: they sit in",
+        "* pairs on three clones of column 1's read bitline, each with a cell",
+        "* storing 1 on row 0 and 128 replica leakers as its idle cells (one",
+        "* more buffer gate than a column carries). Row 0 is read at codes 0",
+        "* to 7, one a cycle, the code changing at each rising edge as the state",
+        "* machine changes it. Address, WE and EN come from the node's VDD",
+        "* domain through the macro's level shifters.",
     ]
+    if not search:
+        lines += [
+            "* Then CLK stays high with EN low, and a 2 um nfet_01v8 fixture on",
+            "* each bitline ramps both up and down once for each code; the mean",
+            "* of the two crossings of each buffer is its static trip point.",
+        ]
+    lines.append("")
     lines += supplies()
     lines.append("")
     read_edges = [CYCLE_NS * (index + 1) for index in range(8)]
     ramp_start = read_edges[-1] + CYCLE_NS
     ramp_windows = [ramp_start + 200 + RAMP_PITCH_NS * code for code in range(8)]
     hold = ramp_windows[-1] + RAMP_PITCH_NS
-    # CLK stays high through the ramps
-    lines += clock_source(read_edges + [ramp_start], last_fall=hold)
+    if search:
+        lines += clock_source(read_edges)
+    else:
+        # CLK stays high through the ramps
+        lines += clock_source(read_edges + [ramp_start], last_fall=hold)
     lines.append("")
-    lines.append("* node inputs: read row 0 every cycle; EN low for the ramps")
+    lines.append("* node inputs at VDD: read row 0 every cycle; EN low for the ramps")
     for index in range(7):
-        lines += static_source(f"A{index}", f"AH{index}", "0")
-    lines += static_source("WE", "WEH", "0")
-    lines += digital_source("EN", "ENH", [(0, 1), (read_edges[-1] + INPUT_DELAY_NS, 0)], "{vddh}")
+        lines += static_source(f"A{index}", f"A{index}", "0")
+    lines += static_source("WE", "WE", "0")
+    lines += digital_source("EN", "EN", [(0, 1), (read_edges[-1] + INPUT_DELAY_NS, 0)], "{vdd}")
     for pin in ("PWR_ON_WEAK", "PWR_ON"):
         lines += static_source(pin, pin, "{vddh}")
     for pin in ("CAL", "CAL_WE", "CAL_D"):
@@ -499,11 +518,17 @@ def margin_bench():
         changes = [(0, 0)]
         for code in range(8):
             changes.append((read_edges[code] + 1, (code >> bit) & 1))
-        for code in range(8):
-            changes.append((ramp_windows[code] - 100, (code >> bit) & 1))
+        if not search:
+            for code in range(8):
+                changes.append((ramp_windows[code] - 100, (code >> bit) & 1))
         lines += digital_source(f"C{bit}", f"C{bit}", changes, "{vddh}")
     lines.append("")
     lines.append("XCK CLK VSS VSS VDDH VDDH CLKI sky130_fd_sc_hd__clkbuf_4")
+    lines.append("* input level shifters")
+    for index in range(7):
+        lines.append(f"XLSA{index} A{index} AH{index} VDD VDDH VSS etaram_ls")
+    lines.append("XLSW WE WEH VDD VDDH VSS etaram_ls")
+    lines.append("XLSE EN ENH VDD VDDH VSS etaram_ls")
     lines.append(ctrl_line())
     lines.append("")
     lines.append("* row 0 from a real predecoder; the idle rows share one driver held off")
@@ -514,9 +539,9 @@ def margin_bench():
         lines.append(f"CL{key} {key} VSS {round(31 * ROW_INPUT_FF, 1)}f")
     lines.append(f"CWR0 RWL0 VSS {WORDLINE_WIRE_FF}f")
     lines.append(f"CWW0 WWL0 VSS {WORDLINE_WIRE_FF}f")
-    lines.append("* the other 14 cells of row 0, as gate load")
-    lines.append(f"CGR0 RWL0 VSS {14 * 2.4}f")
-    lines.append(f"CGW0 WWL0 VSS {14 * 1.2}f")
+    lines.append(f"* the other {COLUMNS - 2 - CLONES} cells of row 0, as gate load")
+    lines.append(f"CGR0 RWL0 VSS {round((COLUMNS - 2 - CLONES) * 2.4, 1)}f")
+    lines.append(f"CGW0 WWL0 VSS {round((COLUMNS - 2 - CLONES) * 1.2, 1)}f")
     lines.append("")
     lines.append("* cells")
     ics = []
@@ -529,11 +554,20 @@ def margin_bench():
         for line in ("RBL", "WBL", "WBLB"):
             lines.append(f"CW{line}{column} {line}{column} VSS {BITLINE_WIRE_FF}f")
     lines.append("")
-    lines.append("* periphery of the two columns")
-    others = " ".join(f"RBLX{c}" for c in range(2, COLUMNS))
-    lines.append(f"XPRE PRE_B RBL0 RBL1 {others} VDDP etaram_precharge")
-    for c in range(2, COLUMNS):
-        lines.append(f"CRBLX{c} RBLX{c} VSS 100f")
+    lines.append("* clones of column 1's read bitline; their write bitlines are column 1's")
+    for clone in range(CLONES):
+        lines.append(f"XRC{clone} WWL0 RWL0 WBL1 WBLB1 RBLC{clone} VDD VDDP VSS etaram_cell")
+        ics.append((f"XRC{clone}", 1))
+        for index in range(ROWS):
+            lines.append(f"XLC{clone}_{index} VDDP VSS RBLC{clone} VSS {LEAKER}")
+        lines.append(f"CWRBLC{clone} RBLC{clone} VSS {BITLINE_WIRE_FF}f")
+    lines.append("")
+    lines.append("* periphery of the two columns and the clones")
+    used = ["RBL0", "RBL1"] + [f"RBLC{clone}" for clone in range(CLONES)]
+    others = [f"RBLX{c}" for c in range(len(used), COLUMNS)]
+    lines.append(f"XPRE PRE_B {' '.join(used + others)} VDDP etaram_precharge")
+    for other in others:
+        lines.append(f"C{other} {other} VSS 100f")
     lines.append("XVG VGND C0 C1 C2 VDDP VDDH VSS etaram_vgnd")
     for column in range(2):
         lines.append(rbuf(column, "VGND", f"DOUT{column}", f"QCAL{column}"))
@@ -543,21 +577,21 @@ def margin_bench():
         lines.append(wdrv(column, f"DIN{column}"))
         lines += static_source(f"DIN{column}", f"DIN{column}", "{vdd}")
     for extra in range(6):
-        column = extra % 2
-        lines.append(f"XRL{extra} RBL{column} VGND LATO LATOB LATC LATCB DL{extra} QL{extra} "
+        lines.append(f"XRL{extra} RBLC{extra // 2} VGND LATO LATOB LATC LATCB DL{extra} QL{extra} "
                      "VDDP VSS etaram_rbuf")
         lines.append(f"CDL{extra} DL{extra} VSS 10f")
-    lines.append("")
-    lines.append("* trip fixture, off until the ramps")
-    fixture_on = ramp_start + 100
-    lines += digital_source("FX", "FX", [(0, 0), (fixture_on, 1)], "{vddh}")
-    ramps = ["0 0"]
-    for window in ramp_windows:
-        ramps += [f"{window}n 0", f"{window + RAMP_NS // 2}n {{vdd}}", f"{window + RAMP_NS}n 0"]
-    lines.append("VSW SW 0 pwl(" + " ".join(ramps) + ")")
-    for column in range(2):
-        lines.append(f"XFX{column} RBL{column} FX SW VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 "
-                     "ad=0.58 as=0.58 pd=4.58 ps=4.58")
+    if not search:
+        lines.append("")
+        lines.append("* trip fixture, off until the ramps")
+        fixture_on = ramp_start + 100
+        lines += digital_source("FX", "FX", [(0, 0), (fixture_on, 1)], "{vddh}")
+        ramps = ["0 0"]
+        for window in ramp_windows:
+            ramps += [f"{window}n 0", f"{window + RAMP_NS // 2}n {{vdd}}", f"{window + RAMP_NS}n 0"]
+        lines.append("VSW SW 0 pwl(" + " ".join(ramps) + ")")
+        for column in range(2):
+            lines.append(f"XFX{column} RBL{column} FX SW VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 "
+                         "ad=0.58 as=0.58 pd=4.58 ps=4.58")
     lines.append("")
     lines.append("* stored data")
     lines.append(".ic v(vdd)={vdd} v(vddh)={vddh} v(vddp)={vdd}")
@@ -565,11 +599,15 @@ def margin_bench():
         lines.append(cell_ic(name, bit))
     lines.append("")
     lines.append(f"*@ reads {' '.join(str(edge) for edge in read_edges)}")
-    lines.append(f"*@ ramps {' '.join(str(window) for window in ramp_windows)} {RAMP_NS}")
+    if not search:
+        lines.append(f"*@ ramps {' '.join(str(window) for window in ramp_windows)} {RAMP_NS}")
     lines.append("")
     signals = ["v(clk)", "v(rbl0)", "v(rbl1)", "v(vgnd)", "v(xrb0.x)", "v(xrb1.x)",
-               "v(dout0)", "v(dout1)", "v(vddp)", "v(sw)"]
-    lines += tran_control(ramp_windows[-1] + RAMP_PITCH_NS, "margin_tran.txt", signals, tmax_ns=50)
+               "v(dout0)", "v(dout1)", "v(vddp)", "v(dl0)"]
+    if not search:
+        signals.append("v(sw)")
+    stop = read_edges[-1] + CYCLE_NS if search else ramp_windows[-1] + RAMP_PITCH_NS
+    lines += tran_control(stop, f"{name.removesuffix('.sp')}_tran.txt", signals, tmax_ns=50)
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -833,6 +871,7 @@ def outputs():
         "cells/etaram_array.spice": array_netlist(),
         "cells/etaram.spice": macro_netlist(),
         "benches/margin.sp": margin_bench(),
+        "benches/search.sp": margin_bench(search=True),
         "benches/array.sp": array_bench(),
         "benches/leakage_core.sp": leakage_core_bench(),
         "benches/power_core.sp": power_core_bench(),

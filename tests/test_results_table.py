@@ -1,0 +1,51 @@
+# ==============================================================================
+# test_results_table.py     README results table from sign-off tables
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import results_table  # noqa: E402
+
+TABLE = """\
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Read access | at most 350 | 188.8 | ns | fs_cold | 19.1 | 188.8 | met after extraction |
+| Sensing margin | at least 50 | 172.6 | mV | fs_cold | 172.6 | 172.6 | met on the schematic |
+"""
+
+
+def folder_with(tmp_path, text, name="etaram"):
+    spec = tmp_path / name / "spec"
+    spec.mkdir(parents=True)
+    (spec / "table.md").write_text(text)
+    return tmp_path / name
+
+
+def test_rows_keep_their_figures_and_sources(tmp_path):
+    table = results_table.render([folder_with(tmp_path, TABLE)], "CI run")
+    lines = table.splitlines()
+    assert lines[2] == ("| etaram | Read access | at most 350 | 188.8 ns (fs_cold), range 19.1 to 188.8 | "
+                        "met after extraction | extracted | CI run |")
+    assert lines[3].endswith("| 172.6 mV (fs_cold) | met on the schematic | schematic | CI run |")
+
+
+def test_missing_or_garbled_table_fails(tmp_path):
+    with pytest.raises(results_table.TableError, match="no such file"):
+        results_table.render([tmp_path / "absent"], "run")
+    garbled = TABLE.replace("| Read access | at most 350 |", "| Read access |")
+    with pytest.raises(results_table.TableError, match="expected 8 cells"):
+        results_table.render([folder_with(tmp_path, garbled)], "run")
+
+
+def test_block_between_markers_is_replaced_and_markers_are_required():
+    text = f"intro\n{results_table.BEGIN}\nold\n{results_table.END}\nafter\n"
+    assert results_table.replace_block(text, "new") == (
+        f"intro\n{results_table.BEGIN}\nnew\n{results_table.END}\nafter\n")
+    with pytest.raises(results_table.TableError, match="markers"):
+        results_table.replace_block("no markers here", "new")
