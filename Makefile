@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS    ?= 5
 STAMP   := build/.deps
 
-.PHONY: all deps netlists cosim tables array test signoff pending clean
+.PHONY: all deps netlists cosim tables array test signoff pending crossings clean
 
 all: test
 
@@ -48,6 +48,10 @@ signoff: deps netlists cosim
 
 pending:
 	@cat signoff/pending
+
+# Crossing corners, once and outside CI; doc/crossings.rst records the results
+crossings: deps netlists cosim
+	signoff run -j $(JOBS) --only spec --out build/crossings crossings/etaram_crossings.toml
 
 clean:
 	rm -rf build

@@ -401,13 +401,20 @@ def array_cycles(rows):
     return cycles
 
 
-def array_bench(name="array.sp", code="code"):
+def array_bench(name="array.sp", exercised=16):
+    """The 16 x 16 block; the crossing variant exercises only the first
+    `exercised` rows with the same sequence, to stay short."""
     rows = list(range(16))
     idle = ROWS - len(rows)
-    cycles = array_cycles(rows)
-    lines = banner(name, "16 x 16 block, checkerboard and complement")
-    lines += [
-        "* Rows 0 to 15 are written with a checkerboard and read back, then with",
+    cycles = array_cycles(rows[:exercised])
+    if exercised == len(rows):
+        lines = banner(name, "16 x 16 block, checkerboard and complement")
+        first = ["* Rows 0 to 15 are written with a checkerboard and read back, then with"]
+    else:
+        lines = banner(name, f"16 x 16 block, {exercised} rows exercised, for crossings")
+        first = [f"* Rows 0 to {exercised - 1} of the 16 x 16 block are written with a checkerboard",
+                 "* and read back, then with"]
+    lines += first + [
         "* its complement. Adjacent rows get opposite data back to back, and the",
         "* inputs change 100 ns after each rising edge. A read, an idle cycle, a",
         "* write and a read follow, and DOUT is checked in every cycle. Last, rows",
@@ -433,7 +440,7 @@ def array_bench(name="array.sp", code="code"):
         lines += static_source(pin, pin, "0")
     for group in ("A", "B"):
         for bit in range(3):
-            level = f"{{vddh * (floor({code} / {2 ** bit}) - 2 * floor({code} / {2 ** (bit + 1)}))}}"
+            level = f"{{vddh * (floor(code / {2 ** bit}) - 2 * floor(code / {2 ** (bit + 1)}))}}"
             lines += static_source(f"CODE_{group}{bit}", f"CODE_{group}{bit}", level)
     lines.append("")
     lines += reduced_core(rows, idle, "pins")
@@ -873,6 +880,7 @@ def outputs():
         "benches/margin.sp": margin_bench(),
         "benches/search.sp": margin_bench(search=True),
         "benches/array.sp": array_bench(),
+        "benches/crossing.sp": array_bench("crossing.sp", exercised=6),
         "benches/leakage_core.sp": leakage_core_bench(),
         "benches/power_core.sp": power_core_bench(),
         "benches/idle_rows.sp": rows_bench(),
