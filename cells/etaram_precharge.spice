@@ -4,7 +4,7 @@
 * PRE_B swings to VDDH, so an idle device is off by more than 1 V.
 
 .subckt etaram_precharge PRE_B RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9
-+ RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 VDDP
++ RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 VDDP VSS
 
 XP0  RBL0  PRE_B VDDP VDDP sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.27 uA at ss_cold, 100 fF in 50 ns
 XP1  RBL1  PRE_B VDDP VDDP sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XP0

@@ -169,8 +169,4 @@ XS7T VGND C2 S7A VSS sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.12
 XS7M S7A  VDDP S7B VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ quarter M8
 XS7B S7B  VDDH VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as M9
 
-* wire estimate until the core is drawn: a bitline-long replica and the
-* VGND strap to eight read buffers
-CW VGND VSS 55f
-
 .ends etaram_vgnd

@@ -155,7 +155,7 @@ def macro_netlist():
                    + bus("RBL", COLUMNS) + " VDD VDDP VSS")
     lines.append("XARR " + array_ports + " etaram_array")
     lines.append("")
-    lines.append("XPRE PRE_B " + bus("RBL", COLUMNS) + " VDDP etaram_precharge")
+    lines.append("XPRE PRE_B " + bus("RBL", COLUMNS) + " VDDP VSS etaram_precharge")
     lines.append("XVGA VGNDA CODE_A0 CODE_A1 CODE_A2 VDDP VDDH VSS etaram_vgnd")
     lines.append("XVGB VGNDB CODE_B0 CODE_B1 CODE_B2 VDDP VDDH VSS etaram_vgnd")
     lines.append("")
@@ -332,7 +332,7 @@ def reduced_core(rows, idle_rows, codes_from):
             lines.append(f"CW{line}{column} {line}{column} VSS {round(BITLINE_WIRE_FF + extra, 1)}f")
     lines.append("")
     lines.append("* column periphery")
-    lines.append("XPRE PRE_B " + bus("RBL", COLUMNS) + " VDDP etaram_precharge")
+    lines.append("XPRE PRE_B " + bus("RBL", COLUMNS) + " VDDP VSS etaram_precharge")
     lines.append("XVGA VGNDA CODE_A0 CODE_A1 CODE_A2 VDDP VDDH VSS etaram_vgnd")
     lines.append("XVGB VGNDB CODE_B0 CODE_B1 CODE_B2 VDDP VDDH VSS etaram_vgnd")
     for column in range(COLUMNS):
@@ -531,7 +531,7 @@ def margin_bench():
     lines.append("")
     lines.append("* periphery of the two columns")
     others = " ".join(f"RBLX{c}" for c in range(2, COLUMNS))
-    lines.append(f"XPRE PRE_B RBL0 RBL1 {others} VDDP etaram_precharge")
+    lines.append(f"XPRE PRE_B RBL0 RBL1 {others} VDDP VSS etaram_precharge")
     for c in range(2, COLUMNS):
         lines.append(f"CRBLX{c} RBLX{c} VSS 100f")
     lines.append("XVG VGND C0 C1 C2 VDDP VDDH VSS etaram_vgnd")
