@@ -2,10 +2,11 @@
 # ==============================================================================
 # draw_core.py                 drawn core: precharge, read buffer, VGND
 # ==============================================================================
-"""Draws the leaf blocks of the Etaram core in gdstk.
+"""Draws the leaf blocks of the Etaram core in gdstk, and generates the
+pictures doc/layout_{cell}.png from the same GDS.
 
-    python3 layout/draw_core.py            write build/gds/{cell}.gds
-    python3 layout/draw_core.py --png DIR  also write DIR/layout_{cell}.png
+    python3 layout/draw_core.py              write build/gds/{cell}.gds
+    python3 layout/draw_core.py --png doc    also write doc/layout_{cell}.png
 """
 
 import argparse
@@ -604,6 +605,46 @@ DRAWERS = {
 }
 
 
+PICTURE_LAYERS = [
+    ("nwell", "#e0d8a0"), ("diff", "#6ab04c"), ("tap", "#2e7d32"), ("poly", "#c0392b"),
+    ("li", "#8e44ad"), ("met1", "#2980b9"), ("met2", "#e67e22"),
+]
+
+
+def picture(path, folder):
+    """Render the GDS at path to folder/layout_{cell}.png."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.patches import Polygon
+
+    library = gdstk.read_gds(str(path))
+    cell = library.top_level()[0]
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    scale = 7.0 / max(x1 - x0, y1 - y0)
+    figure, axes = plt.subplots(figsize=(max(2.0, (x1 - x0) * scale + 0.4),
+                                         max(1.5, (y1 - y0) * scale + 0.6)), dpi=110)
+    for name, colour in PICTURE_LAYERS:
+        number, kind = LAYERS[name]
+        for polygon in cell.get_polygons(layer=number, datatype=kind):
+            axes.add_patch(Polygon(polygon.points, closed=True, facecolor=colour,
+                                   edgecolor=colour, alpha=0.45, linewidth=0.3))
+    for label in cell.get_labels():
+        if (label.layer, label.texttype) in LABELS.values():
+            axes.text(*label.origin, label.text, fontsize=5, ha="center", va="center")
+    axes.set_xlim(x0 - 0.2, x1 + 0.2)
+    axes.set_ylim(y0 - 0.2, y1 + 0.2)
+    axes.set_aspect("equal")
+    axes.set_xlabel("um", fontsize=7)
+    axes.tick_params(labelsize=6)
+    axes.set_title(f"{cell.name}, {x1 - x0:.2f} x {y1 - y0:.2f} um", fontsize=8)
+    figure.tight_layout()
+    target = Path(folder) / f"layout_{cell.name}.png"
+    figure.savefig(target)
+    plt.close(figure)
+    return target
+
+
 def write(block, folder):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(block.cell)
@@ -624,7 +665,9 @@ def main(argv=None):
         block = DRAWERS[name]()
         path = write(block, folder)
         x0, y0, x1, y1 = block.bounds()
-        print(f"{name}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
+        print(f"{name}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {path}")
+        if args.png:
+            print(f"  picture {picture(path, args.png)}")
     return 0
 
 
