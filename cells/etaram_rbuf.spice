@@ -7,29 +7,29 @@
 .subckt etaram_rbuf RBL VGND LATO LATOB LATC LATCB DOUT QCAL VDDP VSS
 
 * read inverter, source on VGND
-XIP X RBL VDDP VDDP sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 250 nA at ss_cold charges X and the latch in time; trip 40 mV above mid-swing there
-XIN X RBL VGND VSS  sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for RSCE, same area as the pfet for matching
+XIP X RBL VDDP VDDP sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.5 ad=0.2394 as=0.6594 pd=2.25 ps=3.25 $ 250 nA at ss_cold charges X and the latch in time; trip 40 mV above mid-swing there
+XIN X RBL VGND VSS  sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1   ad=0.1197 as=0.1197 pd=1.41 ps=1.41 $ long for RSCE, same area as the pfet for matching
 
 * output latch, open during a read, closed from the falling edge
-XOT X   LATO  L   VSS  sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass gate, 1 V overdrive
-XO1P LB L   VDDP VDDP  sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum lvt pfet
-XO1N LB L   VSS  VSS   sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ RSCE, matches the pfet at ss_cold
-XO2P LF LB  VDDP VDDP  sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
-XO2N LF LB  VSS  VSS   sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
-XOF LF  LATOB L   VSS  sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ feedback gate
+XOT X   LATO  L   VSS  sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41 $ pass gate, 1 V overdrive
+XO1P LB L   VDDP VDDP  sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1197 as=0.1827 pd=1.41 ps=1.71 $ minimum lvt pfet
+XO1N LB L   VSS  VSS   sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5  ad=0.1197 as=0.1197 pd=1.41 ps=1.41 $ RSCE, matches the pfet at ss_cold
+XO2P LF LB  VDDP VDDP  sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1197 as=0.1827 pd=1.41 ps=1.71 $ keeper
+XO2N LF LB  VSS  VSS   sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5  ad=0.1197 as=0.1197 pd=1.41 ps=1.41 $ keeper
+XOF LF  LATOB L   VSS  sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41 $ feedback gate
 
 * DOUT driver
-XD1P DOUT LB VDDP VDDP sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the pin load
-XD1N DOUT LB VSS  VSS  sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.5  ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the pin load
+XD1P DOUT LB VDDP VDDP sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 ad=0.2394 as=0.3654 pd=2.25 ps=2.55 $ drives the pin load
+XD1N DOUT LB VSS  VSS  sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.5  ad=0.2394 as=0.2394 pd=2.25 ps=2.25 $ drives the pin load
 
 * calibration latch, transparent while CLK is low in calibration
-XCT L   LATC  C   VSS  sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass gate
-XC1P CB C   VDDP VDDP  sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum lvt pfet
-XC1N CB C   VSS  VSS   sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ RSCE
-XC2P CF CB  VDDP VDDP  sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
-XC2N CF CB  VSS  VSS   sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
-XCF CF  LATCB C   VSS  sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ feedback gate
-XQ1P QCAL CB VDDP VDDP sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the level shifter input
-XQ1N QCAL CB VSS  VSS  sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the level shifter input
+XCT L   LATC  C   VSS  sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41 $ pass gate
+XC1P CB C   VDDP VDDP  sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1197 as=0.1827 pd=1.41 ps=1.71 $ minimum lvt pfet
+XC1N CB C   VSS  VSS   sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5  ad=0.1197 as=0.1197 pd=1.41 ps=1.41 $ RSCE
+XC2P CF CB  VDDP VDDP  sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1197 as=0.1827 pd=1.41 ps=1.71 $ keeper
+XC2N CF CB  VSS  VSS   sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5  ad=0.1197 as=0.1197 pd=1.41 ps=1.41 $ keeper
+XCF CF  LATCB C   VSS  sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41 $ feedback gate
+XQ1P QCAL CB VDDP VDDP sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1197 as=0.1827 pd=1.41 ps=1.71 $ drives the level shifter input
+XQ1N QCAL CB VSS  VSS  sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5  ad=0.1197 as=0.1197 pd=1.41 ps=1.41 $ drives the level shifter input
 
 .ends etaram_rbuf

@@ -285,9 +285,8 @@ STACK_REGIONS = [END, INNER, MIXED, END]        # VSS, SB, SA, VGND
 STACK_CODES = ["VDDH", "C0", "C1", "C1", "C2", "C2", "C2", "C2"]
 
 
-def vss_end(block, island_x, outer_x, contacts, rail_x):
-    """Tie a dummy's contacts (y list) to an li column at outer_x and the VSS
-    rail, through a substrate tap."""
+def tie_dummy(block, island_x, outer_x, contacts):
+    """Join a dummy's contacts (a list of y) to an li column at outer_x."""
     for y in contacts:
         block.rect("li", min(island_x, outer_x) - CUT / 2, y - CUT / 2,
                    max(island_x, outer_x) + CUT / 2, y + CUT / 2)
@@ -301,7 +300,6 @@ def draw_vgnd():
     row_width = LEAK_PITCH * (islands - 1) + LEAK_W
     left_tap = -0.95
     right_tap = row_width + 0.95
-    left_edge, right_edge = left_tap - 0.45, right_tap + 0.45
     vgnd_rail_x = LEAK_W / 2
     vddp_rail_x = LEAK_PITCH * (islands - 1) + LEAK_W / 2
     straps = {"VDDP": [], "VGND": []}
@@ -319,9 +317,9 @@ def draw_vgnd():
                 block.mcon(x + LEAK_W / 2, drain, pad=False)
                 block.mcon(x + LEAK_W / 2, source, pad=False)
         block.rect("poly", -0.33, gate[0], row_width + 0.33, gate[1])
-        for outer, island in ((-0.33, LEAK_W / 2), (row_width + 0.33, vddp_rail_x)):
+        for outer, island in ((-0.33, LEAK_W / 2), (row_width + 0.33, row_width - LEAK_W / 2)):
             block.poly_contact(outer, (gate[0] + gate[1]) / 2)
-            vss_end(block, island, outer, [source, drain], None)
+            tie_dummy(block, island, outer, [source, drain])
             vss_li.append((outer, source, drain))
         block.rect("met1", LEAK_PITCH + LEAK_W / 2 - 0.145, drain - 0.145,
                    vddp_rail_x + 0.16, drain + 0.145)
@@ -392,8 +390,8 @@ def draw_vgnd():
         for start, stop in spans:
             block.rect("poly", edge, start, bar, stop)
         block.rect("poly", bar - 0.075, b0, bar + 0.075, t1)
-        block.poly_contact(bar, (sb_y + sa_y) / 2 if False else (m0 + m1) / 2)
-        vss_end(block, x + LEAK_W / 2, bar, [vss_y, sb_y, sa_y, top_y], None)
+        block.poly_contact(bar, (m0 + m1) / 2)
+        tie_dummy(block, x + LEAK_W / 2, bar, [vss_y, sb_y, sa_y, top_y])
         block.mcon(x + LEAK_W / 2, vss_y, pad=False)
 
     # stack implants and thresholds; the switch is a standard-threshold device
@@ -451,6 +449,8 @@ TRACKS = {"X": 0, "LF": 0, "CF": 0, "DOUT": 0, "QCAL": 0,
 PINNED = {"RBL", "DOUT", "QCAL"}
 PROBED = {"X"}           # inner nets that benches probe keep their names
 COLUMN_SPACE = 0.6     # drain contact of one column to source contact of the next
+ISLAND_SPACE = COLUMN_SPACE - END
+EDGE = 0.35            # dummy diffusion to the cell edge, more than half of 0.27
 
 
 def draw_rbuf():
@@ -486,18 +486,18 @@ def draw_rbuf():
                 block.rect("npc", centre - 0.235, pad_y, centre + 0.235, p_bottom - 0.32)
                 block.rect("li", source - CUT / 2, rail_top - 0.2, drain + CUT / 2, pad_y + 0.165)
 
-    def width_of(device):
+    def length_of(device):
         return 0.0 if device is None else device[1]
 
-    # columns, left to right
+    # columns, left to right, between two dummies
     x = 0.9
-    first = max(width_of(RBUF_COLUMNS[0][1]), RBUF_COLUMNS[0][2][1])
-    left_dummy = x - 0.145 - COLUMN_SPACE + 0.29 - 2 * END - first
+    first = max(length_of(RBUF_COLUMNS[0][1]), RBUF_COLUMNS[0][2][1])
+    left_dummy = x - END / 2 - ISLAND_SPACE - 2 * END - first
     dummy(left_dummy, RBUF_COLUMNS[0][1], RBUF_COLUMNS[0][2])
-    left_end = left_dummy - 0.35
+    left_end = left_dummy - EDGE
     connections = {}
     for name, pdev, ndev, gate, drain, source in RBUF_COLUMNS:
-        lmax = max(width_of(pdev), ndev[1])
+        lmax = max(length_of(pdev), ndev[1])
         x_s = x
         xc = x_s + 0.14 + lmax / 2
         x_d = xc + lmax / 2 + 0.14
@@ -508,15 +508,15 @@ def draw_rbuf():
                 continue
             width, length = device
             y = p_bottom if rail == "p" else n_top - width
-            offset = (lmax - length) / 2
+            # shorter gates keep a minimum drain, so X and the latch nodes
+            # carry no extra junction
             block.strip(start, y, width, [length], "x",
-                        regions=[regions[0] + offset, regions[1] + offset])
+                        regions=[regions[0] + lmax - length, regions[1]])
         if pdev is not None:
             # gate line, contact on the source side, drain li through the channel
-            block.rect("poly", xc - min(pdev[1], ndev[1]) / 2, n_top, xc + min(pdev[1], ndev[1]) / 2,
-                       p_bottom)
+            shorter = min(pdev[1], ndev[1])
+            block.rect("poly", xc + lmax / 2 - shorter, n_top, xc + lmax / 2, p_bottom)
             x_g = x_d - 0.36
-            block.rect("poly", x_g, gate_y - 0.075, xc, gate_y + 0.075)
             block.poly_contact(x_g, gate_y)
             connections.setdefault(gate, []).append((x_g, gate_y))
             block.rect("li", x_d - CUT / 2, n_top - ndev[0] / 2, x_d + CUT / 2, p_bottom + pdev[0] / 2)
@@ -544,9 +544,10 @@ def draw_rbuf():
                            track_y[TRACKS[node]] + 0.085)
                 connections.setdefault(node, []).append((position, None))
         x = x_d + COLUMN_SPACE
-    last = max(width_of(RBUF_COLUMNS[-1][1]), RBUF_COLUMNS[-1][2][1])
-    dummy(x - 0.145, RBUF_COLUMNS[-1][1], RBUF_COLUMNS[-1][2])
-    right_end = x - 0.145 + 2 * END + last + 0.35
+    last = max(length_of(RBUF_COLUMNS[-1][1]), RBUF_COLUMNS[-1][2][1])
+    right_dummy = x - END / 2
+    dummy(right_dummy, RBUF_COLUMNS[-1][1], RBUF_COLUMNS[-1][2])
+    right_end = right_dummy + 2 * END + last + EDGE
 
     # tracks
     for net, points in connections.items():
