@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS    ?= 5
 STAMP   := build/.deps
 
-.PHONY: all deps netlists cosim tables array test signoff pending clean
+.PHONY: all deps netlists cosim tables layout pictures array test signoff pending clean
 
 all: test
 
@@ -30,12 +30,20 @@ cosim:
 tables: deps
 	$(PYTHON) tools/device_tables.py
 
+# Drawn core, build/gds/{cell}.gds
+layout: deps
+	$(PYTHON) layout/draw_core.py
+
+# Pictures of the drawn core in doc/
+pictures: deps
+	$(PYTHON) layout/draw_core.py --png doc
+
 # The array bench at the typical corner
-array: deps netlists cosim
+array: deps netlists cosim layout
 	signoff sim signoff/etaram.toml array --corner tt --samples 0
 
 # CI: unit tests, every sign-off configuration, the pending list
-test: deps netlists cosim
+test: deps netlists cosim layout
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run -j $(JOBS) $$config || status=1; \
@@ -43,7 +51,7 @@ test: deps netlists cosim
 	echo "---- signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-signoff: deps netlists cosim
+signoff: deps netlists cosim layout
 	@for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || exit 1; done
 
 pending:

@@ -658,11 +658,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--out", default=str(ROOT / "build" / "gds"))
     parser.add_argument("--png", help="folder for a picture of each block")
-    parser.add_argument("cells", nargs="*", default=list(DRAWERS))
+    parser.add_argument("cells", nargs="*", help=f"any of {', '.join(sorted(DRAWERS))} (default: all)")
     args = parser.parse_args(argv)
+    unknown = set(args.cells) - set(DRAWERS)
+    if unknown:
+        parser.error(f"no drawing for {', '.join(sorted(unknown))}")
     folder = Path(args.out)
     folder.mkdir(parents=True, exist_ok=True)
-    for name in args.cells:
+    for name in args.cells or sorted(DRAWERS):
         block = DRAWERS[name]()
         path = write(block, folder)
         x0, y0, x1, y1 = block.bounds()
