@@ -34,8 +34,7 @@ PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16)}
 CUT = 0.17             # licon and mcon
 VIA = 0.15
 CUT_PITCH = 0.34
-GATE_SPACE = 0.055     # diffusion contact to gate
-END = 0.29             # end source or drain, contact centred 0.14 from the gate
+END = 0.29             # end source or drain, contact 0.055 um from the gate
 INNER = 0.30           # source or drain between two gates of one threshold
 MIXED = 0.64           # between an lvt gate and a standard one (lvtn.3b)
 ENDCAP = 0.13
@@ -119,16 +118,14 @@ class Block:
     # Devices
     # --------------------------------------------------------------------------
 
-    def strip(self, x, y, width, gates, along, regions=None, poly=None):
+    def strip(self, x, y, width, gates, along, regions=None):
         """A diffusion strip of series gates from (x, y), current along x or
         y. gates is a list of lengths; regions the source and drain lengths
         (default END at both ends, INNER between). Draws diffusion, poly and
         contacts; implants, wells and lvtn are drawn by the caller over whole
-        rows. Returns the contact centres and the gate spans along the strip.
-        poly gives the extension of each gate past the strip's sides."""
+        rows. Returns the contact centres and the gate spans along the strip."""
         if regions is None:
             regions = [END] + [INNER] * (len(gates) - 1) + [END]
-        low, high = poly or (ENDCAP, ENDCAP)
         centres, spans, position = [], [], 0.0
         for index, region in enumerate(regions):
             if index == 0:
@@ -151,7 +148,7 @@ class Block:
 
         box("diff", 0, 0, length, width)
         for start, stop in spans:
-            box("poly", start, -low, stop, width + high)
+            box("poly", start, -ENDCAP, stop, width + ENDCAP)
         for centre in centres:
             if along == "x":
                 self.diff_contacts(x + centre, y + width / 2, width, "x")
@@ -571,8 +568,10 @@ def draw_rbuf():
     # rails, taps, implants, thresholds and well
     block.rect("met1", left_end, rail_bottom, right_end, rail_top)
     block.pin("met1", "VSS", left_end, rail_bottom, right_end, rail_top)
-    block.rect("met2", left_end, rail_bottom + 0.05, right_end, rail_top - 0.05)
-    block.pin("met2", "VGND", left_end, rail_bottom + 0.05, right_end, rail_top - 0.05)
+    # VGND stops short of the cell edges, so buffers of the two groups can
+    # abut; the level above straps each group of eight
+    block.rect("met2", left_end + 0.1, rail_bottom + 0.05, right_end - 0.1, rail_top - 0.05)
+    block.pin("met2", "VGND", left_end + 0.1, rail_bottom + 0.05, right_end - 0.1, rail_top - 0.05)
     marks = block.tap_strip("p", left_end + 0.3, rail_bottom + 0.1, right_end - 0.3,
                             rail_bottom + 0.51, "x")
     for mark in marks:
