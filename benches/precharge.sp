@@ -26,6 +26,8 @@ xsw vddp vddh vdd vss sky130_fd_pr__nfet_01v8 W=24 L=0.15 ad=6.96 as=6.96 pd=48.
 vpre  pre_i_s 0 pwl(0 {vddh} 100n {vddh} 102n 0)
 rpre  pre_i_s pre_i 1k
 xpdrv pre_i vss vss vddh vddh pre_b sky130_fd_sc_hd__buf_8
+
+* 100 um of PRE_B wire at the project's 0.1 fF/um estimate
 cwpre pre_b 0 10f
 
 * ------------------------------------------------------------------------------
