@@ -155,7 +155,7 @@ def macro_netlist():
                    + bus("RBL", COLUMNS) + " VDD VDDP VSS")
     lines.append("XARR " + array_ports + " etaram_array")
     lines.append("")
-    lines.append("XPRE PRE_B " + bus("RBL", COLUMNS) + " VDDP etaram_precharge")
+    lines.append("XPRE PRE_B " + bus("RBL", COLUMNS) + " VDDP VSS etaram_precharge")
     lines.append("XVGA VGNDA CODE_A0 CODE_A1 CODE_A2 VDDP VDDH VSS etaram_vgnd")
     lines.append("XVGB VGNDB CODE_B0 CODE_B1 CODE_B2 VDDP VDDH VSS etaram_vgnd")
     lines.append("")
@@ -332,7 +332,7 @@ def reduced_core(rows, idle_rows, codes_from):
             lines.append(f"CW{line}{column} {line}{column} VSS {round(BITLINE_WIRE_FF + extra, 1)}f")
     lines.append("")
     lines.append("* column periphery")
-    lines.append("XPRE PRE_B " + bus("RBL", COLUMNS) + " VDDP etaram_precharge")
+    lines.append("XPRE PRE_B " + bus("RBL", COLUMNS) + " VDDP VSS etaram_precharge")
     lines.append("XVGA VGNDA CODE_A0 CODE_A1 CODE_A2 VDDP VDDH VSS etaram_vgnd")
     lines.append("XVGB VGNDB CODE_B0 CODE_B1 CODE_B2 VDDP VDDH VSS etaram_vgnd")
     for column in range(COLUMNS):
@@ -572,7 +572,7 @@ def margin_bench(search=False):
     lines.append("* periphery of the two columns and the clones")
     used = ["RBL0", "RBL1"] + [f"RBLC{clone}" for clone in range(CLONES)]
     others = [f"RBLX{c}" for c in range(len(used), COLUMNS)]
-    lines.append(f"XPRE PRE_B {' '.join(used + others)} VDDP etaram_precharge")
+    lines.append(f"XPRE PRE_B {' '.join(used + others)} VDDP VSS etaram_precharge")
     for other in others:
         lines.append(f"C{other} {other} VSS 100f")
     lines.append("XVG VGND C0 C1 C2 VDDP VDDH VSS etaram_vgnd")
