@@ -23,9 +23,14 @@ vvss  vss    0 0
 * power switch on, as in etaram_ctrl
 xsw vddp vddh vdd vss sky130_fd_pr__nfet_01v8 W=24 L=0.15 ad=6.96 as=6.96 pd=48.6 ps=48.6
 
-* VGND held near ground behind 10 kohm in place of its generator
-vvgnd vgnd_s 0 0
-rvgnd vgnd_s vgnd 10k
+* VGND from its generator at code 3, code lines from the state machine
+vc0 c0_s 0 {vddh}
+rc0 c0_s c0 1k
+vc1 c1_s 0 {vddh}
+rc1 c1_s c1 1k
+vc2 c2_s 0 0
+rc2 c2_s c2 1k
+xvg vgnd c0 c1 c2 vddp vddh vss etaram_vgnd
 
 * ------------------------------------------------------------------------------
 * Inputs

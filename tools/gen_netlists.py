@@ -197,6 +197,12 @@ def supplies(vdd="{vdd}"):
     ]
 
 
+def bypass():
+    """Device bypass for the decks judged on bits, access and margins: it
+    moved none of them by more than 0.3 mV or 0.2% (doc/failures.rst, note 7)."""
+    return [".options bypass=1", ""]
+
+
 def frac(low, high, share):
     """Expression for a point part way along an edge between 0 and VDDH."""
     return f"vddh * {share}" if low == "0" else f"vddh * {1 - share}"
@@ -426,6 +432,7 @@ def array_bench(name="array.sp", exercised=16):
         ".param code=3",
         "",
     ]
+    lines += bypass()
     lines += supplies()
     lines.append("")
     source_lines, expectations, edges = schedule_sources(cycles)
@@ -476,9 +483,9 @@ LEAKER = ("sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 "
 def margin_bench(search=False):
     """Two columns with opposite data on one generator, codes 0 to 7. The
     search variant stops after the reads, for the trim search alone."""
-    name = "search.sp" if search else "margin.sp"
+    deck_name = "search.sp" if search else "margin.sp"
     title = "trim search: codes 0 to 7 read once" if search else "sensing margin at every trim code"
-    lines = banner(name, title)
+    lines = banner(deck_name, title)
     lines += [
         "* Row 0 holds 0 in column 0 (its bitline stays high) and 1 in column 1",
         "* (its bitline falls); the 128 idle cells of each column hold the",
@@ -498,6 +505,7 @@ def margin_bench(search=False):
             "* of the two crossings of each buffer is its static trip point.",
         ]
     lines.append("")
+    lines += bypass()
     lines += supplies()
     lines.append("")
     read_edges = [CYCLE_NS * (index + 1) for index in range(8)]
@@ -614,7 +622,7 @@ def margin_bench(search=False):
     if not search:
         signals.append("v(sw)")
     stop = read_edges[-1] + CYCLE_NS if search else ramp_windows[-1] + RAMP_PITCH_NS
-    lines += tran_control(stop, f"{name.removesuffix('.sp')}_tran.txt", signals, tmax_ns=50)
+    lines += tran_control(stop, f"{deck_name.removesuffix('.sp')}_tran.txt", signals, tmax_ns=50)
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
