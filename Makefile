@@ -58,7 +58,7 @@ pending:
 	@cat signoff/pending
 
 # Crossing corners, once and outside CI; doc/crossings.rst records the results
-crossings: deps netlists cosim
+crossings: deps netlists cosim layout
 	signoff run -j $(JOBS) --only spec --out build/crossings crossings/etaram_crossings.toml
 
 clean:

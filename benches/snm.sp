@@ -43,5 +43,6 @@ alter rqb = 1e15
 alter rq = 1e-3
 dc vq 0 $&vret_top 2m
 wrdata snm_low_q.txt v(xcell.qb)
+rusage everything
 .endc
 .end

@@ -68,8 +68,19 @@ tt, with 5.5 Newton iterations a time point and one step in five rejected
 (``rusage`` on its first 4 us). With reltol at 2e-3 it took a third fewer
 iterations, and the margin bench's figures moved by 0.2 mV (sensing margin
 293.09 against 292.88 mV, trip point 313.68 against 313.97 mV at tt), so
-every bench runs at 2e-3. Device bypass saved another quarter but moved the
-trip point by 6 mV, and is not used.
+every bench runs at 2e-3. Device bypass then moved the trip point by 6 mV
+with the first read buffer and was left out.
+
+With the read buffer of note 9 bypass was tried again, one bench at one
+corner with and without it. On the margin bench (drawn core extracted) the
+sensing margin moved from 229.09 to 229.31 mV at tt and from 247.21 to
+247.34 mV at ss_cold, the trip point by under 0.05 mV, for 18 to 24% less
+CPU time. On the array bench at tt (schematic, without the forced points of
+note 8) the error count stayed at 232 and the access time moved from 65.89
+to 66.02 ns, for 24% less. The array, margin, search, crossing and wake
+decks now run with ``bypass=1``. Raising abstol to 1e-11 changed nothing
+and trtol at 10 saved 5% over the first 12 us of the array bench; neither
+is used.
 
 8. Input latches lost their data at a clock edge
 ================================================
@@ -79,11 +90,22 @@ The first array run at tt read row 4 back as 0xaa00 against 0x5555 (12 of
 all nine input latches of etaram_ctrl (sky130_fd_sc_hd__dlxtn_1) fell to 0
 together within one 0.6 ns time step, with their inputs steady at VDDH, so
 that cycle wrote nothing and the next row's data reached row 4 in part. The
-same edge one cycle earlier had passed with the same step sizes. Nothing in
-the latch can do this with a steady input; the solver stepped across the
-latch's internal switching, whose nodes carry only device capacitance. The
-benches' clock sources now carry extra points along and just after each
+benches' clock sources then got extra points along and just after each
 edge, which hold the time step under 0.5 ns there.
+
+Whether this was numerical or a race was then tested on the array bench at
+CI's settings (schematic, reltol 2e-3). With the points it read every bit
+right at tt and fs_cold (access 71.56 and 136.10 ns); without them it got
+232 bits wrong at tt and 16 at fs_cold, and took 29% less CPU time. The
+failing case, tt, was run again over its first 21 us (the writes of all
+sixteen rows and the first four reads, where the first losses showed) at
+reltol 1e-4 with points every 0.1 ns for 6 ns after each edge: every bit
+was right, so the loss is numerical and not a race between PRE_I and the
+latch inputs. The points stay at the rising edge, where the input latches
+close. With points at the rising edge alone the array bench (drawn core
+extracted, bypass) read every bit right at tt and fs_cold, with access
+79.30 against 78.47 ns at tt and RISE_FS against 147.02 ns at fs_cold, for
+14% less CPU time, so the falling edge has none.
 
 9. Read buffer too slow at ss_cold
 ==================================
@@ -92,10 +114,16 @@ In the CI run of 2026-12-21 the function bench at ss_cold read every word
 as 0, and the margin circuit at ss_cold failed all eight codes although its
 margin was 230 mV: column 1's bitline fell to 38 mV by the strobe, yet the
 read inverter's output had risen only to 0.13 V. Its pfet_01v8_lvt of
-0.42/1 um carries about 40 nA at 0.55 V, ss, 0 C (the tables give 429 nA/um
-at 0.5 um and far less at 1 um), too little to charge the output and the
-output latch's input within the high phase, though enough for the slow
-ramp that gives the static trip point. The planned fix is a pfet of
-0.84/0.5 um, which carries about ten times more at ss_cold and moves the
-trip point at tt by an estimated 20 to 30 mV. It is not applied yet: the
-rows function and read_access at ss_cold stay in ``signoff/pending``.
+0.42/1 um carries 18 nA with its gate at ground at 0.55 V, ss, 0 C (an
+operating point in ``tools/read_inverter_sweep.py``), too little to charge the output
+and the output latch's input within the high phase, though enough for the
+slow ramp that gives the static trip point.
+
+The pfet is now 0.84/0.5 um, 250 nA at ss_cold. DC sweeps of the inverter
+alone (``tools/read_inverter_sweep.py``) put its trip point 19 mV below mid-swing at ss_cold with the old pfet
+and 40 mV above it with the new one, and 120 against 176 mV above it at
+fs_cold, where the pfet is fast. A pfet of 0.42/0.5 um gave 87 nA at
+ss_cold and a trip point only 10 mV lower at fs_cold, so the wider one was
+kept. With it the margin bench (schematic, before the core was drawn) read
+all eight codes right at every corner, with margins from 117.5 mV at
+fs_cold, where the high trip point sets it, to 275.9 mV at sf_hot.

@@ -376,6 +376,7 @@ def tran_control(stop_ns, outfile, signals, tmax_ns=20):
         "save " + " ".join(signals),
         f"tran 1n {stop_ns}n 0 {tmax_ns}n uic",
         f"wrdata {outfile} " + " ".join(signals),
+        "rusage everything",
         ".endc",
     ]
 

@@ -1,0 +1,33 @@
+# ==============================================================================
+# test_cpu_minutes.py       bench CPU minutes from ngspice logs
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import cpu_minutes  # noqa: E402
+
+
+def write(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+
+
+def test_runs_add_up_per_bench_and_silent_runs_are_named(tmp_path):
+    spec = tmp_path / "spec"
+    write(spec / "array" / "tt" / "run.log", "Total elapsed time (seconds) = 1500.0 \n")
+    write(spec / "function" / "tt" / "search" / "run.log", "Total elapsed time (seconds) = 60 \n")
+    write(spec / "function" / "tt" / "array" / "run.log", "Total elapsed time (seconds) = 1440 \n")
+    write(spec / "function" / "tt" / "post.log", "Total elapsed time (seconds) = 9999 \n")
+    write(spec / "snm" / "tt" / "run.log", "ngspice-45 done, and no time line\n")
+    result = cpu_minutes.bench_minutes(spec)
+    assert result["array"] == (25.0, 1, [])
+    assert result["function"] == (25.0, 2, [])
+    assert result["snm"] == (0.0, 0, ["tt/run.log"])
+
+
+def test_missing_folder_fails(tmp_path):
+    assert cpu_minutes.main([str(tmp_path / "absent")]) == 1

@@ -1,0 +1,60 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# cpu_minutes.py            CPU minutes of each bench from a sign-off run
+# ==============================================================================
+"""Sums the time that every ngspice run of a sign-off run printed ('Total
+elapsed time', from `rusage everything` at the end of each deck), bench by
+bench. Each run is one thread on a core of its own, so its elapsed time is
+its CPU time, reading of the models included. Runs whose logs print no time
+are counted and named, never taken as zero.
+
+    python3 tools/cpu_minutes.py build/signoff/etaram
+"""
+
+import re
+import sys
+from pathlib import Path
+
+TIME = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.eE+-]+)", re.M)
+
+
+def bench_minutes(spec_folder):
+    """{bench: (minutes, runs, logs without a time)} for one spec folder."""
+    result = {}
+    for bench in sorted(path for path in Path(spec_folder).iterdir() if path.is_dir()):
+        seconds, runs, silent = 0.0, 0, []
+        for log in sorted(bench.rglob("*.log")):
+            if log.name == "post.log":
+                continue
+            times = TIME.findall(log.read_text(errors="replace"))
+            if times:
+                seconds += sum(float(value) for value in times)
+                runs += 1
+            elif "ngspice" in log.read_text(errors="replace")[:2000].lower() or log.name == "run.log":
+                silent.append(str(log.relative_to(bench)))
+        result[bench.name] = (seconds / 60, runs, silent)
+    return result
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python3 tools/cpu_minutes.py build/signoff/NAME", file=sys.stderr)
+        return 2
+    spec = Path(argv[0]) / "spec"
+    if not spec.is_dir():
+        print(f"cpu_minutes: {spec}: no such folder", file=sys.stderr)
+        return 1
+    total = 0.0
+    print(f"{'bench':<12}{'runs':>6}{'CPU min':>10}")
+    for bench, (minutes, runs, silent) in bench_minutes(spec).items():
+        total += minutes
+        print(f"{bench:<12}{runs:>6}{minutes:>10.2f}")
+        for log in silent:
+            print(f"  no analysis time in {log}")
+    print(f"{'total':<12}{'':>6}{total:>10.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
