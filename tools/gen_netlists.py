@@ -114,6 +114,9 @@ def array_netlist():
     for row in list(range(ROWS)) + ["R"]:
         lines.append(f"CWR{row} RWL{row} VSS {WORDLINE_WIRE_FF}f")
         lines.append(f"CWW{row} WWL{row} VSS {WORDLINE_WIRE_FF}f")
+    rail_wire = round((ROWS + 1) * COLUMNS * CELL_WIDTH_UM * WIRE_FF_PER_UM, 1)
+    lines.append(f"CRAILP VDDP VSS {rail_wire}f")
+    lines.append(f"CRAILV VDD VSS {rail_wire}f")
     lines += ["", ".ends etaram_array", ""]
     return "\n".join(lines)
 
@@ -330,6 +333,12 @@ def reduced_core(rows, idle_rows, codes_from):
         lines.append(cell(f"XCI{index}_0", "WWLI", "RWLI", 0))
     lines.append(f"CWRI RWLI VSS {WORDLINE_WIRE_FF}f")
     lines.append(f"CWWI WWLI VSS {WORDLINE_WIRE_FF}f")
+    lines.append("* cell rails: wire over all 129 x 16 cells, and the junctions of the")
+    lines.append("* cells left out (M10's source on VDDP, both storage pfets' on VDD)")
+    left_out = (ROWS + 1) * COLUMNS - (len(rows) + 1) * COLUMNS - idle_rows
+    rail_wire = (ROWS + 1) * COLUMNS * CELL_WIDTH_UM * WIRE_FF_PER_UM
+    lines.append(f"CRAILP VDDP VSS {round(rail_wire + left_out * DRAIN_FF, 1)}f")
+    lines.append(f"CRAILV VDD VSS {round(rail_wire + left_out * 2 * DRAIN_FF, 1)}f")
     lines.append("* bitline wire, and the junctions of the cells left out of columns 1 to 15")
     absent = round((ROWS - len(rows)) * DRAIN_FF, 1)
     for column in range(COLUMNS):
