@@ -185,11 +185,10 @@ in README section 2.
      - Note 8 forced time points around every clock edge without showing
        whether the lost latch data was numerical or a race.
      - Costs CPU, may hide a race
-     - Array bench with and without the points at tt and fs_cold, then the
-       failing case at reltol 1e-4 with points every 0.1 ns: the latches
-       held, so the loss is numerical. The points stay at the rising edge,
-       where the input latches close; at the falling edge every bit matched
-       without them (note 8).
+     - Array bench with and without the points at tt and fs_cold, then both
+       failing cases at reltol 1e-4 with points every 0.1 ns: the latches
+       held, so the loss is numerical. The points stay at both edges, since
+       with the rising edge's alone fs_cold lost 8 bits (note 8).
      - The recorded runs of note 8.
    * - R3-6
      - At 0.55 to 0.65 V the trim moves VGND by well under a millivolt and
@@ -203,10 +202,11 @@ in README section 2.
    * - R3-7
      - CI took 89.5 minutes and 414 CPU-minutes.
      - Blocks CI time
-     - Device bypass on the array-size, margin and search decks, forced
-       points at the rising edge only, a search deck without ramps for the
+     - Device bypass on the array-size, margin and search decks, a search
+       deck without ramps for the
        function and wake benches, a shorter wake sequence with trtol kept
-       at 7 in the presence of XSPICE devices.
+       at 7 in the presence of XSPICE devices. The forced clock points
+       stay (R3-5).
      - README section 5, from the CI run.
    * - R3-8
      - Eight buffers share a VGND, but only checkerboards were read, so four

@@ -96,16 +96,16 @@ edge, which hold the time step under 0.5 ns there.
 Whether this was numerical or a race was then tested on the array bench at
 CI's settings (schematic, reltol 2e-3). With the points it read every bit
 right at tt and fs_cold (access 71.56 and 136.10 ns); without them it got
-232 bits wrong at tt and 16 at fs_cold, and took 29% less CPU time. The
-failing case, tt, was run again over its first 21 us (the writes of all
-sixteen rows and the first four reads, where the first losses showed) at
-reltol 1e-4 with points every 0.1 ns for 6 ns after each edge: every bit
-was right, so the loss is numerical and not a race between PRE_I and the
-latch inputs. The points stay at the rising edge, where the input latches
-close. With points at the rising edge alone the array bench (drawn core
-extracted, bypass) read every bit right at tt and fs_cold, with access
-79.30 against 78.47 ns at tt and RISE_FS against 147.02 ns at fs_cold, for
-14% less CPU time, so the falling edge has none.
+232 bits wrong at tt and 16 at fs_cold, and took 29% less CPU time. Both
+failing cases were run again at reltol 1e-4 with points every 0.1 ns for
+6 ns after each edge, over the stretch where their first losses showed (tt
+to 21 us, the writes of all sixteen rows and the first four reads; fs_cold
+to 30 us, through the read of row 12): every bit was right, so the loss is
+numerical and not a race between PRE_I and the latch inputs. The points
+therefore stay, at both edges: with points at the rising edge alone the
+array bench (drawn core extracted, bypass) still read every bit right at tt
+(access 79.30 against 78.47 ns) but got 8 bits wrong at fs_cold (row 12 read
+as 0xffff). They cost about 29% of each array-size run.
 
 9. Read buffer too slow at ss_cold
 ==================================
