@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS    ?= 5
 STAMP   := build/.deps
 
-.PHONY: all deps netlists cosim tables array test signoff pending clean
+.PHONY: all deps netlists cosim tables array dr8 test signoff pending clean
 
 all: test
 
@@ -33,6 +33,13 @@ tables: deps
 # The array bench at the typical corner
 array: deps netlists cosim
 	signoff sim signoff/etaram.toml array --corner tt --samples 0
+
+# The wake bench at sf_hot with WAKE two cycles ahead of the rail step, at
+# 20 pF and 100 pF of decoupling, outside CI
+DR8_RUN := signoff sim signoff/etaram.toml wake --corner sf_hot --samples 0
+dr8: deps netlists cosim
+	$(DR8_RUN) --out build/dr8_20p -D "wake_settings=--set wake_lead=2 --set decap=20p"
+	$(DR8_RUN) --out build/dr8_100p -D "wake_settings=--set wake_lead=2 --set decap=100p"
 
 # CI: unit tests, every sign-off configuration, the pending list
 test: deps netlists cosim

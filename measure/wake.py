@@ -9,6 +9,13 @@ The deck marks the start of the rail step ('*@ step EDGE_NS'), the read-back
 ('*@ cycle EDGE_NS read DATA') and the read in the cycle that enters
 retention ('*@ sleep EDGE_NS DATA').
 
+errors adds the wrong DOUT bits of the read-back to the cells whose storage
+nodes no longer hold the bit that the deck's .ic lines start them with. The
+deck samples q and qb of every cell but the replica row twice, after READY
+and at the end of the run, and prints each as a .meas result (q1_xc0_5,
+qb2_xci7_0). A bit is kept when q - qb is at least VDD/2 in its direction,
+and a cell that fails at both samples counts once.
+
 cycles counts the rising CLK edges from the rail step to READY rising, the
 edge that raises READY included. It is printed as 99 when CAL_ERR is high
 at READY or either code differs from the search's code. When READY has not
@@ -32,6 +39,7 @@ ROOT = Path(__file__).resolve().parent.parent
 MARGIN_DECK = ROOT / "benches" / "margin.sp"
 WAKE_DECK = ROOT / "benches" / "wake.sp"
 WAVE_FILE = "wake_tran.txt"
+LOG_FILE = "wake.log"
 
 SIGNALS = {"clk": "v(clk)"}
 SIGNALS |= {f"dout{column}": f"v(dout{column})" for column in range(16)}
@@ -81,6 +89,83 @@ def deck_marks(deck):
 
 
 # ------------------------------------------------------------------------------
+# Kept data
+# ------------------------------------------------------------------------------
+
+SAMPLES = {1: "after READY", 2: "at the end of the run"}
+REPLICA_CELL = re.compile(r"xcr_\d+")
+IC_NODE = re.compile(r"v\((x\w+)\.(qb?)\)\s*=\s*(\S+)", re.IGNORECASE)
+SAMPLE_LINE = re.compile(r"\s*(qb?)(\d)_(x\w+)\s*=\s*(\S+)")
+
+
+def sample_name(node, sample, cell):
+    return f"{node}{sample}_{cell.lower()}"
+
+
+def start_pattern(deck):
+    """Stored bit of every cell that the deck starts with, from its .ic
+    lines, the replica row left out."""
+    deck = Path(deck)
+    if not deck.is_file():
+        raise MeasureError(f"{deck}: no such file")
+    levels = {}
+    for line in deck.read_text().splitlines():
+        if not line.lower().startswith(".ic "):
+            continue
+        for cell, node, value in IC_NODE.findall(line):
+            levels.setdefault(cell.lower(), {})[node.lower()] = value != "0"
+    pattern = {}
+    for cell, nodes in levels.items():
+        if REPLICA_CELL.fullmatch(cell):
+            continue
+        if set(nodes) != {"q", "qb"} or nodes["q"] == nodes["qb"]:
+            raise MeasureError(f"{deck}: cell {cell} does not start with one of q and qb low")
+        pattern[cell] = int(nodes["q"])
+    if not pattern:
+        raise MeasureError(f"{deck}: no cell starts with an .ic on q and qb")
+    return pattern
+
+
+def storage_samples(log):
+    """{cell: {(node, sample): volts}} from the .meas results in the log."""
+    log = Path(log)
+    if not log.is_file():
+        raise MeasureError(f"{log}: no such file")
+    samples = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = SAMPLE_LINE.match(line)
+        if not match:
+            continue
+        node, sample, cell, value = match.groups()
+        try:
+            volts = float(value)
+        except ValueError:
+            raise MeasureError(f"{log}: garbled sample {line.strip()!r}") from None
+        samples.setdefault(cell.lower(), {}).setdefault((node, int(sample)), volts)
+    return samples
+
+
+def changed_cells(pattern, samples, vdd):
+    """(cell, sample, q, qb) for each cell that lost its bit, at its first
+    failing sample."""
+    extra = sorted(set(samples) - set(pattern))
+    if extra:
+        raise MeasureError(f"storage samples of cells that the deck does not start: {extra[0]}")
+    changed = []
+    for cell, bit in pattern.items():
+        found = samples.get(cell, {})
+        for sample in SAMPLES:
+            if ("q", sample) not in found or ("qb", sample) not in found:
+                raise MeasureError(f"no storage sample {sample} of cell {cell}")
+            q, qb = found[("q", sample)], found[("qb", sample)]
+            held = (q - qb) if bit else (qb - q)
+            if held < vdd / 2:
+                changed.append((cell, sample, q, qb))
+                break
+    return changed
+
+
+# ------------------------------------------------------------------------------
 # Waveform figures
 # ------------------------------------------------------------------------------
 
@@ -107,8 +192,9 @@ def wrong_bits(table, edge, want, vdd):
     return bin(got ^ want).count("1"), got
 
 
-def analyse(table, marks, vdd, vddh):
-    """Figures of one wake-up run, before the check against the search."""
+def analyse(table, marks, vdd, vddh, checked, changed):
+    """Figures of one wake-up run, before the check against the search.
+    checked counts the cells sampled, changed lists those that lost their bit."""
     step, readback, (sleep_edge, sleep_word) = marks
     end = table["time"][-1]
     if end < sleep_edge + SAMPLE_NS:
@@ -135,7 +221,11 @@ def analyse(table, marks, vdd, vddh):
         result["code_b"] = code_at(table, "b", sample, vddh)
         result["cal_err"] = int(value_at(table, "cal_err", sample) > vddh / 2)
 
-    errors = 0
+    result["checked"] = checked
+    for cell, sample, q, qb in changed:
+        result["notes"].append(f"cell {cell} lost its bit {SAMPLES[sample]}: "
+                               f"q {q:.3f} V, qb {qb:.3f} V")
+    errors = len(changed)
     for edge, _, want in readback:
         wrong, got = wrong_bits(table, edge, want, vdd)
         errors += wrong
@@ -179,6 +269,8 @@ def report(result, search_code, search_note):
                      f"after the one that starts the rail step at {result['step_ns']:.0f} ns")
     if result["switch_off_ns"] is not None:
         lines.append(f"* PWR_ON fell at {result['switch_off_ns']:.1f} ns")
+    lines.append(f"* storage nodes of {result['checked']} cells sampled {SAMPLES[1]} "
+                 f"and {SAMPLES[2]}")
     lines += [f"* {note}" for note in result["notes"]]
     lines += [f"* cycles not counted: {reason}" for reason in reasons]
     lines.append(f"cycles = {cycles}")
@@ -197,8 +289,10 @@ def report(result, search_code, search_note):
 
 def measure(folder, vdd, vddh, deck=WAKE_DECK):
     marks = deck_marks(deck)
+    pattern = start_pattern(deck)
+    changed = changed_cells(pattern, storage_samples(Path(folder) / LOG_FILE), vdd)
     table = read_table(Path(folder) / WAVE_FILE, list(SIGNALS))
-    return analyse(table, marks, vdd, vddh)
+    return analyse(table, marks, vdd, vddh, len(pattern), changed)
 
 
 # ------------------------------------------------------------------------------

@@ -19,6 +19,7 @@ from measure.wave import MeasureError, read_table  # noqa: E402
 CASES = ROOT / "tests" / "cases"
 MARKS = CASES / "wake_marks.sp"
 WAVE = CASES / "wake_good.txt"
+LOG = CASES / "wake_good.log"
 VDD = 0.6
 VDDH = 1.8
 
@@ -27,8 +28,16 @@ def table():
     return read_table(WAVE, list(wake.SIGNALS))
 
 
-def figures(data):
-    return wake.analyse(data, wake.deck_marks(MARKS), VDD, VDDH)
+def figures(data, changed=()):
+    return wake.analyse(data, wake.deck_marks(MARKS), VDD, VDDH, 3, list(changed))
+
+
+def samples():
+    return wake.storage_samples(LOG)
+
+
+def changed(found):
+    return wake.changed_cells(wake.start_pattern(MARKS), found, VDD)
 
 
 def set_from(data, name, time_ns, value):
@@ -46,6 +55,7 @@ def set_at(data, name, time_ns, value):
 
 def test_good_run():
     result = figures(table())
+    assert result["checked"] == 3
     assert result["cycles"] == 5
     assert (result["code_a"], result["code_b"], result["cal_err"]) == (3, 3, 0)
     assert result["errors"] == 0
@@ -136,6 +146,108 @@ def test_dout_lost_before_the_sleep_sample():
     assert result["last_read_errors"] == 8
 
 
+def test_changed_cells_add_to_the_read_errors():
+    data = table()
+    window = (data["time"] >= 9300) & (data["time"] <= 10002)
+    data["dout4"][window] = VDD
+    result = figures(data, [("xc0_0", 1, 0.0, 0.6), ("xci0_0", 2, 0.0, 0.6)])
+    assert result["errors"] == 3
+    notes = "\n".join(result["notes"])
+    assert "cell xc0_0 lost its bit after READY" in notes
+    assert "cell xci0_0 lost its bit at the end of the run" in notes
+    assert "errors = 3" in wake.report(result, 3, "search")
+
+
+# ------------------------------------------------------------------------------
+# Kept data
+# ------------------------------------------------------------------------------
+
+def test_start_pattern_leaves_out_the_replica_row():
+    assert wake.start_pattern(MARKS) == {"xc0_0": 1, "xc1_0": 0, "xci0_0": 1}
+
+
+def test_every_bit_kept():
+    found = samples()
+    assert len(found) == 3
+    assert found["xc1_0"][("qb", 2)] == pytest.approx(0.5998)
+    assert changed(found) == []
+
+
+@pytest.mark.parametrize("cell, node, value", [
+    ("xc0_0", "q", 0.0),      # a 1 read as 0
+    ("xc0_0", "qb", 0.6),     # the same from its other node
+    ("xc1_0", "q", 0.6),      # a 0 read as 1
+    ("xci0_0", "qb", 0.6),
+])
+@pytest.mark.parametrize("sample", [1, 2])
+def test_a_changed_bit_in_either_direction(cell, node, value, sample):
+    found = samples()
+    found[cell][(node, sample)] = value
+    assert [(name, at) for name, at, _, _ in changed(found)] == [(cell, sample)]
+
+
+def test_a_bit_held_under_half_of_vdd_counts_as_changed():
+    found = samples()
+    found["xc0_0"][("q", 1)] = 0.25
+    found["xc0_0"][("qb", 1)] = 0.0
+    assert len(changed(found)) == 1
+    found["xc0_0"][("q", 1)] = 0.35
+    assert changed(found) == []
+
+
+def test_a_cell_lost_at_both_samples_counts_once():
+    found = samples()
+    for sample in (1, 2):
+        found["xc1_0"][("q", sample)] = 0.6
+        found["xc1_0"][("qb", sample)] = 0.0
+    assert changed(found) == [("xc1_0", 1, 0.6, 0.0)]
+
+
+def test_a_missing_sample_fails():
+    found = samples()
+    del found["xci0_0"][("qb", 2)]
+    with pytest.raises(MeasureError, match="no storage sample 2 of cell xci0_0"):
+        changed(found)
+    del found["xci0_0"]
+    with pytest.raises(MeasureError, match="cell xci0_0"):
+        changed(found)
+
+
+def test_a_sample_of_a_cell_not_started_fails():
+    found = samples()
+    found["xcr_0"] = dict(found["xc1_0"])
+    with pytest.raises(MeasureError, match="does not start: xcr_0"):
+        changed(found)
+
+
+def test_garbled_and_missing_logs(tmp_path):
+    garbled = tmp_path / "wake.log"
+    garbled.write_text(LOG.read_text().replace("5.997000e-01", "nan-ish"))
+    with pytest.raises(MeasureError, match="garbled sample"):
+        wake.storage_samples(garbled)
+    with pytest.raises(MeasureError, match="no such file"):
+        wake.storage_samples(tmp_path / "absent.log")
+
+
+@pytest.mark.parametrize("change, message", [
+    (("v(xc1_0.q)=0", "v(xc1_0.q)={vret}"), "xc1_0 does not start with one of q and qb low"),
+    ((" v(xci0_0.qb)=0", ""), "xci0_0 does not start"),
+])
+def test_garbled_start_pattern(tmp_path, change, message):
+    deck = tmp_path / "run.sp"
+    deck.write_text(MARKS.read_text().replace(*change))
+    with pytest.raises(MeasureError, match=message):
+        wake.start_pattern(deck)
+
+
+def test_deck_without_cells_fails(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text("\n".join(line for line in MARKS.read_text().splitlines()
+                              if "xc" not in line))
+    with pytest.raises(MeasureError, match="no cell starts"):
+        wake.start_pattern(deck)
+
+
 # ------------------------------------------------------------------------------
 # Worst values, in both orders
 # ------------------------------------------------------------------------------
@@ -167,10 +279,25 @@ def test_vddh_peak(later, expected):
 
 def test_measure_reads_a_run_folder(tmp_path):
     shutil.copy(WAVE, tmp_path / wake.WAVE_FILE)
-    assert wake.measure(tmp_path, VDD, VDDH, MARKS)["cycles"] == 5
+    shutil.copy(LOG, tmp_path / wake.LOG_FILE)
+    result = wake.measure(tmp_path, VDD, VDDH, MARKS)
+    assert (result["cycles"], result["errors"], result["checked"]) == (5, 0, 3)
 
 
-def test_missing_waveform(tmp_path):
+def test_measure_counts_a_lost_cell(tmp_path):
+    shutil.copy(WAVE, tmp_path / wake.WAVE_FILE)
+    text = LOG.read_text().replace("q2_xc1_0            =  1.200000e-03",
+                                   "q2_xc1_0            =  6.000000e-01")
+    (tmp_path / wake.LOG_FILE).write_text(text.replace("qb2_xc1_0           =  5.998000e-01",
+                                                       "qb2_xc1_0           =  1.000000e-03"))
+    assert wake.measure(tmp_path, VDD, VDDH, MARKS)["errors"] == 1
+
+
+@pytest.mark.parametrize("present", [[wake.LOG_FILE], [wake.WAVE_FILE]])
+def test_missing_waveform_or_log(tmp_path, present):
+    for name in present:
+        shutil.copy(CASES / ("wake_good.log" if name == wake.LOG_FILE else "wake_good.txt"),
+                    tmp_path / name)
     with pytest.raises(MeasureError, match="no such file"):
         wake.measure(tmp_path, VDD, VDDH, MARKS)
 
@@ -288,13 +415,40 @@ def test_bench_marks_and_signals():
     deck = ROOT / "benches" / "wake.sp"
     step, readback, (sleep, word) = wake.deck_marks(deck)
     edges = [edge for edge, _, _ in readback]
-    assert edges[0] - step == 34000
+    assert edges[0] - step == 33000
     assert np.all(np.diff(edges) == 1000)
-    assert len(edges) == 16
-    assert [data for _, _, data in readback] == [0x5555, 0xAAAA] * 8
-    assert (sleep, word) == (edges[-1] + 1000, 0xAAAA)
+    words = [data for _, _, data in readback]
+    assert words == [0x5555, 0xAAAA]
+    assert (sleep, word) == (edges[-1] + 1000, 0x5555)
+    # every read flips every DOUT bit, so a read that does not happen shows
+    assert all(a ^ b == 0xFFFF for a, b in zip(words, words[1:] + [word]))
     text = deck.read_text()
     assert text.splitlines()[0].startswith("Etaram wake-up")
     assert "generated by tools/gen_wake.py" in "\n".join(text.splitlines()[:6])
     saved = next(line for line in text.splitlines() if line.startswith("wrdata"))
     assert saved.split()[2:] == list(wake.SIGNALS.values())
+
+
+def test_bench_samples_every_cell_but_the_replica_row():
+    deck = ROOT / "benches" / "wake.sp"
+    pattern = wake.start_pattern(deck)
+    assert len(pattern) == 16 * 16 + 112
+    assert (pattern["xc0_0"], pattern["xc0_1"], pattern["xc1_0"]) == (1, 0, 0)
+    text = deck.read_text()
+    assert "v(xcr_0.q)" in text
+    _, readback, (sleep, _) = wake.deck_marks(deck)
+    stop = float(next(line for line in text.splitlines()
+                      if line.startswith("tran ")).split()[2].rstrip("n"))
+    meas = [line.split() for line in text.splitlines() if line.startswith(".meas ")]
+    found = {fields[2]: (fields[4], fields[5]) for fields in meas}
+    assert len(found) == len(meas) == 4 * len(pattern)
+    # after READY, before the first read; then after the switch-off, which
+    # comes two edges after the sleep edge
+    at = {1: f"at={readback[0][0] - 10:.0f}n", 2: f"at={stop - 10:.0f}n"}
+    assert stop - 10 > sleep + 2000
+    for cell in pattern:
+        for node in ("q", "qb"):
+            for sample in (1, 2):
+                assert found[wake.sample_name(node, sample, cell)] == (f"v({cell}.{node})", at[sample])
+    saved = " ".join(line for line in text.splitlines() if line.startswith("save "))
+    assert all(f"v({cell}.q)" in saved and f"v({cell}.qb)" in saved for cell in pattern)
