@@ -141,7 +141,11 @@ def storage_samples(log):
             volts = float(value)
         except ValueError:
             raise MeasureError(f"{log}: garbled sample {line.strip()!r}") from None
-        samples.setdefault(cell.lower(), {}).setdefault((node, int(sample)), volts)
+        # ngspice prints the .meas block again when the .control section ends
+        found = samples.setdefault(cell.lower(), {})
+        key = (node, int(sample))
+        if found.setdefault(key, volts) != volts:
+            raise MeasureError(f"{log}: two values of {sample_name(node, sample, cell)}")
     return samples
 
 

@@ -36,7 +36,7 @@ def samples():
     return wake.storage_samples(LOG)
 
 
-def changed(found):
+def lost(found):
     return wake.changed_cells(wake.start_pattern(MARKS), found, VDD)
 
 
@@ -170,7 +170,7 @@ def test_every_bit_kept():
     found = samples()
     assert len(found) == 3
     assert found["xc1_0"][("qb", 2)] == pytest.approx(0.5998)
-    assert changed(found) == []
+    assert lost(found) == []
 
 
 @pytest.mark.parametrize("cell, node, value", [
@@ -183,16 +183,16 @@ def test_every_bit_kept():
 def test_a_changed_bit_in_either_direction(cell, node, value, sample):
     found = samples()
     found[cell][(node, sample)] = value
-    assert [(name, at) for name, at, _, _ in changed(found)] == [(cell, sample)]
+    assert [(name, at) for name, at, _, _ in lost(found)] == [(cell, sample)]
 
 
 def test_a_bit_held_under_half_of_vdd_counts_as_changed():
     found = samples()
     found["xc0_0"][("q", 1)] = 0.25
     found["xc0_0"][("qb", 1)] = 0.0
-    assert len(changed(found)) == 1
+    assert len(lost(found)) == 1
     found["xc0_0"][("q", 1)] = 0.35
-    assert changed(found) == []
+    assert lost(found) == []
 
 
 def test_a_cell_lost_at_both_samples_counts_once():
@@ -200,24 +200,33 @@ def test_a_cell_lost_at_both_samples_counts_once():
     for sample in (1, 2):
         found["xc1_0"][("q", sample)] = 0.6
         found["xc1_0"][("qb", sample)] = 0.0
-    assert changed(found) == [("xc1_0", 1, 0.6, 0.0)]
+    assert lost(found) == [("xc1_0", 1, 0.6, 0.0)]
 
 
 def test_a_missing_sample_fails():
     found = samples()
     del found["xci0_0"][("qb", 2)]
     with pytest.raises(MeasureError, match="no storage sample 2 of cell xci0_0"):
-        changed(found)
+        lost(found)
     del found["xci0_0"]
     with pytest.raises(MeasureError, match="cell xci0_0"):
-        changed(found)
+        lost(found)
 
 
 def test_a_sample_of_a_cell_not_started_fails():
     found = samples()
     found["xcr_0"] = dict(found["xc1_0"])
     with pytest.raises(MeasureError, match="does not start: xcr_0"):
-        changed(found)
+        lost(found)
+
+
+def test_a_second_print_that_differs_fails(tmp_path):
+    text = LOG.read_text()
+    last = text.rindex("qb1_xc1_0")
+    log = tmp_path / "wake.log"
+    log.write_text(text[:last] + text[last:].replace("5.997000e-01", "5.996000e-01", 1))
+    with pytest.raises(MeasureError, match="two values of qb1_xc1_0"):
+        wake.storage_samples(log)
 
 
 def test_garbled_and_missing_logs(tmp_path):

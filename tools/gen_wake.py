@@ -182,7 +182,7 @@ def storage_samples(times_ns):
 def control(stop_ns, saved):
     lines = net.tran_control(stop_ns, WAVE_FILE, list(SIGNALS.values()), tmax_ns=50)
     # ngspice cuts trtol from 7 to 1 for the whole circuit once it holds an
-    # XSPICE device, which took 260 to 380 steps a microsecond against 160.
+    # XSPICE device, which made the time steps about 1.7 times as many.
     # The bridges and d_cosim integrate nothing, so the transistors keep the
     # truncation control of the other benches.
     threads = lines.index("set num_threads=1")
