@@ -81,8 +81,12 @@ starts with ``etaram:`` or has no colon is a row of ``signoff/pending``.
      - Degrades hold margin
      - A narrow switch (nfet_01v8 0.42/4 um) turns on a cycle before the
        wide one (24/0.15 um).
-     - Wake bench (vdd_min_mv); the run at sf_hot with WAKE two cycles
-       ahead and 20 pF is ``wake_dr8`` in ``signoff/pending``.
+     - Wake bench (vdd_min_mv) in CI, and ``make dr8`` outside it: at
+       sf_hot with WAKE two cycles ahead of the rail step, VDD fell to
+       399.01 mV with 20 pF of decoupling and 399.71 mV with 100 pF
+       (23 cycles, 0 bits changed, codes 3 and 3), because the narrow
+       switch charges VDDP a cycle before the wide one turns on. These runs
+       held the schematic core and the first wake sequence's rails.
    * - DR-9
      - The CPU budget was over 250 CPU-minutes.
      - Blocks CI time

@@ -127,3 +127,17 @@ ss_cold and a trip point only 10 mV lower at fs_cold, so the wider one was
 kept. With it the margin bench (schematic, before the core was drawn) read
 all eight codes right at every corner, with margins from 117.5 mV at
 fs_cold, where the high trip point sets it, to 275.9 mV at sf_hot.
+
+10. XSPICE devices cut the truncation tolerance
+===============================================
+
+The wake deck took 260 to 380 time steps a microsecond against 162 for the
+same powered cycles without XSPICE devices. ngspice lowers trtol from 7 to
+1 for the whole circuit as soon as the deck holds an A device (its log says
+"Reducing trtol to 1 for xspice 'A' devices"), and one adc_bridge on a
+static node was enough. The bridges and d_cosim integrate nothing, so the
+wake deck sets ``xtrtol=7`` and its transistors get the step control of the
+other benches. The wake run at tt fell from 28.4 to 15.0 CPU-minutes on the
+same sequence with every pass or fail figure unchanged; the peak of a 1 ns
+VDDH current spike now reads 782 instead of 914 uA, with the same charge.
+
