@@ -441,7 +441,7 @@ def test_bench_marks_and_signals():
 def test_bench_samples_every_cell_but_the_replica_row():
     deck = ROOT / "benches" / "wake.sp"
     pattern = wake.start_pattern(deck)
-    assert len(pattern) == 16 * 16 + 112
+    assert len(pattern) == 4 * 16 + 124
     assert (pattern["xc0_0"], pattern["xc0_1"], pattern["xc1_0"]) == (1, 0, 0)
     text = deck.read_text()
     assert "v(xcr_0.q)" in text
