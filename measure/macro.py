@@ -9,15 +9,21 @@ run one after another: the periphery with rows 0 to 15, the replica row and
 column 0 (leakage_core.sp or power_core.sp), the 111 idle row drivers
 (idle_rows.sp), and one of the seven equal slices of idle cells
 (idle_cells.sp), counted seven times. Every rail counts as its power; for
-leakage that power is divided by the retention voltage and by 2048 bits. A
-rail whose net current flows back into its source (the dead VDDP domain
-still settling) counts as zero, not as a credit.
+leakage that power is divided by the retention voltage and by 2048 bits.
+
+Each retention deck runs with the node inputs (A, D, WE and EN) low and
+again with them high at the retention rail, and leak_pa_per_bit is the
+worse of the two. The clock is stopped low in both. What a running 1 MHz
+clock adds is printed as retention_clock_* and is not part of the figure.
 
     python3 -m measure.macro leakage
     python3 -m measure.macro power
 """
 
 import sys
+from pathlib import Path
+
+import numpy as np
 
 from measure import simulate
 from measure.wave import MeasureError, env_float
@@ -25,9 +31,16 @@ from measure.wave import MeasureError, env_float
 BENCHES = simulate.ROOT / "benches"
 SLICES = 7
 BITS = 2048
-SUPPLY_LINE = ".param vbl=0 vp=0 vsup={vdd}"
-CELL_RESULTS = ["i_vdd", "i_bl", "i_rbl", "i_vddp"]
+STATES = ("low", "high")
+SETTLE_SHARE = 0.01
+SLICE_BIAS = ".param vbl_low=0 vp_low=0 vbl_high=0 vp_high=0 vsup={vdd}"
+CELL_SOURCES = ("vdd", "bl", "rbl", "vddp")
+CORE_VOLTAGES = [f"v_{state}_{node}" for state in STATES for node in ("vddp", "rbl")] + ["v_clock_clkg"]
 
+
+# ------------------------------------------------------------------------------
+# Deck marks and latch records
+# ------------------------------------------------------------------------------
 
 def deck_window(deck):
     """The measuring window, in seconds, from the deck's '*@ window' line."""
@@ -41,12 +54,135 @@ def deck_window(deck):
     raise MeasureError(f"{deck}: no '*@ window NS' line")
 
 
-def run_deck(name, folder, header, netlist, results, replace=None):
-    deck = simulate.compose(BENCHES / name, folder / name.removesuffix(".sp"), header, netlist,
-                            replace=replace)
-    log = simulate.run(deck, [])
-    return simulate.measures(log, results)
+def deck_marks(deck, name, count, required=True):
+    """The numbers of the deck's '*@ NAME ...' line, which must hold count;
+    None for a missing line that is not required."""
+    for line in Path(deck).read_text().splitlines():
+        fields = line.split()
+        if fields[:2] == ["*@", name]:
+            try:
+                values = [float(field) for field in fields[2:]]
+            except ValueError:
+                values = []
+            if len(values) != count:
+                raise MeasureError(f"{deck}: garbled line {line.strip()!r}")
+            return values
+    if required:
+        raise MeasureError(f"{deck}: no '*@ {name}' line")
+    return None
 
+
+def deck_hold(deck):
+    """Start of the first hold window, in seconds."""
+    return deck_marks(deck, "hold", 3)[0] * 1e-6
+
+
+def deck_latches(deck):
+    """(states, rail, upper, lower) from each '*@ latch' line."""
+    latches = []
+    for line in Path(deck).read_text().splitlines():
+        fields = line.split()
+        if fields[:2] != ["*@", "latch"]:
+            continue
+        if len(fields) != 6 or fields[2] not in STATES + ("both",):
+            raise MeasureError(f"{deck}: garbled latch line {line.strip()!r}")
+        latches.append(tuple(fields[2:]))
+    return latches
+
+
+def read_signals(path):
+    """An ngspice wrdata file with vector names on its first line; returns
+    node name -> values, with 'time' in seconds."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: no waveform")
+    names = [name.lower().removeprefix("v(").removesuffix(")") for name in lines[0]]
+    if names[0] != "time":
+        raise MeasureError(f"{path}: no line of vector names")
+    if any(len(fields) != len(names) for fields in lines[1:]):
+        raise MeasureError(f"{path}: rows and names differ in length")
+    try:
+        data = np.array(lines[1:], dtype=float)
+    except ValueError:
+        raise MeasureError(f"{path}: value that is not a number") from None
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: value that is not finite")
+    return dict(zip(names, data.T))
+
+
+def check_latches(signals, latches, state, start):
+    """Every latch of the state holds from start to the end: its upper node
+    stays at least half of its rail above its lower node."""
+    time = signals["time"]
+    inside = time >= start
+    if not inside.any():
+        raise MeasureError(f"inputs {state}: the run ends before {start * 1e6:.0f} us")
+    checked = 0
+    for states, rail, upper, lower in latches:
+        if states not in (state, "both"):
+            continue
+        for node in (rail, upper, lower):
+            if node not in signals:
+                raise MeasureError(f"inputs {state}: no waveform of {node}")
+        margin = signals[upper] - signals[lower] - 0.5 * signals[rail]
+        failed = inside & (margin < 0)
+        if failed.any():
+            moment = time[failed][0]
+            raise MeasureError(f"inputs {state}: {upper} fell to {lower} at {moment * 1e6:.3f} us "
+                               f"({signals[upper][failed][0]:.3f} V against {signals[lower][failed][0]:.3f} V)")
+        checked += 1
+    return checked
+
+
+def latches_hold(folder, deck, state):
+    latches = deck_latches(deck)
+    if not latches:
+        raise MeasureError(f"{deck}: no '*@ latch' lines")
+    signals = read_signals(Path(folder) / f"latches_{state}.txt")
+    return check_latches(signals, latches, state, deck_hold(deck))
+
+
+def window_currents(charges, rails, edges, farads):
+    """Mean current drawn from each rail's source between successive edges
+    (seconds), from the charge meters: v(qRAIL) is the charge over farads."""
+    time = charges["time"]
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise MeasureError(f"windows from {edges[0] * 1e6:.0f} to {edges[-1] * 1e6:.0f} us "
+                           f"lie outside the run ({time[0] * 1e6:.0f} to {time[-1] * 1e6:.0f} us)")
+    currents = {}
+    for rail in rails:
+        if f"q{rail}" not in charges:
+            raise MeasureError(f"no charge meter of {rail}")
+        charge = np.interp(edges, time, charges[f"q{rail}"]) * farads
+        currents[rail] = tuple(np.diff(charge) / np.diff(edges))
+    return currents
+
+
+def deck_currents(folder, deck, rails):
+    """i_STATE_RAIL_WINDOW for both hold windows of each input state, and
+    i_clock_RAIL_WINDOW where the deck runs the clock."""
+    farads = deck_marks(deck, "meter", 1)[0]
+    hold = [edge * 1e-6 for edge in deck_marks(deck, "hold", 3)]
+    clock = deck_marks(deck, "clock", 3, required=False)
+    results = {}
+    for state in STATES:
+        charges = read_signals(Path(folder) / f"charge_{state}.txt")
+        spans = [(state, hold)]
+        if state == "low" and clock:
+            spans.append(("clock", [edge * 1e-6 for edge in clock]))
+        for label, edges in spans:
+            for rail, currents in window_currents(charges, rails, edges, farads).items():
+                for index, current in enumerate(currents, 1):
+                    results[f"i_{label}_{rail}_{index}"] = current
+    return results
+
+
+# ------------------------------------------------------------------------------
+# Settled, positive totals
+# ------------------------------------------------------------------------------
 
 def drawn(results):
     """Current drawn from each source: ngspice gives the current into its
@@ -55,44 +191,149 @@ def drawn(results):
             for name, value in results.items()}
 
 
-def slice_current(cells):
-    return cells["i_vdd"] + cells["i_bl"] + cells["i_rbl"] + cells["i_vddp"]
+def windows(results, prefix, rails):
+    """Drawn current of the named sources summed, in both windows."""
+    return tuple(sum(results[f"{prefix}_{rail}_{window}"] for rail in rails) for window in (1, 2))
 
 
-def leakage(header, netlist, folder, vret, vddh):
-    core = drawn(run_deck("leakage_core.sp", folder, header, netlist,
-                          ["i_vdd", "i_vddh", "v_vddp", "v_rbl"]))
-    rows = drawn(run_deck("idle_rows.sp", folder, header, netlist, ["i_vdd", "i_vddh"]))
-    bias = f".param vbl={core['v_rbl']:.6g} vp={core['v_vddp']:.6g} vsup={{vret}}"
-    cells = drawn(run_deck("idle_cells.sp", folder, header, netlist, CELL_RESULTS,
-                           replace={SUPPLY_LINE: bias}))
-    vdd_current = core["i_vdd"] + SLICES * slice_current(cells)
-    vdd_current += rows["i_vdd"]
-    vddh_current = core["i_vddh"] + rows["i_vddh"]
-    # a rail that takes current back is not credited
-    per_bit = (max(0.0, vret * vdd_current) + max(0.0, vddh * vddh_current)) / vret / BITS
+def settled_total(parts):
+    """parts maps a label to (weight, first, second): the drawn current in
+    two successive windows and the weight that turns it into the common
+    unit. Returns the weighted total of the second windows and the largest
+    change between windows as a share of it. A part that returns current
+    to its source fails, as does one whose change exceeds 1% of the total."""
+    for label, (_, *currents) in parts.items():
+        for current in currents:
+            if current < 0:
+                raise MeasureError(f"{label} returns {-current * 1e9:.4f} nA to its source")
+    total = sum(weight * second for weight, _, second in parts.values())
+    if total <= 0:
+        raise MeasureError("no current drawn: " + ", ".join(parts))
+    change = {label: weight * abs(second - first) for label, (weight, first, second) in parts.items()}
+    worst = max(change, key=change.get)
+    if change[worst] > SETTLE_SHARE * total:
+        _, first, second = parts[worst]
+        raise MeasureError(f"{worst} has not settled: {first * 1e9:.4f} nA then {second * 1e9:.4f} nA, "
+                           f"a change of {100 * change[worst] / total:.2f}% of the total")
+    return total, change[worst] / total
+
+
+def leakage_parts(core, rows, cells, state, vret, vddh):
+    """Rails of the three decks in one input state, weighted to equivalent
+    current at vret."""
+    prefix = f"i_{state}"
+    return {
+        f"inputs {state}, core VDD": (1.0, *windows(core, prefix, ["vdd"])),
+        f"inputs {state}, core VDDH": (vddh / vret, *windows(core, prefix, ["vddh"])),
+        f"inputs {state}, rows VDDH": (vddh / vret, *windows(rows, prefix, ["vddh"])),
+        f"inputs {state}, cells VDD": (float(SLICES), *windows(cells, prefix, CELL_SOURCES)),
+    }
+
+
+def state_lines(state, parts, total, change, vddp):
+    current = {label.split(", ")[1]: second for label, (_, _, second) in parts.items()}
+    vdd = current["core VDD"] + SLICES * current["cells VDD"]
+    vddh = current["core VDDH"] + current["rows VDDH"]
     return [
-        f"leak_core_vdd_na = {core['i_vdd'] * 1e9:.4f}",
-        f"leak_core_vddh_na = {core['i_vddh'] * 1e9:.4f}",
-        f"leak_rows_vddh_na = {rows['i_vddh'] * 1e9:.4f}",
-        f"leak_cells_vdd_na = {SLICES * slice_current(cells) * 1e9:.4f}",
-        f"leak_vdd_na = {vdd_current * 1e9:.4f}",
-        f"leak_vddh_na = {vddh_current * 1e9:.4f}",
-        f"vddp_retention_mv = {core['v_vddp'] * 1e3:.2f}",
-        f"leak_pa_per_bit = {per_bit * 1e12:.3f}",
+        f"leak_{state}_core_vdd_na = {current['core VDD'] * 1e9:.4f}",
+        f"leak_{state}_core_vddh_na = {current['core VDDH'] * 1e9:.4f}",
+        f"leak_{state}_rows_vddh_na = {current['rows VDDH'] * 1e9:.4f}",
+        f"leak_{state}_cells_vdd_na = {SLICES * current['cells VDD'] * 1e9:.4f}",
+        f"leak_{state}_vdd_na = {vdd * 1e9:.4f}",
+        f"leak_{state}_vddh_na = {vddh * 1e9:.4f}",
+        f"leak_{state}_vddp_mv = {vddp * 1e3:.3f}",
+        f"leak_{state}_settle_pct = {100 * change:.3f}",
+        f"leak_{state}_pa_per_bit = {total / BITS * 1e12:.3f}",
     ]
 
 
+def clock_lines(core, vret, vddh):
+    """The extra current of three clock cycles after the holds with the
+    inputs low: each rail's mean over the last two against its hold."""
+    parts = {
+        "clock running, core VDD": (1.0, *windows(core, "i_clock", ["vdd"])),
+        "clock running, core VDDH": (vddh / vret, *windows(core, "i_clock", ["vddh"])),
+    }
+    _, change = settled_total(parts)
+    extra = {}
+    for rail in ("vdd", "vddh"):
+        running = sum(windows(core, "i_clock", [rail])) / 2
+        extra[rail] = running - windows(core, "i_low", [rail])[1]
+    per_bit = (extra["vdd"] + vddh / vret * extra["vddh"]) / BITS
+    return [
+        f"retention_clock_vdd_na = {extra['vdd'] * 1e9:.4f}",
+        f"retention_clock_vddh_na = {extra['vddh'] * 1e9:.4f}",
+        f"retention_clock_settle_pct = {100 * change:.3f}",
+        f"retention_clock_clkg_mv = {core['v_clock_clkg'] * 1e3:.3f}",
+        f"retention_clock_pa_per_bit = {per_bit * 1e12:.3f}",
+    ]
+
+
+def leakage_report(core, rows, cells, vret, vddh):
+    """Report lines from the drawn results of the three decks."""
+    lines = []
+    figures = {}
+    for state in STATES:
+        parts = leakage_parts(core, rows, cells, state, vret, vddh)
+        total, change = settled_total(parts)
+        figures[state] = total / BITS
+        lines += state_lines(state, parts, total, change, core[f"v_{state}_vddp"])
+    worse = max(STATES, key=figures.get)
+    lines += [f"leak_pa_per_bit = {figures[worse] * 1e12:.3f}",
+              f"leak_worse_inputs_high = {int(worse == 'high')}",
+              f"vddp_retention_mv = {core[f'v_{worse}_vddp'] * 1e3:.3f}"]
+    return lines + clock_lines(core, vret, vddh)
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def run_deck(name, folder, header, netlist, results, replace=None):
+    deck = simulate.compose(BENCHES / name, folder / name.removesuffix(".sp"), header, netlist,
+                            replace=replace)
+    log = simulate.run(deck, [])
+    return drawn(simulate.measures(log, results)), deck.parent
+
+
+def held_deck(name, folder, header, netlist, rails, voltages=(), replace=None):
+    """Run a retention deck: its voltages, the currents of its charge meters,
+    and the latch check of both input states."""
+    values, run = run_deck(name, folder, header, netlist, list(voltages), replace)
+    deck = BENCHES / name
+    if deck_latches(deck):
+        for state in STATES:
+            latches_hold(run, deck, state)
+    values.update(deck_currents(run, deck, rails))
+    return values
+
+
+def slice_bias(vbl_low, vp_low, vbl_high, vp_high, supply):
+    return (f".param vbl_low={vbl_low} vp_low={vp_low} vbl_high={vbl_high} "
+            f"vp_high={vp_high} vsup={{{supply}}}")
+
+
+def leakage(header, netlist, folder, vret, vddh):
+    core = held_deck("leakage_core.sp", folder, header, netlist, ["vdd", "vddh"], CORE_VOLTAGES)
+    rows = held_deck("idle_rows.sp", folder, header, netlist, ["vddh"])
+    levels = [f"{core[f'v_{state}_{node}']:.6g}" for state in STATES for node in ("rbl", "vddp")]
+    cells = held_deck("idle_cells.sp", folder, header, netlist, CELL_SOURCES,
+                      replace={SLICE_BIAS: slice_bias(*levels, "vret")})
+    return leakage_report(core, rows, cells, vret, vddh)
+
+
 def power(header, netlist, folder, vdd, vddh):
-    core = drawn(run_deck("power_core.sp", folder, header, netlist, ["q_vdd", "q_vddh"]))
+    core, _ = run_deck("power_core.sp", folder, header, netlist, ["q_vdd", "q_vddh"])
     window = deck_window(BENCHES / "power_core.sp")
-    rows = drawn(run_deck("idle_rows.sp", folder, header, netlist, ["i_vdd", "i_vddh"]))
-    bias = f".param vbl={vdd:.6g} vp={vdd:.6g} vsup={{vdd}}"
-    cells = drawn(run_deck("idle_cells.sp", folder, header, netlist, CELL_RESULTS,
-                           replace={SUPPLY_LINE: bias}))
+    rows = held_deck("idle_rows.sp", folder, header, netlist, ["vddh"])
+    cells = held_deck("idle_cells.sp", folder, header, netlist, CELL_SOURCES,
+                      replace={SLICE_BIAS: slice_bias(*["{vdd}"] * 4, "vdd")})
     p_vdd = vdd * core["q_vdd"] / window
     p_vddh = vddh * core["q_vddh"] / window
-    idle = vddh * rows["i_vddh"] + vdd * rows["i_vdd"] + vdd * SLICES * slice_current(cells)
+    idle, _ = settled_total({
+        "idle rows VDDH": (vddh, *windows(rows, "i_low", ["vddh"])),
+        "idle cells VDD": (vdd * SLICES, *windows(cells, "i_low", CELL_SOURCES)),
+    })
     total = p_vdd + p_vddh + idle
     return [
         f"power_vdd_uw = {p_vdd * 1e6:.4f}",

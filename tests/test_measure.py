@@ -305,3 +305,229 @@ def test_power_window_is_read_from_the_deck(tmp_path):
     deck.write_text("* t\n")
     with pytest.raises(MeasureError, match="window"):
         macro.deck_window(deck)
+
+
+# ------------------------------------------------------------------------------
+# Retention leakage
+# ------------------------------------------------------------------------------
+
+def drawn_windows(prefix, rail, first, second):
+    return {f"{prefix}_{rail}_1": first, f"{prefix}_{rail}_2": second}
+
+
+def leak_results(low_vdd=0.1e-9, high_vdd=1.2e-9, settle=1.0, vddh_current=0.4e-9):
+    core, rows, cells = {}, {}, {}
+    for state, vdd in (("low", low_vdd), ("high", high_vdd)):
+        core.update(drawn_windows(f"i_{state}", "vdd", vdd * settle, vdd))
+        core.update(drawn_windows(f"i_{state}", "vddh", vddh_current, vddh_current))
+        core[f"v_{state}_vddp"] = 0.13e-3
+        core[f"v_{state}_rbl"] = 0.13e-3
+        rows.update(drawn_windows(f"i_{state}", "vddh", 10e-12, 10e-12))
+        for source, current in (("vdd", 30e-12), ("bl", 2e-12), ("rbl", 0.0), ("vddp", 0.1e-12)):
+            cells.update(drawn_windows(f"i_{state}", source, current, current))
+    core["v_clock_clkg"] = 0.4e-3
+    core.update(drawn_windows("i_clock", "vdd", low_vdd, low_vdd))
+    core.update(drawn_windows("i_clock", "vddh", 20.4e-9, 20.4e-9))
+    return core, rows, cells
+
+
+def report(core, rows, cells):
+    lines = macro.leakage_report(core, rows, cells, 0.4, 1.8)
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
+
+
+def test_leakage_known_answer():
+    # inputs low: 0.1 + 4.5 * (0.4 + 0.01) + 7 * 0.0321 = 2.1697 nA, 1.05942 pA a bit;
+    # inputs high: 1.2 nA on VDD instead of 0.1, 3.2697 nA, 1.59653 pA a bit
+    figures = report(*leak_results())
+    assert figures["leak_low_pa_per_bit"] == pytest.approx(1.059, abs=1e-3)
+    assert figures["leak_high_pa_per_bit"] == pytest.approx(1.597, abs=1e-3)
+    assert figures["leak_low_cells_vdd_na"] == pytest.approx(0.2247, abs=1e-4)
+    assert figures["leak_high_vdd_na"] == pytest.approx(1.4247, abs=1e-4)
+    assert figures["leak_high_vddh_na"] == pytest.approx(0.41, abs=1e-4)
+    assert figures["leak_pa_per_bit"] == pytest.approx(1.597, abs=1e-3)
+    # the clock adds 20 nA on VDDH: 4.5 * 20 nA / 2048 = 43.945 pA a bit
+    assert figures["retention_clock_vddh_na"] == pytest.approx(20.0, abs=1e-4)
+    assert figures["retention_clock_vdd_na"] == pytest.approx(0.0, abs=1e-4)
+    assert figures["retention_clock_pa_per_bit"] == pytest.approx(43.945, abs=1e-3)
+
+
+def test_leakage_takes_the_worse_input_state_in_either_order():
+    high = report(*leak_results(low_vdd=0.1e-9, high_vdd=1.2e-9))
+    low = report(*leak_results(low_vdd=1.2e-9, high_vdd=0.1e-9))
+    assert high["leak_pa_per_bit"] == pytest.approx(low["leak_pa_per_bit"])
+    assert high["leak_pa_per_bit"] == pytest.approx(high["leak_high_pa_per_bit"])
+    assert low["leak_pa_per_bit"] == pytest.approx(low["leak_low_pa_per_bit"])
+    assert (high["leak_worse_inputs_high"], low["leak_worse_inputs_high"]) == (1, 0)
+
+
+def test_rail_that_returns_current_fails():
+    core, rows, cells = leak_results()
+    core["i_high_vdd_2"] = -0.19e-9
+    with pytest.raises(MeasureError, match="inputs high, core VDD returns 0.1900 nA"):
+        report(core, rows, cells)
+    core, rows, cells = leak_results()
+    cells["i_low_vdd_1"] = cells["i_low_vdd_2"] = -40e-12
+    with pytest.raises(MeasureError, match="inputs low, cells VDD returns"):
+        report(core, rows, cells)
+
+
+def test_window_that_has_not_settled_fails():
+    # 1.25 nA then 1.2 nA: 0.05 nA against a 3.27 nA total is 1.5%
+    with pytest.raises(MeasureError, match="inputs high, core VDD has not settled"):
+        report(*leak_results(settle=1.25 / 1.2))
+    # 1.18 nA then 1.2 nA is 0.61% of the total and passes
+    figures = report(*leak_results(settle=1.18 / 1.2))
+    assert figures["leak_high_settle_pct"] == pytest.approx(100 * 0.02 / 3.2697, abs=1e-3)
+    core, rows, cells = leak_results()
+    core["i_clock_vddh_1"] = 21e-9
+    with pytest.raises(MeasureError, match="clock running, core VDDH has not settled"):
+        report(core, rows, cells)
+
+
+def test_settled_total_reports_the_largest_change():
+    total, share = macro.settled_total({"a": (1.0, 1.0e-9, 1.0e-9), "b": (2.0, 0.5e-9, 0.504e-9)})
+    assert total == pytest.approx(2.008e-9)
+    assert share == pytest.approx(0.008e-9 / 2.008e-9)
+    with pytest.raises(MeasureError, match="no current"):
+        macro.settled_total({"a": (1.0, 0.0, 0.0)})
+
+
+def meter_deck(tmp_path, clock=True):
+    deck = tmp_path / "deck.sp"
+    text = "* t\n*@ meter 1e-12\n*@ hold 10000 15000 20000\n"
+    if clock:
+        text += "*@ clock 20002 20003 20004\n"
+    deck.write_text(text)
+    return deck
+
+
+def write_charges(path, times_us, rails):
+    """rails: name -> function of time in seconds giving the charge in C,
+    written as the 1 pF meter's voltage."""
+    rows = ["time " + " ".join(f"v(q{rail})" for rail in rails)]
+    for time_us in times_us:
+        time = time_us * 1e-6
+        rows.append(f"{time:.10e} " + " ".join(f"{charge(time) / 1e-12:.10e}" for charge in rails.values()))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_meter_windows_known_answer(tmp_path):
+    # 0.4 nA drawn on VDD; VDDH runs 0.5 nA to 12 ms and 0.3 nA after, so its
+    # first window (10 to 15 ms) averages 0.38 nA. Points miss the window edges.
+    # The clock adds 20 nA on VDDH from 20.001 ms.
+    def vddh(time):
+        charge = 0.5e-9 * min(time, 12e-3) + 0.3e-9 * max(time - 12e-3, 0)
+        return charge + 20e-9 * max(time - 20001e-6, 0)
+    times = [0, 3000, 7500, 12000, 13300, 16100, 20000, 20001, 20002.5, 20004.2]
+    rails = {"vdd": lambda time: 0.4e-9 * time, "vddh": vddh}
+    write_charges(tmp_path / "charge_low.txt", times, rails)
+    write_charges(tmp_path / "charge_high.txt", times, {"vdd": lambda time: -0.4e-9 * time, "vddh": vddh})
+    results = macro.deck_currents(tmp_path, meter_deck(tmp_path), ["vdd", "vddh"])
+    assert results["i_low_vdd_1"] == pytest.approx(0.4e-9, rel=1e-6)
+    assert results["i_low_vddh_1"] == pytest.approx(0.38e-9, rel=1e-6)
+    assert results["i_low_vddh_2"] == pytest.approx(0.3e-9, rel=1e-6)
+    assert results["i_clock_vddh_2"] == pytest.approx(20.3e-9, rel=1e-6)
+    # a meter that runs down is current returned to the source
+    assert results["i_high_vdd_2"] == pytest.approx(-0.4e-9, rel=1e-6)
+    assert "i_clock_vdd_1" in results and "i_clock_vdd_1".replace("clock", "high") in results
+    assert not any(name.startswith("i_clock") for name in
+                   macro.deck_currents(tmp_path, meter_deck(tmp_path, clock=False), ["vdd"]))
+
+
+def test_meter_records_missing_short_or_garbled_fail(tmp_path):
+    deck = meter_deck(tmp_path)
+    write_charges(tmp_path / "charge_low.txt", [0, 12000, 20004], {"vdd": lambda time: 1e-10 * time})
+    with pytest.raises(MeasureError, match="charge_high.txt: no such file"):
+        macro.deck_currents(tmp_path, deck, ["vdd"])
+    write_charges(tmp_path / "charge_high.txt", [0, 12000, 18000], {"vdd": lambda time: 1e-10 * time})
+    with pytest.raises(MeasureError, match="outside the run"):
+        macro.deck_currents(tmp_path, deck, ["vdd"])
+    with pytest.raises(MeasureError, match="no charge meter of vddh"):
+        macro.deck_currents(tmp_path, deck, ["vddh"])
+    (tmp_path / "charge_low.txt").write_text("time v(qvdd)\n0 0\n0.01 1e4\n0.02 nan\n")
+    with pytest.raises(MeasureError, match="not finite"):
+        macro.deck_currents(tmp_path, deck, ["vdd"])
+    deck.write_text("* t\n*@ meter 1e-12\n*@ hold 10000 15000\n")
+    with pytest.raises(MeasureError, match="garbled line"):
+        macro.deck_currents(tmp_path, deck, ["vdd"])
+    deck.write_text("* t\n*@ hold 10000 15000 20000\n")
+    with pytest.raises(MeasureError, match="no '\\*@ meter' line"):
+        macro.deck_currents(tmp_path, deck, ["vdd"])
+
+
+def test_leakage_voltage_measures_missing_or_garbled_fail(tmp_path):
+    log = tmp_path / "run.log"
+    text = "\n".join(f"{name} = 1.3e-04" for name in macro.CORE_VOLTAGES) + "\n"
+    log.write_text(text)
+    assert simulate.measures(log, macro.CORE_VOLTAGES)["v_high_rbl"] == pytest.approx(1.3e-4)
+    log.write_text(text.replace("v_low_vddp = 1.3e-04\n", ""))
+    with pytest.raises(MeasureError, match="no result for v_low_vddp"):
+        simulate.measures(log, macro.CORE_VOLTAGES)
+    log.write_text(text.replace("v_high_rbl = 1.3e-04", "v_high_rbl = nan(ind)"))
+    with pytest.raises(MeasureError, match="garbled"):
+        simulate.measures(log, macro.CORE_VOLTAGES)
+
+
+def latch_case(tmp_path, flip_ms):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* t\n*@ hold 10000 15000 20000\n"
+                    "*@ latch both vdd xc0_0.q xc0_0.qb\n"
+                    "*@ latch high vddh ah0 vss\n")
+    rows = ["time v(vdd) v(xc0_0.q) v(xc0_0.qb) v(vddh) v(ah0) v(vss)"]
+    for time_ms in (0, 5, 10, 12, 15, 20):
+        flipped = time_ms >= flip_ms
+        q, qb = (0.0, 0.4) if flipped else (0.4, 0.0)
+        rows.append(f"{time_ms * 1e-3:e} 0.4 {q} {qb} 1.8 0.0 0.0")
+    (tmp_path / "latches_low.txt").write_text("\n".join(rows) + "\n")
+    return deck
+
+
+def test_latch_check_passes_a_start_up_and_fails_a_flip(tmp_path):
+    # a cell that settles in the first 10 ms passes; the high-only latch is
+    # not checked with the inputs low
+    deck = latch_case(tmp_path, flip_ms=99)
+    assert macro.latches_hold(tmp_path, deck, "low") == 1
+    deck = latch_case(tmp_path, flip_ms=12)
+    with pytest.raises(MeasureError, match="xc0_0.q fell to xc0_0.qb at 12000.000 us"):
+        macro.latches_hold(tmp_path, deck, "low")
+    with pytest.raises(MeasureError, match="latches_high.txt: no such file"):
+        macro.latches_hold(tmp_path, deck, "high")
+
+
+def test_latch_records_garbled_or_incomplete_fail(tmp_path):
+    deck = latch_case(tmp_path, flip_ms=99)
+    (tmp_path / "latches_high.txt").write_text("time v(vdd) v(xc0_0.q) v(xc0_0.qb)\n"
+                                               "0 0.4 0.4 0\n0.02 0.4 0.4 0\n")
+    with pytest.raises(MeasureError, match="no waveform of vddh"):
+        macro.latches_hold(tmp_path, deck, "high")
+    (tmp_path / "latches_high.txt").write_text("time v(vdd)\n0 0.4\n0.02 x\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        macro.latches_hold(tmp_path, deck, "high")
+    deck.write_text("* t\n*@ hold 10000 15000 20000\n*@ latch sometimes vdd a b\n")
+    with pytest.raises(MeasureError, match="garbled latch line"):
+        macro.deck_latches(deck)
+    deck.write_text("* t\n*@ latch both vdd a b\n")
+    with pytest.raises(MeasureError, match="hold"):
+        macro.deck_hold(deck)
+
+
+@pytest.mark.parametrize("bench, meters", [("leakage_core.sp", ["vdd", "vddh"]),
+                                           ("idle_rows.sp", ["vddh"]),
+                                           ("idle_cells.sp", list(macro.CELL_SOURCES))])
+def test_retention_decks_record_every_latch_and_meter(bench, meters):
+    deck = ROOT / "benches" / bench
+    lines = deck.read_text().splitlines()
+    latches = macro.deck_latches(deck)
+    for state in macro.STATES:
+        charge = next(line for line in lines if line.startswith(f"wrdata charge_{state}.txt"))
+        assert charge.split()[2:] == [f"v(q{rail})" for rail in meters]
+        if not latches:
+            continue
+        line = next(line for line in lines if line.startswith(f"wrdata latches_{state}.txt"))
+        recorded = {name.removeprefix("v(").removesuffix(")") for name in line.split()[2:]}
+        needed = {node for states, *nodes in latches if states in (state, "both") for node in nodes}
+        assert needed <= recorded
+    assert macro.deck_marks(deck, "meter", 1) == [1e-12]
+    if bench == "leakage_core.sp":
+        assert len(latches) == 384 + 2 * 18 + 16 + 1

@@ -184,14 +184,14 @@ RAMP_NS = 700
 RAMP_PITCH_NS = 800
 
 
-def supplies(vdd="{vdd}"):
+def supplies(vdd="{vdd}", ohms=1):
     return [
         "* supplies: the node's rails through their source impedance",
         f"VVDD  VDD_S  0 {vdd}",
-        "RVDD  VDD_S  VDD 1",
+        f"RVDD  VDD_S  VDD {ohms}",
         "CVDD  VDD    0 100p",
         "VVDDH VDDH_S 0 {vddh}",
-        "RVDDH VDDH_S VDDH 1",
+        f"RVDDH VDDH_S VDDH {ohms}",
         "CVDDH VDDH   0 100p",
         "VVSS  VSS    0 0",
     ]
@@ -243,9 +243,9 @@ def static_source(name, node, level, rs="1k"):
     return [f"V{name} {node}_S 0 {level}", f"R{name} {node}_S {node} {rs}"]
 
 
-def cell_ic(name, bit):
-    q, qb = ("{vdd}", "0") if bit else ("0", "{vdd}")
-    return f".ic v({name.lower()}.q)={q} v({name.lower()}.qb)={qb}"
+def cell_ic(name, bit, card=".ic", level="{vdd}"):
+    q, qb = (level, "0") if bit else ("0", level)
+    return f"{card} v({name.lower()}.q)={q} v({name.lower()}.qb)={qb}"
 
 
 def schedule_sources(cycles, first_edge_ns=CYCLE_NS):
@@ -610,167 +610,6 @@ def code_pins(code):
     return lines
 
 
-# currents into each source's positive end; the command negates them
-LEAK_WINDOW = (".meas tran i_vdd avg i(vvdd) from=8u to=10u",
-               ".meas tran i_vddh avg i(vvddh) from=8u to=10u")
-
-
-def retention_pins():
-    lines = ["* clock stopped low, node inputs low, switches off, code 3 held"]
-    lines += static_source("CLK", "CLK", "0")
-    for name in [f"A{i}" for i in range(7)] + [f"D{i}" for i in range(COLUMNS)] + ["WE", "EN"]:
-        lines += static_source(name, name, "0")
-    for pin in ("PWR_ON_WEAK", "PWR_ON", "CAL", "CAL_WE", "CAL_D"):
-        lines += static_source(pin, pin, "0")
-    lines += code_pins(3)
-    return lines
-
-
-def leakage_core_bench():
-    rows = list(range(16))
-    lines = banner("leakage_core.sp", "retention: exercised rows and all periphery")
-    lines += [
-        "* The first of three decks that together hold every device of the macro",
-        "* once: all of the periphery, rows 0 to 15 and the replica row, and the",
-        "* 112 idle cells of column 0 on one row driver. VDD is at the retention",
-        "* rail, both switches off and the clock stopped. gmin is cut so that the",
-        "* solver's own conductance does not add to the junctions. The floating",
-        "* nodes of the dead VDDP domain settle for microseconds after the start,",
-        "* so the currents are averaged from 8 to 10 us.",
-        "",
-        ".options gmin=1e-15 method=gear",
-        "",
-    ]
-    lines += supplies(vdd="{vret}")
-    lines.append("")
-    lines += retention_pins()
-    lines.append("")
-    lines += reduced_core(rows, ROWS - len(rows), "pins")
-    lines.append("")
-    lines += dout_loads(receivers=True)
-    lines.append("")
-    lines.append(".ic v(vdd)={vret} v(vddh)={vddh} v(vddp)=0")
-    for row in rows + ["R"]:
-        for column in range(COLUMNS):
-            lines.append(cell_ic(f"XC{row}_{column}", (column + (0 if row == "R" else row)) % 2))
-    for index in range(ROWS - len(rows)):
-        lines.append(cell_ic(f"XCI{index}_0", index % 2))
-    lines.append("")
-    lines += list(LEAK_WINDOW)
-    lines += [
-        ".meas tran v_vddp avg v(vddp) from=8u to=10u",
-        ".meas tran v_rbl avg v(rbl1) from=8u to=10u",
-        "",
-        ".control",
-        "set num_threads=1",
-        "save i(vvdd) i(vvddh) v(vddp) v(rbl1)",
-        "tran 10n 10u 0 200n uic",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def idle_rows():
-    """Rows whose drivers the reduced decks leave out: 16 to 127 but row 112,
-    whose lines the shared idle driver already uses."""
-    return [row for row in range(16, ROWS) if row != 112]
-
-
-def rows_bench():
-    lines = banner("idle_rows.sp", "row drivers that the reduced decks leave out")
-    lines += [
-        "* The 111 row drivers of the idle rows, held off with the predecoded",
-        "* lines at the levels of address 0, each wordline loaded by its wire.",
-        "* Both decks of the macro's power and leakage add this one's current.",
-        "",
-        ".options gmin=1e-15 method=gear",
-        "",
-    ]
-    lines += supplies()
-    lines.append("")
-    lines.append("* predecoded lines of address 0")
-    for key, count in (("PA", 4), ("PB", 4), ("PC", 8)):
-        for index in range(count):
-            level = "{vddh}" if index == 0 else "0"
-            lines += static_source(f"{key}{index}", f"{key}{index}", level)
-    lines += static_source("RWLEN", "RWLEN", "0")
-    lines += static_source("WWLEN", "WWLEN", "0")
-    lines.append("")
-    for row in idle_rows():
-        lines.append(f"XROW{row} {row_lines(row)} RWLEN WWLEN RWL{row} WWL{row} VDDH VSS etaram_rowdrv")
-        lines.append(f"CWR{row} RWL{row} VSS {WORDLINE_WIRE_FF}f")
-        lines.append(f"CWW{row} WWL{row} VSS {WORDLINE_WIRE_FF}f")
-    lines.append("")
-    lines.append(".ic v(vdd)={vdd} v(vddh)={vddh}")
-    lines += list(LEAK_WINDOW)
-    lines += [
-        "",
-        ".control",
-        "set num_threads=1",
-        "save i(vvdd) i(vvddh)",
-        "tran 10n 10u 0 200n uic",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-SLICE_ROWS = 16
-SLICE_COLUMNS = COLUMNS - 1
-
-
-def cells_bench():
-    lines = banner("idle_cells.sp", "one slice of the cells that reduced decks leave out")
-    lines += [
-        f"* {SLICE_ROWS} rows of columns 1 to 15 in a checkerboard, idle. The reduced",
-        "* decks leave out seven such slices, which are equal in devices, data and",
-        "* bias, so this slice is counted seven times. Write bitlines sit at VDD",
-        "* as the keepers hold them, wordlines low as their drivers hold them, and",
-        "* the read bitlines and VDDP at the levels that vbl and vp give, which",
-        "* the command takes from the deck with the periphery. Every source here",
-        "* but the wordlines' is fed from VDD in the macro, so all count as VDD.",
-        "",
-        ".options gmin=1e-15 method=gear",
-        ".param vbl=0 vp=0 vsup={vdd}",
-        "",
-    ]
-    lines += supplies(vdd="{vsup}")
-    lines.append("")
-    lines.append("VWL WL 0 0")
-    lines.append("VBL BL_S 0 {vsup}")
-    lines.append("VRBL RBL_S 0 {vbl}")
-    lines.append("VVDDP VDDP 0 {vp}")
-    for column in range(1, COLUMNS):
-        lines.append(f"RWBL{column} BL_S WBL{column} 1")
-        lines.append(f"RWBLB{column} BL_S WBLB{column} 1")
-        lines.append(f"RRBL{column} RBL_S RBL{column} 1")
-    lines.append("")
-    ics = []
-    for row in range(SLICE_ROWS):
-        for column in range(1, COLUMNS):
-            name = f"XS{row}_{column}"
-            lines.append(f"{name} WL WL WBL{column} WBLB{column} RBL{column} VDD VDDP VSS etaram_cell")
-            ics.append(cell_ic(name, (row + column) % 2).replace("{vdd}", "{vsup}"))
-    lines.append("")
-    lines.append(".ic v(vdd)={vsup} v(vddh)={vddh}")
-    lines += ics
-    lines += [
-        ".meas tran i_vdd avg i(vvdd) from=8u to=10u",
-        ".meas tran i_bl avg i(vbl) from=8u to=10u",
-        ".meas tran i_rbl avg i(vrbl) from=8u to=10u",
-        ".meas tran i_vddp avg i(vvddp) from=8u to=10u",
-        "",
-        ".control",
-        "set num_threads=1",
-        "save i(vvdd) i(vbl) i(vrbl) i(vvddp)",
-        "tran 10n 10u 0 200n uic",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
 def power_core_bench():
     rows = list(range(16))
     cycles = [("write", 5, 0x5A5A), ("read", 5, 0x5A5A), ("write", 6, 0xA5A5),
@@ -821,6 +660,304 @@ def power_core_bench():
         ".endc",
         ".end",
     ]
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Retention benches
+# ------------------------------------------------------------------------------
+# Each retention deck starts from the stored data given by .ic, lets the
+# dead VDDP domain settle for 10 ms with the clock stopped, and then holds
+# for two windows of 5 ms. measure.macro takes the second window's currents,
+# fails the bench unless both windows agree, and checks every latch named on
+# a '*@ latch' line at every time point of both. Each deck runs once with
+# the node inputs low and once with them high.
+#
+# An operating point steered to the data by .nodeset is not used. On the
+# core deck it took 1.7 s an iteration, because ngspice clears the matrix
+# row of each nodeset node against every node, and its gmin stepping let go
+# of the nodesets and left every cell metastable.
+
+NODE_INPUTS = [f"A{i}" for i in range(7)] + [f"D{i}" for i in range(COLUMNS)] + ["WE", "EN"]
+HOLD_US = (10000, 15000, 20000)
+RETENTION_TMAX = "1m"
+RETENTION_CYCLES = 3
+CLOCK_START_US = HOLD_US[-1] + 1
+CLOCK_EDGES_US = tuple(CLOCK_START_US + cycle for cycle in range(1, RETENTION_CYCLES + 1))
+
+# Rails and bias sources of these decks are fed through 100 ohm. With 1 ohm
+# the core deck took 41 Newton iterations a time point at ff_hot and did not
+# finish in 15 minutes; 1 S of source against the junctions' 1e-15 S leaves
+# the matrix badly conditioned.
+RETENTION_OHMS = 100
+
+# Charge comes from meters outside the circuit, each a copy of a source's
+# current into 1 pF, written out with the latch records. meas integ over
+# the time points read the running clock's charge 29% low with 100 ohm
+# rails; the meters agreed within 0.5% with a run in 0.2 ns steps.
+METER_FARADS = 1e-12
+
+
+def charge_meter(rail, source):
+    node = f"Q{rail.upper()}"
+    return [f"FQ{rail.upper()} {node} 0 {source.upper()} 1", f"CQ{rail.upper()} {node} 0 {METER_FARADS:g}"]
+
+
+def window_average(name, node):
+    """Lines that print the mean of a voltage over the second hold window.
+    meas avg is not used: it runs on to the next time point when a window
+    does not end on one."""
+    start, stop = HOLD_US[1], HOLD_US[2]
+    return [f"meas tran q_{name} integ v({node}) from={start}u to={stop}u",
+            f"let {name} = q_{name} / {(stop - start) * 1e-6:g}"]
+
+
+def hold_voltages(state, voltages):
+    lines = []
+    for label, node in voltages:
+        lines += window_average(f"v_{state}_{label}", node)
+    return lines + ["print " + " ".join(f"v_{state}_{label}" for label, _ in voltages)]
+
+
+def latch_line(states, rail, upper, lower):
+    """UPPER must stay at least half of RAIL above LOWER in the states named."""
+    return f"*@ latch {states} {rail} {upper.lower()} {lower.lower()}"
+
+
+def cell_latch(name, bit):
+    node = name.lower()
+    upper, lower = (f"{node}.q", f"{node}.qb") if bit else (f"{node}.qb", f"{node}.q")
+    return latch_line("both", "vdd", upper, lower)
+
+
+def latch_signals(latches, state):
+    """Nodes that the '*@ latch' lines need in one state, in order."""
+    nodes = {}
+    for line in latches:
+        states, rail, upper, lower = line.split()[2:]
+        if states in (state, "both"):
+            nodes.update(dict.fromkeys((rail, upper, lower)))
+    return [f"v({node})" for node in nodes]
+
+
+def retention_control(meters, saved, latches, runs, clock=False):
+    """meters: (rail, source) pairs. runs: (state, stop in us, lines before
+    the run, measures) in order."""
+    charges = [f"v(q{rail})" for rail, _ in meters]
+    signals = list(dict.fromkeys(charges + saved + latch_signals(latches, "low")
+                                 + latch_signals(latches, "high")))
+    lines = ["* charge meters", ".ic " + " ".join(f"{charge}=0" for charge in charges)]
+    for rail, source in meters:
+        lines += charge_meter(rail, source)
+    lines += ["", f"*@ meter {METER_FARADS:g}", "*@ hold " + " ".join(str(edge) for edge in HOLD_US)]
+    if clock:
+        lines.append("*@ clock " + " ".join(str(edge) for edge in CLOCK_EDGES_US))
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "save " + " ".join(signals)]
+    for state, stop_us, before, measures in runs:
+        lines += before
+        lines.append(f"tran 1u {stop_us}u 0 {RETENTION_TMAX} uic")
+        lines += measures
+        lines.append(f"wrdata charge_{state}.txt " + " ".join(charges))
+        if latches:
+            lines.append(f"wrdata latches_{state}.txt " + " ".join(latch_signals(latches, state)))
+    return lines + [".endc"]
+
+
+def retention_pins():
+    lines = ["* node inputs high at the retention rail for the first run, then low;",
+             "* switches off, code 3 held"]
+    for name in NODE_INPUTS:
+        lines += static_source(name, name, "{vret}")
+    for pin in ("PWR_ON_WEAK", "PWR_ON", "CAL", "CAL_WE", "CAL_D"):
+        lines += static_source(pin, pin, "0")
+    lines += code_pins(3)
+    return lines
+
+
+def retention_clock():
+    """CLK from the node's buffer, on a supply of its own so that only the
+    macro's rails count: low through the holds, then three cycles with 2 ns
+    edges. The input latches are transparent and the gated clock stays low
+    in retention, so the edges need none of the points that clock_source
+    adds for the latches."""
+    points = ["0 0"]
+    for cycle in range(RETENTION_CYCLES):
+        edge = (CLOCK_START_US + cycle) * 1000
+        points += [f"{edge}n 0", f"{edge + 2}n {{vddh}}", f"{edge + 500}n {{vddh}}", f"{edge + 502}n 0"]
+    return [
+        "* clock, stopped low, then 1 MHz at VDDH from the node's buffer",
+        "VCLK CLK_S 0 pwl(" + " ".join(points) + ")",
+        "RCLK CLK_S CLK_D 1k",
+        "XCKD CLK_D VSS VSS VDDN VDDN CLK sky130_fd_sc_hd__buf_2",
+        "VVDDN VDDN_S 0 {vddh}",
+        f"RVDDN VDDN_S VDDN {RETENTION_OHMS}",
+        "CVDDN VDDN   0 100p",
+    ]
+
+
+def leakage_core_bench():
+    rows = list(range(16))
+    lines = banner("leakage_core.sp", "retention: exercised rows and all periphery")
+    lines += [
+        "* The first of three decks that together hold every device of the macro",
+        "* once: all of the periphery, rows 0 to 15 and the replica row, and the",
+        "* 112 idle cells of column 0 on one row driver. VDD is at the retention",
+        "* rail and both switches are off. gmin is cut so that the solver's own",
+        "* conductance does not add to the junctions. The first run holds with",
+        "* the node inputs high and the second with them low, after which the",
+        "* node's clock runs for three cycles at 1 MHz.",
+        "",
+        ".options gmin=1e-15 method=gear",
+        "",
+    ]
+    lines += supplies(vdd="{vret}", ohms=RETENTION_OHMS)
+    lines.append("")
+    lines += retention_clock()
+    lines.append("")
+    lines += retention_pins()
+    lines.append("")
+    lines += reduced_core(rows, ROWS - len(rows), "pins")
+    lines.append("")
+    lines += dout_loads(receivers=True)
+    lines.append("")
+
+    lines.append("* stored data, a checkerboard")
+    stored = [(f"XC{row}_{column}", (column + (0 if row == "R" else row)) % 2)
+              for row in rows + ["R"] for column in range(COLUMNS)]
+    stored += [(f"XCI{index}_0", index % 2) for index in range(ROWS - len(rows))]
+    lines.append(".ic v(vdd)={vret} v(vddh)={vddh} v(vddp)=0")
+    lines += [cell_ic(name, bit, ".ic", "{vret}") for name, bit in stored]
+    lines.append("")
+
+    lines.append("* latches: cells, input level shifters and latches, Q_CAL, gated clock")
+    latches = [cell_latch(name, bit) for name, bit in stored]
+    inputs = [f"AH{i}" for i in range(7)] + ["WEH", "ENH"]
+    inputs += [f"AL{i}" for i in range(7)] + ["XCTRL.WEL", "XCTRL.ENL"]
+    latches += [latch_line("low", "vddh", "vddh", node) for node in inputs]
+    latches += [latch_line("high", "vddh", node, "vss") for node in inputs]
+    latches += [latch_line("both", "vddh", "vddh", f"QCAL_H{c}") for c in range(COLUMNS)]
+    latches.append(latch_line("both", "vddh", "vddh", "XCTRL.CLKG"))
+    lines += latches
+    lines.append("")
+
+    voltages = [("vddp", "vddp"), ("rbl", "rbl1")]
+    # At reltol 2e-3 the clock's charge came out 19% high against a run at
+    # reltol 1e-4 and 0.2 ns steps, and shorter steps alone did not mend it.
+    # The run with the clock therefore goes last, at reltol 1e-4.
+    lows = [f"alter @v{name.lower()}[dc] = 0" for name in NODE_INPUTS] + ["option reltol=1e-4"]
+    gate = [f"meas tran v_clock_clkg max v(xctrl.clkg) from={CLOCK_START_US}u "
+            f"to={CLOCK_START_US + RETENTION_CYCLES}u", "print v_clock_clkg"]
+    lines += retention_control([("vdd", "vvdd"), ("vddh", "vvddh")], ["v(vddp)", "v(rbl1)"], latches, [
+        ("high", HOLD_US[-1], [], hold_voltages("high", voltages)),
+        ("low", CLOCK_START_US + RETENTION_CYCLES, lows, hold_voltages("low", voltages) + gate),
+    ], clock=True)
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def idle_rows():
+    """Rows whose drivers the reduced decks leave out: 16 to 127 but row 112,
+    whose lines the shared idle driver already uses."""
+    return [row for row in range(16, ROWS) if row != 112]
+
+
+def predecoded_high(address):
+    return {f"PA{address % 4}", f"PB{(address // 4) % 4}", f"PC{address // 16}"}
+
+
+def rows_bench():
+    lines = banner("idle_rows.sp", "row drivers that the reduced decks leave out")
+    lines += [
+        "* The 111 row drivers of the idle rows, held off, each wordline loaded",
+        "* by its wire. The predecoded lines are at the levels of address 0 with",
+        "* the node inputs low and of address 127 with them high. Both decks of",
+        "* the macro's power and leakage add this one's current.",
+        "",
+        ".options gmin=1e-15 method=gear",
+        ".csparam vddh={vddh}",
+        "",
+    ]
+    lines += supplies(ohms=RETENTION_OHMS)
+    lines.append("")
+    lines.append("* predecoded lines, address 0 first")
+    lines_low, lines_high = predecoded_high(0), predecoded_high(ROWS - 1)
+    alters = []
+    for key, count in (("PA", 4), ("PB", 4), ("PC", 8)):
+        for index in range(count):
+            name = f"{key}{index}"
+            lines += static_source(name, name, "{vddh}" if name in lines_low else "0")
+            if (name in lines_low) != (name in lines_high):
+                level = "vddh" if name in lines_high else "0"
+                alters.append(f"alter @v{name.lower()}[dc] = {level}")
+    lines += static_source("RWLEN", "RWLEN", "0")
+    lines += static_source("WWLEN", "WWLEN", "0")
+    lines.append("")
+    for row in idle_rows():
+        lines.append(f"XROW{row} {row_lines(row)} RWLEN WWLEN RWL{row} WWL{row} VDDH VSS etaram_rowdrv")
+        lines.append(f"CWR{row} RWL{row} VSS {WORDLINE_WIRE_FF}f")
+        lines.append(f"CWW{row} WWL{row} VSS {WORDLINE_WIRE_FF}f")
+    lines.append("")
+    lines += retention_control([("vddh", "vvddh")], [], [], [
+        ("low", HOLD_US[-1], [], []),
+        ("high", HOLD_US[-1], alters, []),
+    ])
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+SLICE_ROWS = 16
+SLICE_COLUMNS = COLUMNS - 1
+SLICE_BIAS = ".param vbl_low=0 vp_low=0 vbl_high=0 vp_high=0 vsup={vdd}"
+
+
+def cells_bench():
+    lines = banner("idle_cells.sp", "one slice of the cells that reduced decks leave out")
+    lines += [
+        f"* {SLICE_ROWS} rows of columns 1 to 15 in a checkerboard, idle. The reduced",
+        "* decks leave out seven such slices, which are equal in devices, data and",
+        "* bias, so this slice is counted seven times. Write bitlines sit at VDD",
+        "* as the keepers hold them, wordlines low as their drivers hold them, and",
+        "* the read bitlines and VDDP at the levels that vbl and vp give for each",
+        "* state of the node inputs, which the command takes from the deck with",
+        "* the periphery. Every source here but the wordlines' is fed from VDD in",
+        "* the macro, so all count as VDD.",
+        "",
+        ".options gmin=1e-15 method=gear",
+        SLICE_BIAS,
+        ".csparam vbl_high={vbl_high} vp_high={vp_high}",
+        "",
+    ]
+    lines += supplies(vdd="{vsup}", ohms=RETENTION_OHMS)
+    lines.append("")
+    lines.append("VWL WL 0 0")
+    lines.append("VBL BL_S 0 {vsup}")
+    lines.append("VRBL RBL_S 0 {vbl_low}")
+    lines.append("VVDDP VDDP 0 {vp_low}")
+    for column in range(1, COLUMNS):
+        lines.append(f"RWBL{column} BL_S WBL{column} {RETENTION_OHMS}")
+        lines.append(f"RWBLB{column} BL_S WBLB{column} {RETENTION_OHMS}")
+        lines.append(f"RRBL{column} RBL_S RBL{column} {RETENTION_OHMS}")
+    lines.append("")
+    stored = [(f"XS{row}_{column}", (row + column) % 2)
+              for row in range(SLICE_ROWS) for column in range(1, COLUMNS)]
+    for name, _ in stored:
+        column = name.split("_")[1]
+        lines.append(f"{name} WL WL WBL{column} WBLB{column} RBL{column} VDD VDDP VSS etaram_cell")
+    lines.append("")
+    lines.append("* stored data, a checkerboard")
+    lines.append(".ic v(vdd)={vsup} v(vddh)={vddh}")
+    lines += [cell_ic(name, bit, ".ic", "{vsup}") for name, bit in stored]
+    latches = [cell_latch(name, bit) for name, bit in stored]
+    lines += latches
+    lines.append("")
+    meters = [("vdd", "vvdd"), ("bl", "vbl"), ("rbl", "vrbl"), ("vddp", "vvddp")]
+    alters = ["alter @vrbl[dc] = vbl_high", "alter @vvddp[dc] = vp_high"]
+    lines += retention_control(meters, [], latches, [
+        ("low", HOLD_US[-1], [], []),
+        ("high", HOLD_US[-1], alters, []),
+    ])
+    lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
