@@ -10,7 +10,7 @@ from measure import access, margin, simulate
 from measure.wave import MeasureError, env_float
 
 SEARCH_DECK = simulate.ROOT / "benches" / "search.sp"
-ARRAY_DECK = simulate.ROOT / "benches" / "array.sp"
+ARRAY_DECK = simulate.ROOT / "benches" / "function.sp"
 CODE_LINE = ".param code=3"
 
 

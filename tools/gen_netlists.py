@@ -401,14 +401,15 @@ def checkerboard(row):
     return 0x5555 if row % 2 == 0 else 0xAAAA
 
 
-def array_cycles(rows):
+def array_cycles(rows, hold_check=True):
     cycles = [("write", row, checkerboard(row)) for row in rows]
     cycles += [("read", row, checkerboard(row)) for row in rows]
     cycles += [("write", row, checkerboard(row) ^ 0xFFFF) for row in rows]
     cycles += [("read", row, checkerboard(row) ^ 0xFFFF) for row in rows]
-    # read, idle, write, read: DOUT holds the last read through the middle two
-    cycles += [("read", rows[0], checkerboard(rows[0]) ^ 0xFFFF), ("idle",),
-               ("write", rows[1], 0x0F0F), ("read", rows[1], 0x0F0F)]
+    if hold_check:
+        # read, idle, write, read: DOUT holds the last read through the middle two
+        cycles += [("read", rows[0], checkerboard(rows[0]) ^ 0xFFFF), ("idle",),
+                   ("write", rows[1], 0x0F0F), ("read", rows[1], 0x0F0F)]
     # Shared-VGND words: one buffer of each eight reads 0 while the other
     # seven read 1 (and the reverse), then all eight read 1 and then 0
     words = list(zip(rows[2:], STRESS_WORDS))
@@ -417,25 +418,34 @@ def array_cycles(rows):
     return cycles
 
 
-def array_bench(name="array.sp", exercised=16):
+def array_bench(name="array.sp", exercised=16, hold_check=True):
     """The 16 x 16 block; the crossing variant exercises only the first
-    `exercised` rows with the same sequence, to stay short."""
+    `exercised` rows with the same sequence, to stay short, and the function
+    variant leaves out the read, idle, write, read check of DOUT."""
     rows = list(range(16))
     idle = ROWS - len(rows)
-    cycles = array_cycles(rows[:exercised])
-    if exercised == len(rows):
+    cycles = array_cycles(rows[:exercised], hold_check)
+    if name == "function.sp":
+        lines = banner(name, "16 x 16 block at the trim search's code")
+    elif exercised == len(rows):
         lines = banner(name, "16 x 16 block, checkerboard and complement")
-        first = ["* Rows 0 to 15 are written with a checkerboard and read back, then with"]
     else:
         lines = banner(name, f"16 x 16 block, {exercised} rows exercised, for crossings")
-        first = [f"* Rows 0 to {exercised - 1} of the 16 x 16 block are written with a checkerboard",
-                 "* and read back, then with"]
-    lines += first + [
+    if exercised == len(rows):
+        lines += ["* Rows 0 to 15 are written with a checkerboard and read back, then with"]
+    else:
+        lines += [f"* Rows 0 to {exercised - 1} of the 16 x 16 block are written with a checkerboard",
+                  "* and read back, then with"]
+    lines += [
         "* its complement. Adjacent rows get opposite data back to back, and the",
-        "* inputs change 100 ns after each rising edge. A read, an idle cycle, a",
-        "* write and a read follow, and DOUT is checked in every cycle. Last, rows",
-        "* 2 to 5 take 0xFEFE, 0x0101, 0xFFFF and 0x0000 and are read back in",
-        "* turn, the worst cases for the eight buffers that share each VGND.",
+        "* inputs change 100 ns after each rising edge.",
+    ]
+    if hold_check:
+        lines += ["* A read, an idle cycle, a write and a read follow, and DOUT is checked",
+                  "* in every cycle."]
+    lines += [
+        "* Last, rows 2 to 5 take 0xFEFE, 0x0101, 0xFFFF and 0x0000 and are read",
+        "* back in turn, the worst cases for the eight buffers that share each VGND.",
         "* Column 0 carries all 128 rows; the 112 idle ones share one driver that",
         "* is held off. Trim codes are on pins.",
         "",
@@ -1035,6 +1045,7 @@ def outputs():
         "benches/margin.sp": margin_bench(),
         "benches/search.sp": margin_bench(search=True),
         "benches/array.sp": array_bench(),
+        "benches/function.sp": array_bench("function.sp", hold_check=False),
         "benches/crossing.sp": array_bench("crossing.sp", exercised=6),
         "benches/leakage_core.sp": leakage_core_bench(),
         "benches/power_core.sp": power_core_bench(),
