@@ -141,3 +141,48 @@ other benches. The wake run at tt fell from 28.4 to 15.0 CPU-minutes on the
 same sequence with every pass or fail figure unchanged; the peak of a 1 ns
 VDDH current spike now reads 782 instead of 914 uA, with the same charge.
 
+
+11. Retention operating point left the cells metastable
+=======================================================
+
+The first attempt at a retention figure at equilibrium took an operating
+point of the core deck steered by ``.nodeset`` on every latch. Each Newton
+iteration took 1.7 s, and gmin stepping then let go of the nodesets and left
+every cell at q = qb = 0.19 V. The leakage bench now settles from ``.ic`` for
+10 ms in steps of up to 1 ms, takes two 5 ms windows that must agree within
+1% of the figure, and checks every cell and latch of the deck against its
+stored state at every time point of both windows.
+
+12. Retention decks stalled at ff_hot
+=====================================
+
+With 1 ohm rails the core retention deck took 41 Newton iterations a time
+point at ff_hot and did not reach 300 us in 15 minutes: 1 S of source
+against junctions of 1e-15 S left the matrix badly conditioned. The
+retention rails and bias sources are now fed through 100 ohm, and the whole
+leakage bench takes about 2.5 CPU-minutes at tt.
+
+13. Clock current in retention read wrong
+=========================================
+
+The charge that a running clock draws in retention came out 29% low from
+``meas integ`` over the source current with 100 ohm rails (43% high with
+1 ohm), and 19% high from the simulation itself at reltol 2e-3 even with
+short steps; ``meas avg`` over a window that does not end on a time point
+also runs on to the next point. Each measured source now feeds a charge
+meter (a copy of its current into 1 pF, outside the circuit), the run with
+the clock goes last at reltol 1e-4, and only ``integ`` is used. A small deck
+of the clock buffer and etaram_ctrl with 0.2 ns steps agreed within 0.5%.
+
+14. First drawing of the core
+=============================
+
+LVS of the first VGND generator reported VGND, C0, C1 and VDDH shorted to
+VSS: the metal 1 pads on the stack and switch gate contacts overlapped the
+VSS and VGND straps. Local interconnect now carries each contact 0.4 um
+inwards before its via. In the read buffer the left dummy diffusion
+overlapped the read inverter's source and shorted VGND to VSS; dummies are
+now placed from the neighbouring island's edge with 0.31 um of space. Gates
+centred in a column sized for the longer device gave the read pfet a
+0.45 um2 drain on X; they are now aligned to the drain side, which brings it
+back to 0.24 um2.
