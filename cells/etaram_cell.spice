@@ -2,6 +2,10 @@
 * etaram_cell.spice              decoupled 10T bit cell
 * ==============================================================================
 * Q is the stored bit, on the WBL side. A read of Q = 1 discharges RBL.
+* M8 sits at the foot of the read stack with its source on VSS. In the
+* middle of the stack its source fell 0.55 V as a read began and pulled Q
+* down by 75 mV, which the storage pfet restores only over microseconds
+* at ss_cold, so the read current fell tenfold (doc/failures.rst, note 15).
 
 .subckt etaram_cell WWL RWL WBL WBLB RBL VDD VDDP VSS
 
@@ -17,8 +21,8 @@ XMA2 WBLB WWL QB VSS sky130_fd_pr__nfet_01v8   W=0.42 L=0.15 ad=0.1218 as=0.1218
 
 * read port, RWL at VDDH
 XM7  RBL RWL A   VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum L has the highest Vt, least bitline leakage
-XM8  A   Q   B   VSS sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.5  ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ sets read current, 0.5 um for RSCE, four replica quarters
-XM9  B   RWL VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, 1.6 V overdrive
+XM9  A   RWL B   VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, 1.6 V overdrive
+XM8  B   Q   VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.5  ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ sets read current, 0.5 um for RSCE, four replica quarters
 XM10 A   RWL VDDP VDDP sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds A at VDDP when idle, off by 1 V in a read
 
 .ends etaram_cell

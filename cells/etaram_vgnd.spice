@@ -137,36 +137,36 @@ XL125 VDDP VSS VGND VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0
 XL126 VDDP VSS VGND VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XL127 VDDP VSS VGND VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* pull-down stacks, nfet_01v8 switch in place of M7, quarter M8, M9 on
+* pull-down stacks, nfet_01v8 switch in place of M7, M9 on, quarter M8 at the foot
 XS0T VGND VDDH S0A VSS sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1344 pd=1.42 ps=1.06 $ always on, 1 V overdrive
-XS0M S0A  VDDP S0B VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5  ad=0.1344 as=0.063 pd=1.06 ps=0.72 $ quarter of the cell's 1.68/0.5 M8
-XS0B S0B  VDDH VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.063 as=0.1218 pd=0.72 ps=1.42 $ as the cell's M9
+XS0B S0A  VDDH S0B VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.063 as=0.1218 pd=0.72 ps=1.42 $ as the cell's M9
+XS0M S0B  VDDP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5  ad=0.1344 as=0.063 pd=1.06 ps=0.72 $ quarter of the cell's 1.68/0.5 M8
 
 * code bit C0, 1 stack
 XS1T VGND C0 S1A VSS sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1344 pd=1.42 ps=1.06 $ code switch on VDDH
-XS1M S1A  VDDP S1B VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5  ad=0.1344 as=0.063 pd=1.06 ps=0.72 $ quarter M8
-XS1B S1B  VDDH VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.063 as=0.1218 pd=0.72 ps=1.42 $ as M9
+XS1B S1A  VDDH S1B VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.063 as=0.1218 pd=0.72 ps=1.42 $ as M9
+XS1M S1B  VDDP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5  ad=0.1344 as=0.063 pd=1.06 ps=0.72 $ quarter M8
 
 * code bit C1, 2 stacks
 XS2T VGND C1 S2A VSS sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1344 pd=1.42 ps=1.06 $ code switch on VDDH
-XS2M S2A  VDDP S2B VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5  ad=0.1344 as=0.063 pd=1.06 ps=0.72 $ quarter M8
-XS2B S2B  VDDH VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.063 as=0.1218 pd=0.72 ps=1.42 $ as M9
+XS2B S2A  VDDH S2B VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.063 as=0.1218 pd=0.72 ps=1.42 $ as M9
+XS2M S2B  VDDP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5  ad=0.1344 as=0.063 pd=1.06 ps=0.72 $ quarter M8
 XS3T VGND C1 S3A VSS sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1344 pd=1.42 ps=1.06 $ code switch on VDDH
-XS3M S3A  VDDP S3B VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5  ad=0.1344 as=0.063 pd=1.06 ps=0.72 $ quarter M8
-XS3B S3B  VDDH VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.063 as=0.1218 pd=0.72 ps=1.42 $ as M9
+XS3B S3A  VDDH S3B VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.063 as=0.1218 pd=0.72 ps=1.42 $ as M9
+XS3M S3B  VDDP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5  ad=0.1344 as=0.063 pd=1.06 ps=0.72 $ quarter M8
 
 * code bit C2, 4 stacks
 XS4T VGND C2 S4A VSS sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1344 pd=1.42 ps=1.06 $ code switch on VDDH
-XS4M S4A  VDDP S4B VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5  ad=0.1344 as=0.063 pd=1.06 ps=0.72 $ quarter M8
-XS4B S4B  VDDH VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.063 as=0.1218 pd=0.72 ps=1.42 $ as M9
+XS4B S4A  VDDH S4B VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.063 as=0.1218 pd=0.72 ps=1.42 $ as M9
+XS4M S4B  VDDP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5  ad=0.1344 as=0.063 pd=1.06 ps=0.72 $ quarter M8
 XS5T VGND C2 S5A VSS sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1344 pd=1.42 ps=1.06 $ code switch on VDDH
-XS5M S5A  VDDP S5B VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5  ad=0.1344 as=0.063 pd=1.06 ps=0.72 $ quarter M8
-XS5B S5B  VDDH VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.063 as=0.1218 pd=0.72 ps=1.42 $ as M9
+XS5B S5A  VDDH S5B VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.063 as=0.1218 pd=0.72 ps=1.42 $ as M9
+XS5M S5B  VDDP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5  ad=0.1344 as=0.063 pd=1.06 ps=0.72 $ quarter M8
 XS6T VGND C2 S6A VSS sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1344 pd=1.42 ps=1.06 $ code switch on VDDH
-XS6M S6A  VDDP S6B VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5  ad=0.1344 as=0.063 pd=1.06 ps=0.72 $ quarter M8
-XS6B S6B  VDDH VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.063 as=0.1218 pd=0.72 ps=1.42 $ as M9
+XS6B S6A  VDDH S6B VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.063 as=0.1218 pd=0.72 ps=1.42 $ as M9
+XS6M S6B  VDDP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5  ad=0.1344 as=0.063 pd=1.06 ps=0.72 $ quarter M8
 XS7T VGND C2 S7A VSS sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1344 pd=1.42 ps=1.06 $ code switch on VDDH
-XS7M S7A  VDDP S7B VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5  ad=0.1344 as=0.063 pd=1.06 ps=0.72 $ quarter M8
-XS7B S7B  VDDH VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.063 as=0.1218 pd=0.72 ps=1.42 $ as M9
+XS7B S7A  VDDH S7B VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.063 as=0.1218 pd=0.72 ps=1.42 $ as M9
+XS7M S7B  VDDP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5  ad=0.1344 as=0.063 pd=1.06 ps=0.72 $ quarter M8
 
 .ends etaram_vgnd

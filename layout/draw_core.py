@@ -277,7 +277,7 @@ LEAK_PITCH = 0.72
 LEAK_ROWS, LEAK_COLUMNS = 4, 32
 LEAK_ROW_PITCH = 1.5
 STACK_PITCH = 1.2      # room for a code contact between stacks
-STACK_GATES = [0.15, 0.5, 0.15]                 # M9 as B, quarter M8, switch as T
+STACK_GATES = [0.5, 0.15, 0.15]                 # quarter M8, M9 as B, switch as T
 STACK_REGIONS = [END, INNER, MIXED, END]        # VSS, SB, SA, VGND
 STACK_CODES = ["VDDH", "C0", "C1", "C1", "C2", "C2", "C2", "C2"]
 
@@ -334,7 +334,7 @@ def draw_vgnd():
     for x in stack_x + dummy_x:
         centres, spans = block.strip(x, stack_y, LEAK_W, STACK_GATES, "y", regions=STACK_REGIONS)
     vss_y, sb_y, sa_y, top_y = centres
-    (b0, b1), (m0, m1), (t0, t1) = spans
+    (m0, m1), (b0, b1), (t0, t1) = spans
     for x in stack_x:
         block.mcon(x + LEAK_W / 2, top_y, pad=False)
         block.mcon(x + LEAK_W / 2, vss_y, pad=False)
@@ -349,17 +349,17 @@ def draw_vgnd():
     m_contact = stack_x[-1] + LEAK_W + 0.285
     block.rect("poly", b_contact, b0, stack_x[-1] + LEAK_W, b1)
     block.rect("poly", stack_x[0], m0, m_contact, m1)
-    # The B and switch contacts sit next to the VSS and VGND straps, so li
+    # The M and switch contacts sit next to the VSS and VGND straps, so li
     # takes them 0.4 um inwards to their mcons.
-    b_pad = (b0 + b1) / 2 + 0.4
-    block.poly_contact(b_contact, (b0 + b1) / 2)
-    block.rect("li", b_contact - CUT / 2, (b0 + b1) / 2, b_contact + CUT / 2, b_pad + CUT / 2)
+    b_pad = (b0 + b1) / 2
+    m_pad = (m0 + m1) / 2 + 0.4
+    block.poly_contact(b_contact, b_pad)
     block.poly_contact(m_contact, (m0 + m1) / 2)
+    block.rect("li", m_contact - CUT / 2, (m0 + m1) / 2, m_contact + CUT / 2, m_pad + CUT / 2)
     block.mcon(b_contact, b_pad)
-    block.mcon(m_contact, (m0 + m1) / 2)
-    block.rect("met1", m_contact - 0.145, (m0 + m1) / 2 - 0.145, vddp_rail_x + 0.16,
-               (m0 + m1) / 2 + 0.145)
-    straps["VDDP"].append((m0 + m1) / 2)
+    block.mcon(m_contact, m_pad)
+    block.rect("met1", m_contact - 0.145, m_pad - 0.145, vddp_rail_x + 0.16, m_pad + 0.145)
+    straps["VDDP"].append(m_pad)
 
     # switch gates and the code pins
     groups = {}
@@ -386,13 +386,13 @@ def draw_vgnd():
         bar = x - 0.3 if side < 0 else x + LEAK_W + 0.3
         for start, stop in spans:
             block.rect("poly", edge, start, bar, stop)
-        block.rect("poly", bar - 0.075, b0, bar + 0.075, t1)
-        block.poly_contact(bar, (m0 + m1) / 2)
+        block.rect("poly", bar - 0.075, m0, bar + 0.075, t1)
+        block.poly_contact(bar, (b0 + b1) / 2)
         tie_dummy(block, x + LEAK_W / 2, bar, [vss_y, sb_y, sa_y, top_y])
         block.mcon(x + LEAK_W / 2, vss_y, pad=False)
 
     # stack implants and thresholds; the switch is a standard-threshold device
-    block.rect("lvtn", dummy_x[0] - LVT - 0.3, b0 - LVT, dummy_x[1] + LEAK_W + LVT + 0.3, m1 + LVT)
+    block.rect("lvtn", dummy_x[0] - LVT - 0.3, m0 - LVT, dummy_x[1] + LEAK_W + LVT + 0.3, b1 + LVT)
 
     # n implant over every island
     top = stack_y + sum(STACK_REGIONS) + sum(STACK_GATES)
