@@ -186,3 +186,21 @@ now placed from the neighbouring island's edge with 0.31 um of space. Gates
 centred in a column sized for the longer device gave the read pfet a
 0.45 um2 drain on X; they are now aligned to the drain side, which brings it
 back to 0.24 um2.
+
+15. Read access at ss_cold: storage node kicked by the read stack
+=================================================================
+
+With the read buffer of note 9 the function bench at ss_cold read 25 bits
+wrong and its slowest read took 535 ns (signoff sim, drawn core extracted):
+column 0's bitline fell only 1 mV a nanosecond and reached 100 mV some
+400 ns into the read. The cause was in the cell. M8 sat in the middle of
+the read stack, so when RWL rose its source fell from VDDP to ground, and
+its gate capacitance pulled Q down by 73 mV at ss_cold. The storage pfet
+(pfet_01v8, 0.42/0.25 um) restores Q only over microseconds there, so the
+read current stayed about a tenth of a cell's. M8 now sits at the foot of
+the stack with its source on VSS, and M9 between node A and M8; the
+replica stacks of etaram_vgnd follow in schematic and drawing.
+``tools/read_port_kick.py`` (one cell on 90 fF) gives the bitline's fall to
+100 mV as 18 ns against 331 ns at ss_cold and 57 against 205 ns at fs_cold.
+The price is a 13 to 35 mV rise of a stored 0 while it is read, held by the
+0.84/0.5 um storage nfet, against a hold margin of over 98 mV at 0.40 V.
