@@ -49,3 +49,23 @@ def test_block_between_markers_is_replaced_and_markers_are_required():
         f"intro\n{results_table.BEGIN}\nnew\n{results_table.END}\nafter\n")
     with pytest.raises(results_table.TableError, match="markers"):
         results_table.replace_block("no markers here", "new")
+
+
+def test_rows_on_benches_with_the_drawn_core_say_so(tmp_path):
+    folder = folder_with(tmp_path, TABLE)
+    (folder / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\n"
+        "read_access,fs_cold,188.8,ns,schematic\n"
+        "read_access,tt,19.1,ns,schematic\n"
+        "sensing_margin,fs_cold,172.6,mV,layout\n")
+    figures = {"read_access": "function.access_ns", "sensing_margin": "rbuf.margin_mv"}
+    lines = results_table.render([folder], "run", figures).splitlines()
+    assert "| met after extraction | extracted |" in lines[2]
+    assert "| met on the schematic | extracted |" in lines[3]
+    figures["read_access"] = "snm.access_ns"
+    (folder / "spec" / "table.md").write_text(TABLE.replace("met after extraction", "met on the schematic"))
+    lines = results_table.render([folder], "run", figures).splitlines()
+    assert "| schematic | run |" in lines[2]
+    figures["read_access"] = "function.access_ns"
+    lines = results_table.render([folder], "run", figures).splitlines()
+    assert "| schematic, drawn core extracted | run |" in lines[2]

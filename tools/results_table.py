@@ -44,11 +44,52 @@ def read_table(path):
     return rows
 
 
-def source(status):
-    for word, name in (("extract", "extracted"), ("schematic", "schematic"), ("model", "model")):
-        if word in status:
-            return name
+# Benches of the models configuration whose circuits hold the drawn blocks,
+# which signoff simulates extracted while it labels the row's netlist by the
+# rest of the bench (schematic)
+DRAWN_CORE_BENCHES = {"array", "function", "margin", "wake", "leakage", "power", "crossing"}
+
+
+def source(status, bench=None, netlist=None):
+    if netlist == "layout" or "extract" in status:
+        return "extracted"
+    if "schematic" in status or netlist == "schematic":
+        return "schematic, drawn core extracted" if bench in DRAWN_CORE_BENCHES else "schematic"
+    if "model" in status:
+        return "model"
     return "not measured"
+
+
+def read_values(path):
+    """(where, value) -> (row, netlist) from signoff's spec/values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        return {}
+    found = {}
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split(",")[:5] != ["row", "where", "value", "unit", "netlist"]:
+        raise TableError(f"{path}: header is not row,where,value,unit,netlist")
+    for number, line in enumerate(lines[1:], 2):
+        cells = line.split(",")
+        if len(cells) != 5:
+            raise TableError(f"{path}:{number}: expected 5 cells")
+        try:
+            found[(cells[1], float(cells[2]))] = (cells[0], cells[4])
+        except ValueError:
+            raise TableError(f"{path}:{number}: value is not a number") from None
+    return found
+
+
+def row_bench(folder, where, worst, values, figures):
+    """The bench and netlist of a table row, matched on its worst figure."""
+    try:
+        key = (where, float(worst))
+    except ValueError:
+        return None, None
+    if key not in values:
+        return None, None
+    row, netlist = values[key]
+    return figures.get(row, "").split(".")[0] or None, netlist
 
 
 def figure(row):
@@ -61,16 +102,36 @@ def figure(row):
     return text
 
 
-def render(folders, run):
+def render(folders, run, figures=None):
+    """figures maps a row name to its BENCH.FIGURE, to tell the bench."""
+    figures = figures or {}
     lines = ["| Configuration | Row | Limit | Worst figure | Status | Source | Run |",
              "|---|---|---|---|---|---|---|"]
     for folder in folders:
         folder = Path(folder)
         name = folder.name
+        values = read_values(folder / "spec" / "values.csv")
         for row in read_table(folder / "spec" / "table.md"):
+            bench, netlist = row_bench(folder, row["Where"], row["Worst"], values, figures)
             lines.append(f"| {name} | {row['Row']} | {row['Limit']} | {figure(row)} | "
-                         f"{row['Status']} | {source(row['Status'])} | {run} |")
+                         f"{row['Status']} | {source(row['Status'], bench, netlist)} | {run} |")
     return "\n".join(lines)
+
+
+def row_figures(configs):
+    """Row name -> BENCH.FIGURE from configurations and the files they include."""
+    import tomllib
+    figures = {}
+    for config in configs:
+        pending = [Path(config)]
+        while pending:
+            path = pending.pop()
+            data = tomllib.loads(path.read_text())
+            if "include" in data:
+                pending.append(ROOT / data["include"])
+            for spec in data.get("spec", []):
+                figures[spec["name"]] = spec["figure"]
+    return figures
 
 
 def replace_block(text, table):
@@ -88,7 +149,9 @@ def main(argv=None):
     parser.add_argument("folders", nargs="+", help="signoff output folders, build/signoff/NAME")
     args = parser.parse_args(argv)
     try:
-        table = render(args.folders, args.run)
+        configs = sorted((ROOT / "signoff").glob("*.toml")) + [ROOT / "crossings" / "etaram_crossings.toml"]
+        table = render(args.folders, args.run, row_figures([c for c in configs
+                                                            if not c.name.endswith(".limits.toml")]))
         if args.print:
             print(table)
             return 0
