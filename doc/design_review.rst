@@ -158,7 +158,11 @@ in README section 2.
        output latch within the high phase.
      - Blocks function, read access and wake-up at ss_cold
      - Read buffer pfet 0.84/0.5 um, 250 nA at ss_cold; the trip point moves
-       from 19 mV below mid-swing to 40 mV above it there (note 9).
+       from 19 mV below mid-swing to 40 mV above it there (note 9). Reads
+       then worked but took up to 535 ns at ss_cold, because the read stack
+       pulled Q down; M8 now sits at the foot of the stack, and the
+       function bench at ss_cold reads every bit with access 75.9 ns
+       (note 15).
      - Function, margin and wake benches at ss_cold; the rbuf_delay row of
        ``signoff/etaram_rbuf.toml``.
    * - R3-2

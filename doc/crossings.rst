@@ -1,0 +1,119 @@
+==================
+Crossing corners
+==================
+
+``make crossings`` runs the short benches of ``crossings/etaram_crossings.toml``
+at the corners that the specification's ranges allow beyond the five locked
+ones: ff at 70 C and 0.55 V with VDDH at 1.62 and 1.98 V, ss at 70 C, sf at
+0 C, fs at 70 C (VDDH 1.98 V), tt with VDDH 1.62 V and VDD 0.65 V and with
+VDDH 1.98 V and VDD 0.55 V, and res/cap high with ff devices at 0.65 V and
+70 C, low with ss devices at 0.55 V and 0 C. The run is outside CI.
+
+The run recorded here is ``make crossings`` of commit 45d0d66 (read stack with
+M8 at its foot), 7620 CPU-s, verdict SIGNOFF FAIL. Its figures come from
+``build/crossings/spec/values.csv`` of that run; the benches simulated the
+schematic netlists.
+
+.. list-table:: Crossing results (``make crossings`` of 45d0d66, schematic, 7620 CPU-s)
+   :header-rows: 1
+
+   * - Row (limit)
+     - ff_hot_low_vddh_low
+     - ff_hot_low_vddh_high
+     - ss_hot
+     - sf_cold
+     - fs_hot
+     - tt_vddh_low_vdd_high
+     - tt_vddh_high_vdd_low
+     - ff_rc_high
+     - ss_rc_low
+   * - function (at most 0 bits)
+     - 0
+     - 0
+     - 106 (missed)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - read_access (at most 350 ns)
+     - 16.74
+     - 15.00
+     - 41.51
+     - 74.20
+     - 26.70
+     - 17.18
+     - 30.60
+     - 10.67
+     - 96.32
+   * - sensing_margin (at least 50 mV)
+     - 172.06
+     - 171.36
+     - 216.31
+     - 239.91
+     - 93.71
+     - 258.77
+     - 213.22
+     - 206.82
+     - 249.73
+   * - hold_snm (at least 40 mV)
+     - 156.92
+     - 156.92
+     - 161.50
+     - 85.52
+     - 111.80
+     - 163.22
+     - 163.22
+     - 156.92
+     - 137.15
+   * - precharge_time (at most 480 ns)
+     - 9.55
+     - 9.30
+     - 26.25
+     - 115.53
+     - 10.16
+     - 13.26
+     - 18.52
+     - 7.40
+     - 65.14
+   * - rbuf_delay (at most 80 ns)
+     - 14.51
+     - 14.51
+     - 32.94
+     - 36.23
+     - 22.06
+     - 17.86
+     - 29.99
+     - 9.26
+     - 49.02
+   * - vgnd_disturbance (at most 10 mV)
+     - 1.51
+     - 1.49
+     - 0.03
+     - 0.00
+     - 12.92 (missed)
+     - 0.01
+     - 0.02
+     - 0.90
+     - 0.00
+
+Failures
+========
+
+* ss_hot, function, 106 bits. The address latch AL0 (a 1.8 V
+  sky130_fd_sc_hd__dlxtn_1) flips as the node inputs switch 100 ns after
+  the clock edge, with the latch closed, at the decks' reltol of 2e-3.
+  Rerun at reltol 1e-4 over the first 3 us, the latch holds, so the loss is
+  numerical. The same loss now shows at tt (doc/failures.rst, note 16). Not
+  mended; listed in signoff/pending as ``crossing_ss_hot_function``.
+* fs_hot, VGND disturbance, 12.92 mV against the 10 mV that the plan
+  budgets (Etaram architecture, section 5). Fast nfets at 70 C leak into
+  VGND from the seven buffers whose bitlines fell, and the generator at
+  code 3 sinks that current only with a rise of VGND. The sensing margin at
+  the same crossing, with six extra buffers reading the worst-case data, is
+  93.71 mV against 50 mV, so reads keep their margin; the budget row is
+  still missed. Not mended; listed in signoff/pending as
+  ``crossing_fs_hot_vgnd_disturbance``.
+
+Every other row at every crossing was met in this run.
