@@ -108,9 +108,10 @@ Failures
   numerical. The same loss now shows at tt (doc/failures.rst, note 16). Not
   mended; listed in signoff/pending as ``crossing_ss_hot_function``.
 * fs_hot, VGND disturbance, 12.92 mV against the 10 mV that the plan
-  budgets (Etaram architecture, section 5). Fast nfets at 70 C leak into
-  VGND from the seven buffers whose bitlines fell, and the generator at
-  code 3 sinks that current only with a rise of VGND. The sensing margin at
+  budgets (Etaram architecture, section 5). The cause is not traced: the
+  likely one, not checked by a run, is the off-state current of the seven
+  read nfets whose bitlines fell, which are fast and hot here, against the
+  generator's sink at code 3. The sensing margin at
   the same crossing, with six extra buffers reading the worst-case data, is
   93.71 mV against 50 mV, so reads keep their margin; the budget row is
   still missed. Not mended; listed in signoff/pending as

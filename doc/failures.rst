@@ -205,15 +205,16 @@ replica stacks of etaram_vgnd follow in schematic and drawing.
 The price is a 13 to 35 mV rise of a stored 0 while it is read, held by the
 0.84/0.5 um storage nfet, against a hold margin of over 98 mV at 0.40 V.
 
-16. Input latch loses a held address bit at tt after the read-stack change
-==========================================================================
+16. Wrong words at tt after the read-stack change
+=================================================
 
 After note 15's change the array bench at tt read 0x5555 for 0xaaaa in one
 read (57 us, 16 bits) and the function bench read 8 bits wrong in one read
 (signoff sim of 24e3405 at tt, schematic with the drawn core extracted,
 1204 and 1199 CPU-s; the last CI run on record printed the same counts).
-The word read is the neighbouring row's, so an address bit changed. It is
-the signature of note 8: at the ss_hot crossing the address latch AL0, a
+A complement read back is what a changed address bit gives in this
+pattern, as in note 8; this run's waveforms were not traced to the latch.
+The likely mechanism is the one seen at the ss_hot crossing: the address latch AL0, a
 1.8 V sky130_fd_sc_hd__dlxtn_1, flips as the node inputs switch 100 ns
 after the edge with the latch closed, and holds at reltol 1e-4 over the
 first 3 us. Note 8's forced clock points do not cover the input edges.
