@@ -98,23 +98,27 @@ schematic netlists.
      - 0.90
      - 0.00
 
-Failures
-========
+Failures and reruns
+===================
 
-* ss_hot, function, 106 bits. The address latch AL0 (a 1.8 V
-  sky130_fd_sc_hd__dlxtn_1) flips as the node inputs switch 100 ns after
-  the clock edge, with the latch closed, at the decks' reltol of 2e-3.
-  Rerun at reltol 1e-4 over the first 3 us, the latch holds, so the loss is
-  numerical. The same loss now shows at tt (doc/failures.rst, note 16). Not
-  mended; listed in signoff/pending as ``crossing_ss_hot_function``.
-* fs_hot, VGND disturbance, 12.92 mV against the 10 mV that the plan
-  budgets (Etaram architecture, section 5). The cause is not traced: the
-  likely one, not checked by a run, is the off-state current of the seven
-  read nfets whose bitlines fell, which are fast and hot here, against the
-  generator's sink at code 3. The sensing margin at
-  the same crossing, with six extra buffers reading the worst-case data, is
-  93.71 mV against 50 mV, so reads keep their margin; the budget row is
-  still missed. Not mended; listed in signoff/pending as
-  ``crossing_fs_hot_vgnd_disturbance``.
+Both failures of that run are mended. The cases were run again, one
+``signoff sim`` each of ``crossings/etaram_crossings.toml`` with the changes
+of doc/failures.rst notes 16 and 17 (the commit that records them), drawn
+core extracted; the rest of the table was not run again.
 
-Every other row at every crossing was met in this run.
+* ss_hot, function: 106 bits in the run above. The address latch AL0 (a
+  1.8 V sky130_fd_sc_hd__dlxtn_1) flipped as the node inputs switched
+  100 ns after the clock edge, with the latch closed, at the decks' reltol
+  of 2e-3; at reltol 1e-4 over the first 3 us it held, so the loss was
+  numerical. The same loss showed at tt (note 16), where runs without
+  bypass, at reltol 1e-3 and with forced points at the input edges each
+  cured it. With those points the crossing bench at ss_hot reads every
+  bit: 0 errors, access 43.93 ns, VGND peak 50.03 mV.
+* fs_hot, VGND disturbance: 12.92 mV against the 10 mV that the plan
+  budgets (Etaram architecture, section 5). VGND fell at the strobe, from
+  14.6 to 1.7 mV: each read buffer's pfet leaked 44 nA there into VGND
+  while its output was low, and seven of eight outputs rose (note 17).
+  With the pfet at 0.84/0.6 um the vgnd bench at fs_hot prints 6.29 mV, and
+  the margin bench there 101.96 mV (93.71 before).
+
+Every other row at every crossing was met in the run of 45d0d66.

@@ -162,7 +162,8 @@ in README section 2.
        then worked but took up to 535 ns at ss_cold, because the read stack
        pulled Q down; M8 now sits at the foot of the stack, and the
        function bench at ss_cold reads every bit with access 75.9 ns
-       (note 15).
+       (note 15). The pfet's length later went to 0.6 um (162 nA at
+       ss_cold), to halve what it leaks into VGND at fs and 70 C (note 17).
      - Function, margin and wake benches at ss_cold; the rbuf_delay row of
        ``signoff/etaram_rbuf.toml``.
    * - R3-2
@@ -196,8 +197,13 @@ in README section 2.
      - Array bench with and without the points at tt and fs_cold, then both
        failing cases at reltol 1e-4 with points every 0.1 ns: the latches
        held, so the loss is numerical. The points stay at both edges, since
-       with the rising edge's alone fs_cold lost 8 bits (note 8).
-     - The recorded runs of note 8.
+       with the rising edge's alone fs_cold lost 8 bits (note 8). After the
+       read-stack change a closed address latch flipped at tt where the
+       node inputs switch; runs without bypass, at reltol 1e-3 and with
+       points at the input edges each cured it, so it too is numerical,
+       and points for 8 ns after each input edge were added (note 16).
+     - The recorded runs of notes 8 and 16; array and function benches
+       at every corner in CI.
    * - R3-6
      - At 0.55 to 0.65 V the trim moves VGND by well under a millivolt and
        the margin by a few millivolts, which no figure said plainly.

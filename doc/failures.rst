@@ -218,8 +218,50 @@ The likely mechanism is the one seen at the ss_hot crossing: the address latch A
 1.8 V sky130_fd_sc_hd__dlxtn_1, flips as the node inputs switch 100 ns
 after the edge with the latch closed, and holds at reltol 1e-4 over the
 first 3 us. Note 8's forced clock points do not cover the input edges.
-Not yet fixed: runs without device bypass and at reltol 1e-3 were started
-at tt and stopped unfinished, for want of time; the function and
-function_typical rows stay in signoff/pending. The candidate fixes are
-forced points at the input edges as at the clock edges, or a tighter
-tolerance in the array-size decks, each to be weighed against CI time.
+Three runs of the array bench at tt, each with one numerical change from
+28eab06 and all five started together on eight cores (signoff sim,
+schematic with the drawn core extracted), read every bit right, and the
+function bench did in the two of them in which it was run:
+
+- without device bypass: array 0 errors, access 19.92 ns, 1708 s; function
+  0 errors, access 17.74 ns;
+- at reltol 1e-3 in place of 2e-3: array 0 errors, access 20.20 ns,
+  1701 s;
+- with forced points, as at the clock edges, for 8 ns where the node
+  inputs switch: array 0 errors, access 19.92 ns, 1503 s; function
+  0 errors, access 17.74 ns.
+
+Since each purely numerical change cures it, the loss is numerical and not
+a race; the circuit is unchanged. The forced points at the input edges
+cost least of the three, under the same load, and are kept: the clock
+source of every array-size deck carries twelve more points 100 to 108 ns
+after each rising edge (``tools/gen_netlists.py``).
+
+17. VGND disturbance at the fs_hot crossing: read pfet leakage
+==============================================================
+
+At the fs_hot crossing (fs, 70 C, VDD 0.55 V, VDDH 1.98 V) the vgnd bench
+printed 12.92 mV against the plan's 10 mV (``make crossings`` of 45d0d66).
+VGND did not rise at the strobe but fell, from 14.6 mV before the read to
+1.7 mV. An operating point of that deck (signoff sim of 28eab06, run again
+with device currents) showed why: with its gate at VDDP, each read
+buffer's pfet_01v8_lvt of 0.84/0.5 um leaks 44 nA there, and while the
+buffer's output X is low that current flows through its nfet into VGND.
+Eight such buffers set VGND's level before the read; when seven outputs
+rise, their share stops and VGND falls. The 128 replica leakers carry
+0.2 pA each there and play no part.
+
+The pfet's length went from 0.5 to 0.6 um. Operating points of the device
+alone give 162 against 258 nA with its gate at ground at ss, 0 C, 0.55 V,
+and 22 against 44 nA off at fs, 70 C; lengths of 0.55 and 0.65 um gave
+8.69 and 4.81 mV in the same bench (schematic). The read inverter's trip
+point falls by 11 to 17 mV at the five corners (``tools/read_inverter_sweep.py``),
+which moves it towards mid-swing where it was high. With the new pfet the
+vgnd bench at fs_hot prints 6.29 mV (drawn core extracted), and the margin
+bench gives 242.58 (tt), 260.92 (ss_cold), 210.75 (ff_hot), 137.04
+(fs_cold), 264.74 (sf_hot) and 101.96 mV (fs_hot crossing, 93.71 before);
+these are signoff sim runs of 28eab06 with this change and note 16's
+points, the drawn core extracted.
+In the same runs the function bench read every bit at ss_cold (access
+78.14 against 75.9 ns with the shorter pfet) and at tt (18.56 ns), and the
+array bench at tt (21.10 ns) and fs_cold (62.76 ns).

@@ -429,7 +429,7 @@ def draw_vgnd():
 
 # name, (pfet W, L) or None, (nfet W, L), gate net, drain net, nfet source
 RBUF_COLUMNS = [
-    ("read", (0.84, 0.5), (0.42, 1.0), "RBL", "X", "VGND"),
+    ("read", (0.84, 0.6), (0.42, 1.0), "RBL", "X", "VGND"),
     ("OT", None, (0.42, 0.15), "LATO", ("X", "L"), None),
     ("O1", (0.42, 0.35), (0.42, 0.5), "L", "LB", "VSS"),
     ("O2", (0.42, 0.35), (0.42, 0.5), "LB", "LF", "VSS"),

@@ -225,6 +225,13 @@ def clock_source(edges, last_fall=None):
                        f"{start + 1}n {{{frac(low, high, 0.5)}}}",
                        f"{start + 1.5}n {{{frac(low, high, 0.75)}}}", f"{start + 2}n {high}"]
             points += [f"{start + 2 + step}n {high}" for step in (0.5, 1, 1.5, 2, 3, 4)]
+            if low == "0":
+                # and where the node inputs switch, INPUT_DELAY_NS after the
+                # rising edge: with longer steps there the solver flipped a
+                # closed address latch (doc/failures.rst, note 16)
+                base = start + INPUT_DELAY_NS
+                points += [f"{base + step}n {high}"
+                           for step in (0, 0.5, 1, 1.5, 2, 2.5, 3, 3.5, 4, 5, 6, 8)]
     return [
         "* clock, 1 MHz at VDDH, from the node's clock buffer",
         "VCLK CLK_S 0 pwl(" + " ".join(points) + ")",

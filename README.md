@@ -100,7 +100,54 @@ netgen; the planted layout fault (the calibration latch's clock pins
 exchanged in the drawing script) is caught by LVS. The VGND strap between
 the eight buffers of a group stays an estimate at the level above.
 
-## 5. Ports and supply domains
+## 5. Verification and CPU time
+
+The benches are plain ngspice decks under `benches/`, except the function,
+wake, leakage and power benches, which are commands in `measure/` that run
+several decks. They are listed below.
+
+| Bench | Circuit and sequence | Figures |
+|---|---|---|
+| array | Rows 0 to 15 of all 16 columns and the replica row, column 0 with its 112 idle rows on one row driver held off, the real predecoders, level shifters, phase generator, precharge, both generators, read buffers and write drivers; codes on pins. Checkerboard and complement written and read back, adjacent rows back to back with inputs changing 100 ns after each edge, then read, idle, write, read, then 0xFEFE, 0x0101, 0xFFFF and 0x0000 | errors, access_ns, VGND peak in each read |
+| function | The trim search (benches/search.sp), then the same block at the chosen code without the read, idle, write, read check | code, errors, access_ns |
+| margin | Two columns of 129 cells with opposite data, their generator with six more read buffers reading 1 on three clones of column 1's bitline, inputs through the level shifters; codes 0 to 7 read in turn, then a triangular ramp on each bitline at each code for the static trip points | margin_mv, margin_uncal_mv, code, cal_gain_mv, per-code VGND, trip and pass |
+| snm | One cell at the retention rail, butterfly curves with the write bitlines at VDD and at ground | hold_snm_mv, hold_snm_wbl_low_mv |
+| leakage | The whole macro in retention as three decks that hold each device once, settled for 10 ms and taken over two 5 ms windows that must agree within 1%, inputs all low and all high, every latch checked; then a running clock | leak_pa_per_bit (the worse state) and its parts, retention_clock_na |
+| power | The whole macro at 1 MHz, write and read alternating, as three decks | power_uw and its parts |
+| wake | The trim search, then rows 0 to 3 of the block with column 0 full, started in a checkerboard at 0.40 V, the rail step through 100 ohm and 100 pF, the state machine in d_cosim behind sky130_fd_sc_hd cells; storage nodes of every cell checked, two rows read back and the read that enters retention | cycles, errors, vdd_min_mv, vddp_max_mv, vddh_peak_ua, last_read_errors |
+| precharge, rbuf, vgnd | The drawn blocks alone, extracted, with their drivers and loads | precharge_ns, rbuf_delay_ns, vgnd_disturb_mv |
+
+A deck of the whole macro needs about 16 GB in ngspice, because the kit's
+device models carry their bins inside each device's subcircuit, so the
+leakage and power benches split the macro into three decks and `make test`
+runs at most five simulations at once. Every bench starts its transient with
+`uic` from rails and cells set by `.ic` and runs at reltol 2e-3; the array,
+function, margin, search and wake decks use device bypass, and the clock
+sources force time points for 6 ns after each edge (doc/failures.rst, notes
+4, 7 and 8) and, in the array-size decks, for 8 ns where the node inputs
+switch, 100 ns after each rising edge (note 16). The wake deck keeps trtol at 7 although it holds XSPICE
+devices (note 10). `tools/gen_netlists.py` writes the array netlists and the
+array benches, and `tools/gen_wake.py` the wake bench (the generated files
+say so). The Python under `measure/` measures every figure and has its own
+tests under `tests/`.
+
+The CPU time of each bench below is what one `signoff sim` at tt took
+(user time of the run, one ngspice thread); a CI run holds five corners of
+each, and `tools/cpu_minutes.py` sums a whole run from the times that each
+deck prints. No CI run of this commit was made in the session that wrote it;
+the last CI run on record (of the commit before, 24e3405) took 3216 s of wall
+time on eight cores, and its CPU total was not read out.
+
+| Bench | CPU minutes at tt | Run |
+|---|---|---|
+| array | 20.1 | signoff sim of 24e3405 |
+| function | 20.0 | signoff sim of 24e3405 |
+| wake | 13.5 | signoff sim before the wake deck was cut to rows 0 to 3 |
+| margin | 4.4 | signoff sim with bypass, before 45d0d66 |
+| leakage | 2.5 | signoff sim of the merged retention bench |
+
+
+## 6. Ports and supply domains
 
 The macro's pins are listed below; CAL to QCAL_H connect the state machine,
 which sits outside `cells/etaram.spice`.
@@ -130,52 +177,6 @@ signal reaches the array domain only on a gate, never on a diffusion.
 | DLAT, DLATB, WEN, WPH, CWD0, CWD1 | etaram_ctrl (VDDH) | gates in etaram_wdrv | gates only |
 | CODE_A, CODE_B | state machine (VDDH) | nfet_01v8 switches in etaram_vgnd | gates only |
 | SWW, SWS | etaram_ctrl (VDDH) | power switch gates | gates only |
-
-## 6. Verification and CPU time
-
-The benches are plain ngspice decks under `benches/`, except the function,
-wake, leakage and power benches, which are commands in `measure/` that run
-several decks. They are listed below.
-
-| Bench | Circuit and sequence | Figures |
-|---|---|---|
-| array | Rows 0 to 15 of all 16 columns and the replica row, column 0 with its 112 idle rows on one row driver held off, the real predecoders, level shifters, phase generator, precharge, both generators, read buffers and write drivers; codes on pins. Checkerboard and complement written and read back, adjacent rows back to back with inputs changing 100 ns after each edge, then read, idle, write, read, then 0xFEFE, 0x0101, 0xFFFF and 0x0000 | errors, access_ns, VGND peak in each read |
-| function | The trim search (benches/search.sp), then the same block at the chosen code without the read, idle, write, read check | code, errors, access_ns |
-| margin | Two columns of 129 cells with opposite data, their generator with six more read buffers reading 1 on three clones of column 1's bitline, inputs through the level shifters; codes 0 to 7 read in turn, then a triangular ramp on each bitline at each code for the static trip points | margin_mv, margin_uncal_mv, code, cal_gain_mv, per-code VGND, trip and pass |
-| snm | One cell at the retention rail, butterfly curves with the write bitlines at VDD and at ground | hold_snm_mv, hold_snm_wbl_low_mv |
-| leakage | The whole macro in retention as three decks that hold each device once, settled for 10 ms and taken over two 5 ms windows that must agree within 1%, inputs all low and all high, every latch checked; then a running clock | leak_pa_per_bit (the worse state) and its parts, retention_clock_na |
-| power | The whole macro at 1 MHz, write and read alternating, as three decks | power_uw and its parts |
-| wake | The trim search, then rows 0 to 3 of the block with column 0 full, started in a checkerboard at 0.40 V, the rail step through 100 ohm and 100 pF, the state machine in d_cosim behind sky130_fd_sc_hd cells; storage nodes of every cell checked, two rows read back and the read that enters retention | cycles, errors, vdd_min_mv, vddp_max_mv, vddh_peak_ua, last_read_errors |
-| precharge, rbuf, vgnd | The drawn blocks alone, extracted, with their drivers and loads | precharge_ns, rbuf_delay_ns, vgnd_disturb_mv |
-
-A deck of the whole macro needs about 16 GB in ngspice, because the kit's
-device models carry their bins inside each device's subcircuit, so the
-leakage and power benches split the macro into three decks and `make test`
-runs at most five simulations at once. Every bench starts its transient with
-`uic` from rails and cells set by `.ic` and runs at reltol 2e-3; the array,
-function, margin, search and wake decks use device bypass, and the clock
-sources force time points for 6 ns after each edge (doc/failures.rst, notes
-4, 7 and 8). The wake deck keeps trtol at 7 although it holds XSPICE
-devices (note 10). `tools/gen_netlists.py` writes the array netlists and the
-array benches, and `tools/gen_wake.py` the wake bench (the generated files
-say so). The Python under `measure/` measures every figure and has its own
-tests under `tests/`.
-
-The CPU time of each bench below is what one `signoff sim` at tt took
-(user time of the run, one ngspice thread); a CI run holds five corners of
-each, and `tools/cpu_minutes.py` sums a whole run from the times that each
-deck prints. No CI run of this commit was made in the session that wrote it;
-the last CI run on record (of the commit before, 24e3405) took 3216 s of wall
-time on eight cores, and its CPU total was not read out.
-
-| Bench | CPU minutes at tt | Run |
-|---|---|---|
-| array | 20.1 | signoff sim of 24e3405 |
-| function | 20.0 | signoff sim of 24e3405 |
-| wake | 13.5 | signoff sim before the wake deck was cut to rows 0 to 3 |
-| margin | 4.4 | signoff sim with bypass, before 45d0d66 |
-| leakage | 2.5 | signoff sim of the merged retention bench |
-
 
 ## 7. Documents
 
