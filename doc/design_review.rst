@@ -180,7 +180,9 @@ in README section 2.
        from the wrong corner or sample.
      - Misstates results
      - ``tools/results_table.py`` writes the table from the CI run's own
-       ``spec/table.md`` files; every row names its run and netlist.
+       ``spec/table.md`` files; every row names its run and netlist. A
+       figure that the table rounds is matched to its netlist in
+       ``spec/values.csv`` by its printed digits.
      - ``tests/test_results_table.py``; README section 2.
    * - R3-4
      - The margin bench drove the phase generator's address and enable
@@ -220,8 +222,9 @@ in README section 2.
        deck without ramps for the
        function and wake benches, a shorter wake sequence with trtol kept
        at 7 in the presence of XSPICE devices. The forced clock points
-       stay (R3-5).
-     - README section 5, from the CI run.
+       stay (R3-5). The CI run of d34cbed, drawn core extracted, took
+       54 min 32 s of wall time and 254.7 CPU-minutes on eight cores.
+     - README section 5, from that CI run.
    * - R3-8
      - Eight buffers share a VGND, but only checkerboards were read, so four
        of eight switched at once.
@@ -250,7 +253,8 @@ in README section 2.
    * - DR-11
      - A 200 CPU-minute CI cannot hold the specification's runs.
      - Blocks CI
-     - Target of 60 minutes and 300 CPU-minutes with the drawn core.
+     - Target of 60 minutes and 300 CPU-minutes with the drawn core; the
+       CI run of d34cbed took 54 min 32 s and 254.7 CPU-minutes.
      - README section 5.
    * - DR-12
      - Suggested faults that the design cannot catch: a width under the

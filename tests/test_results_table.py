@@ -69,3 +69,15 @@ def test_rows_on_benches_with_the_drawn_core_say_so(tmp_path):
     figures["read_access"] = "function.access_ns"
     lines = results_table.render([folder], "run", figures).splitlines()
     assert "| schematic, drawn core extracted | run |" in lines[2]
+
+
+def test_rounded_figure_finds_its_netlist(tmp_path):
+    table = TABLE.replace("| 188.8 | ns | fs_cold | 19.1 | 188.8 | met after extraction |",
+                          "| 188.8 | ns | fs_cold | 19.1 | 188.8 | met |")
+    folder = folder_with(tmp_path, table)
+    (folder / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\n"
+        "read_access,fs_cold,188.8374,ns,layout\n"
+        "read_access,tt,19.0912,ns,layout\n")
+    lines = results_table.render([folder], "run", {"read_access": "rbuf.delay_ns"}).splitlines()
+    assert "| met | extracted | run |" in lines[2]

@@ -4,9 +4,10 @@
 # ==============================================================================
 """Sums the time that every ngspice run of a sign-off run printed ('Total
 elapsed time', from `rusage everything` at the end of each deck), bench by
-bench. Each run is one thread on a core of its own, so its elapsed time is
-its CPU time, reading of the models included. Runs whose logs print no time
-are counted and named, never taken as zero.
+bench. Each run is one thread, so its elapsed time, reading of the models
+included, bounds its CPU time from above; with five runs at once it exceeds
+it by a tenth or more (README section 5). Runs whose logs print no time are
+counted and named, never taken as zero.
 
     python3 tools/cpu_minutes.py build/signoff/etaram
 """

@@ -737,6 +737,7 @@ def power_core_bench():
         "set num_threads=1",
         "save v(vdd_s) v(vddh_s) i(vvdd) i(vvddh)",
         f"tran 1n {stop}n 0 20n uic",
+        "rusage everything",
         ".endc",
         ".end",
     ]
@@ -841,7 +842,7 @@ def retention_control(meters, saved, latches, runs, clock=False):
         lines.append(f"wrdata charge_{state}.txt " + " ".join(charges))
         if latches:
             lines.append(f"wrdata latches_{state}.txt " + " ".join(latch_signals(latches, state)))
-    return lines + [".endc"]
+    return lines + ["rusage everything", ".endc"]
 
 
 def retention_pins():

@@ -82,13 +82,20 @@ def read_values(path):
 
 def row_bench(folder, where, worst, values, figures):
     """The bench and netlist of a table row, matched on its worst figure."""
+    # table.md rounds the figure that values.csv holds in full, so a value
+    # matches when it rounds to the printed digits
     try:
-        key = (where, float(worst))
+        printed = float(worst)
     except ValueError:
         return None, None
-    if key not in values:
+    digits = len(worst.split(".")[1]) if "." in worst and "e" not in worst.lower() else 0
+    slack = 0.5 * 10 ** -digits if digits else 0.5
+    slack = max(slack, abs(printed) * 1e-9)
+    matches = [found for (place, value), found in values.items()
+               if place == where and abs(value - printed) <= slack * (1 + 1e-9)]
+    if len(set(matches)) != 1:
         return None, None
-    row, netlist = values[key]
+    row, netlist = matches[0]
     return figures.get(row, "").split(".")[0] or None, netlist
 
 
