@@ -9,12 +9,14 @@ ones: ff at 70 C and 0.55 V with VDDH at 1.62 and 1.98 V, ss at 70 C, sf at
 VDDH 1.98 V and VDD 0.55 V, and res/cap high with ff devices at 0.65 V and
 70 C, low with ss devices at 0.55 V and 0 C. The run is outside CI.
 
-The run recorded here is ``make crossings`` of commit 45d0d66 (read stack with
-M8 at its foot), 7620 CPU-s, verdict SIGNOFF FAIL. Its figures come from
-``build/crossings/spec/values.csv`` of that run; the benches simulated the
-schematic netlists.
+The run recorded here is ``make crossings`` of commit 8353a77 (read pfet
+0.84/0.6 um, forced points at the input edges), 24 min 49 s of wall time
+and 7259 CPU-s of user and system time on eight cores, verdict SIGNOFF
+FAIL. Its figures come from ``build/crossings/spec/values.csv`` of that
+run, which labels every figure schematic; the configuration gives the
+drawn precharge, read buffer and VGND generator their layouts.
 
-.. list-table:: Crossing results (``make crossings`` of 45d0d66, schematic, 7620 CPU-s)
+.. list-table:: Crossing results (``make crossings`` of 8353a77, 7259 CPU-s)
    :header-rows: 1
 
    * - Row (limit)
@@ -30,33 +32,33 @@ schematic netlists.
    * - function (at most 0 bits)
      - 0
      - 0
-     - 106 (missed)
      - 0
+     - 14 (missed)
      - 0
      - 0
      - 0
      - 0
      - 0
    * - read_access (at most 350 ns)
-     - 16.74
-     - 15.00
-     - 41.51
-     - 74.20
-     - 26.70
-     - 17.18
-     - 30.60
-     - 10.67
-     - 96.32
+     - 17.63
+     - 15.92
+     - 43.93
+     - 89.95
+     - 29.73
+     - 18.01
+     - 31.89
+     - 11.13
+     - 105.15
    * - sensing_margin (at least 50 mV)
-     - 172.06
-     - 171.36
-     - 216.31
-     - 239.91
-     - 93.71
-     - 258.77
-     - 213.22
-     - 206.82
-     - 249.73
+     - 176.67
+     - 175.82
+     - 234.26
+     - 230.31
+     - 101.96
+     - 271.77
+     - 225.88
+     - 210.75
+     - 260.92
    * - hold_snm (at least 40 mV)
      - 156.92
      - 156.92
@@ -78,47 +80,59 @@ schematic netlists.
      - 7.40
      - 65.14
    * - rbuf_delay (at most 80 ns)
-     - 14.51
-     - 14.51
-     - 32.94
-     - 36.23
-     - 22.06
-     - 17.86
-     - 29.99
-     - 9.26
-     - 49.02
+     - 15.08
+     - 15.07
+     - 32.74
+     - 40.37
+     - 22.53
+     - 18.22
+     - 29.70
+     - 9.31
+     - 48.05
    * - vgnd_disturbance (at most 10 mV)
-     - 1.51
-     - 1.49
-     - 0.03
-     - 0.00
-     - 12.92 (missed)
+     - 0.71
+     - 0.70
      - 0.01
-     - 0.02
-     - 0.90
+     - 0.00
+     - 6.29
+     - 0.00
+     - 0.01
+     - 0.42
      - 0.00
 
 Failures and reruns
 ===================
 
-Both failures of that run are mended. The cases were run again, one
-``signoff sim`` each of ``crossings/etaram_crossings.toml`` with the changes
-of doc/failures.rst notes 16 and 17 (the commit that records them), drawn
-core extracted; the rest of the table was not run again.
+The run of 45d0d66 before it missed two rows, function at ss_hot
+(106 bits) and the VGND disturbance at fs_hot (12.92 mV); both are since
+mended:
 
-* ss_hot, function: 106 bits in the run above. The address latch AL0 (a
-  1.8 V sky130_fd_sc_hd__dlxtn_1) flipped as the node inputs switched
-  100 ns after the clock edge, with the latch closed, at the decks' reltol
-  of 2e-3; at reltol 1e-4 over the first 3 us it held, so the loss was
-  numerical. The same loss showed at tt (note 16), where runs without
-  bypass, at reltol 1e-3 and with forced points at the input edges each
-  cured it. With those points the crossing bench at ss_hot reads every
-  bit: 0 errors, access 43.93 ns, VGND peak 50.03 mV.
-* fs_hot, VGND disturbance: 12.92 mV against the 10 mV that the plan
-  budgets (Etaram architecture, section 5). VGND fell at the strobe, from
-  14.6 to 1.7 mV: each read buffer's pfet leaked 44 nA there into VGND
-  while its output was low, and seven of eight outputs rose (note 17).
-  With the pfet at 0.84/0.6 um the vgnd bench at fs_hot prints 6.29 mV, and
-  the margin bench there 101.96 mV (93.71 before).
+* ss_hot, function. The address latch AL0 (a 1.8 V
+  sky130_fd_sc_hd__dlxtn_1) flipped as the node inputs switched 100 ns
+  after the clock edge, with the latch closed, at the decks' reltol of
+  2e-3; at reltol 1e-4 over the first 3 us it held, so the loss was
+  numerical. The same loss showed at tt (doc/failures.rst, note 16), where
+  runs without bypass, at reltol 1e-3 and with forced points at the input
+  edges each cured it. With those points the run of 8353a77 reads every
+  bit at ss_hot (access 43.93 ns).
+* fs_hot, VGND disturbance, against the 10 mV that the plan budgets
+  (Etaram architecture, section 5). VGND fell at the strobe, from 14.6 to
+  1.7 mV: each read buffer's pfet leaked 44 nA there into VGND while its
+  output was low, and seven of eight outputs rose (note 17). With the pfet
+  at 0.84/0.6 um the run of 8353a77 gives 6.29 mV, and a sensing margin of
+  101.96 mV there (93.71 before).
 
-Every other row at every crossing was met in the run of 45d0d66.
+The run of 8353a77 misses one row:
+
+* sf_cold, function, 14 bits: the read at 35 us returned 0x0101 for
+  0xffff. The deck, run again with the same settings and the address
+  latches, wordlines and phase signals saved, shows AL0 and AL1 jumping
+  from 0 to about 1.57 V some 15 to 20 ns after the rising edge, with the
+  latches closed and their inputs steady, and AL2 at 1.67 V, above VDDH,
+  while RWLEN and LATO stay near 0.02 V, so no wordline fires and DOUT
+  keeps the word before. Runs without bypass, at reltol 1e-3 and with
+  forced points 7 to 30 ns after each rising edge each read every bit, so
+  the loss is numerical (doc/failures.rst, note 18); no cure is adopted
+  yet. Listed in signoff/pending as ``crossing_sf_cold_function``.
+
+Every other row at every crossing was met in the run of 8353a77.

@@ -203,7 +203,9 @@ in README section 2.
        read-stack change a closed address latch flipped at tt where the
        node inputs switch; runs without bypass, at reltol 1e-3 and with
        points at the input edges each cured it, so it too is numerical,
-       and points for 8 ns after each input edge were added (note 16).
+       and points for 8 ns after each input edge were added (note 16). A
+       third numerical loss, 15 to 20 ns after the edge at the sf_cold
+       crossing, is open in signoff/pending (note 18).
      - The recorded runs of notes 8 and 16; array and function benches
        at every corner in CI.
    * - R3-6

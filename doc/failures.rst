@@ -265,3 +265,29 @@ points, the drawn core extracted.
 In the same runs the function bench read every bit at ss_cold (access
 78.14 against 75.9 ns with the shorter pfet) and at tt (18.56 ns), and the
 array bench at tt (21.10 ns) and fs_cold (62.76 ns).
+
+18. Lost read at the sf_cold crossing
+=====================================
+
+``make crossings`` of 8353a77 read 0x0101 for 0xffff at 35 us at sf_cold
+(sf, 0 C, VDD 0.55 V, VDDH 1.62 V), 14 bits; the run of 45d0d66 had read
+every bit there. The deck, run again by itself with signoff's ngspice
+settings and more nodes saved, fails the same way: some 15 to 20 ns after
+the rising edge, with the input latches closed and their inputs steady,
+AL0 and AL1 jump from 0 to about 1.57 V and AL2 reaches 1.67 V, above
+VDDH, while RWLEN and LATO, which should rise with D1, stay near 0.02 V.
+No wordline fires and DOUT keeps the word before. The same deck run once
+without signoff's settings (ngbehavior=hsa among them) read the word
+right, and a node above the rail with every latch moving at once is the
+mark of a wrong Newton solution rather than of the circuit, so the loss is
+likely numerical, like those of notes 8 and 16; it falls after the forced
+points of the rising edge end (6 ns) and before the input edge's begin.
+
+Three runs of the crossing bench at sf_cold, each with one numerical change
+from 8353a77 and three started together (signoff sim), read every bit:
+without device bypass (access 93.69 ns, 958.6 s), at reltol 1e-3 (95.73 ns,
+857.4 s), and with the clock source forcing a point every nanosecond from
+7 to 30 ns after each rising edge (94.87 ns, 903.1 s). So the loss is
+numerical. None of the three is adopted yet: each would reach the CI decks
+too, and needs a CI run to weigh its cost, which this change did not get;
+the row stays in signoff/pending.
