@@ -8,7 +8,7 @@
 
 * read inverter, source on VGND
 XIP X RBL VDDP VDDP sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.6 ad=0.2394 as=0.6594 pd=2.25 ps=3.25 $ 162 nA at ss_cold charges X and the latch in time; L over 0.5 halves the 44 nA that it leaks into VGND at fs, 70 C
-XIN X RBL VGND VSS  sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1   ad=0.1197 as=0.1197 pd=1.41 ps=1.41 $ long for RSCE, same area as the pfet for matching
+XIN X RBL VGND VSS  sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1   ad=0.1197 as=0.1197 pd=1.41 ps=1.41 $ long for RSCE, gate area near the pfet's for matching
 
 * output latch, open during a read, closed from the falling edge
 XOT X   LATO  L   VSS  sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41 $ pass gate, 1 V overdrive
