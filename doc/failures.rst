@@ -289,5 +289,27 @@ without device bypass (access 93.69 ns, 958.6 s), at reltol 1e-3 (95.73 ns,
 857.4 s), and with the clock source forcing a point every nanosecond from
 7 to 30 ns after each rising edge (94.87 ns, 903.1 s). So the loss is
 numerical. None of the three is adopted yet: each would reach the CI decks
-too, and needs a CI run to weigh its cost, which this change did not get;
-the row stays in signoff/pending.
+too, and needs a CI run to weigh its cost.
+
+Fix: the clock sources force a point every 2 ns from 8 to 30 ns after each
+rising edge, which spans the delay chain's D1 and D2 edges at the slowest
+crossing; to pay for part of it, the points at the input edges (note 16)
+are now forced only after the edges where some node input switches, which
+drops them from the wake deck's idle cycles and from all but one cycle of
+the margin and search decks. Weighed at tt with ``signoff sim``, five runs
+at once, against the same decks without the change: the function bench's
+block deck took 84336 Newton iterations against 76374 (+10.4%; reltol
+1e-3 took 96388 and points every nanosecond 95312), and its search deck
+7776 against 8163; the wake deck 37581 against 39440 (CI of 24e93b2); the
+margin deck 9049 against 9420. Every error count stayed at 0, the access
+time went from 18.56 to 18.67 ns, the chosen code stayed 3, READY stayed
+at 25 cycles, and the margins moved by -0.10 mV (242.48 mV), +0.33 mV at
+0.50 V and -1.95 mV uncalibrated (233.84 mV). The crossing bench at sf_cold
+reads every bit with it (access 90.14 ns).
+
+The power bench moved most: 3.1825 against 2.7981 uW (CI of 24e93b2).
+Run at reltol 1e-4, the decks before and after the change give 3.2645 and
+3.2641 uW, so the figure at reltol 2e-3 read 14% low before the change and
+reads 2.5% low with it: VDDH's charge over the four measured cycles is
+sensitive to the time points around the edges, as the clock's charge in
+retention was (README section 5).

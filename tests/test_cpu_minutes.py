@@ -29,5 +29,16 @@ def test_runs_add_up_per_bench_and_silent_runs_are_named(tmp_path):
     assert result["snm"] == (0.0, 0, ["tt/run.log"])
 
 
+def test_a_time_printed_twice_counts_once_and_a_restart_adds(tmp_path):
+    spec = tmp_path / "spec"
+    write(spec / "wake" / "tt" / "wake" / "wake.log",
+          "Total elapsed time (seconds) = 462.1 \n...\nTotal elapsed time (seconds) = 463.6 \n")
+    write(spec / "leakage" / "tt" / "run.log",
+          "Total elapsed time (seconds) = 100 \nTotal elapsed time (seconds) = 20 \n")
+    result = cpu_minutes.bench_minutes(spec)
+    assert abs(result["wake"][0] - 463.6 / 60) < 1e-9
+    assert result["leakage"] == (2.0, 1, [])
+
+
 def test_missing_folder_fails(tmp_path):
     assert cpu_minutes.main([str(tmp_path / "absent")]) == 1

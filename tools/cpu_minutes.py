@@ -4,7 +4,10 @@
 # ==============================================================================
 """Sums the time that every ngspice run of a sign-off run printed ('Total
 elapsed time', from `rusage everything` at the end of each deck), bench by
-bench. Each run is one thread, so its elapsed time, reading of the models
+bench. ngspice's elapsed time counts from the start of its process, so a log
+that prints it twice (the wake deck's does) counts once at its last figure,
+and a figure lower than the one before it starts a new process. Each run is
+one thread, so its elapsed time, reading of the models
 included, bounds its CPU time from above; with five runs at once it exceeds
 it by a tenth or more (README section 5). Runs whose logs print no time are
 counted and named, never taken as zero.
@@ -19,6 +22,16 @@ from pathlib import Path
 TIME = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.eE+-]+)", re.M)
 
 
+def process_seconds(times):
+    """Seconds of the processes behind a log's elapsed-time figures, which
+    grow within a process and start again from zero in the next."""
+    total = 0.0
+    for index, value in enumerate(times):
+        if index + 1 == len(times) or times[index + 1] < value:
+            total += value
+    return total
+
+
 def bench_minutes(spec_folder):
     """{bench: (minutes, runs, logs without a time)} for one spec folder."""
     result = {}
@@ -27,9 +40,9 @@ def bench_minutes(spec_folder):
         for log in sorted(bench.rglob("*.log")):
             if log.name == "post.log":
                 continue
-            times = TIME.findall(log.read_text(errors="replace"))
+            times = [float(value) for value in TIME.findall(log.read_text(errors="replace"))]
             if times:
-                seconds += sum(float(value) for value in times)
+                seconds += process_seconds(times)
                 runs += 1
             elif "ngspice" in log.read_text(errors="replace")[:2000].lower() or log.name == "run.log":
                 silent.append(str(log.relative_to(bench)))

@@ -211,9 +211,13 @@ def frac(low, high, share):
     return f"vddh * {share}" if low == "0" else f"vddh * {1 - share}"
 
 
-def clock_source(edges, last_fall=None):
+def clock_source(edges, input_edges, last_fall=None):
     """CLK from the node's clock tree: high for the first half of each cycle
-    whose rising edge (in ns) is listed."""
+    whose rising edge (in ns) is listed. input_edges lists the rising edges
+    after which the node inputs switch, INPUT_DELAY_NS later."""
+    unknown = sorted(set(input_edges) - set(edges))
+    if unknown:
+        raise ValueError(f"clock_source: input edges {unknown} are not clock edges")
     # Extra points along and just after each edge hold the time step under
     # 0.5 ns there. With longer steps the solver once jumped every input
     # latch to the wrong state as the clock rose.
@@ -226,9 +230,16 @@ def clock_source(edges, last_fall=None):
                        f"{start + 1.5}n {{{frac(low, high, 0.75)}}}", f"{start + 2}n {high}"]
             points += [f"{start + 2 + step}n {high}" for step in (0.5, 1, 1.5, 2, 3, 4)]
             if low == "0":
+                # then every 2 ns to 30 ns after the rising edge, while the
+                # phase generator's delay chain switches: with longer steps
+                # there the solver flipped the closed address latches at the
+                # sf_cold crossing (doc/failures.rst, note 18)
+                points += [f"{start + 6 + step}n {high}" for step in range(2, 26, 2)]
+            if low == "0" and edge in input_edges:
                 # and where the node inputs switch, INPUT_DELAY_NS after the
                 # rising edge: with longer steps there the solver flipped a
-                # closed address latch (doc/failures.rst, note 16)
+                # closed address latch (doc/failures.rst, note 16). Edges
+                # after which no input switches get none.
                 base = start + INPUT_DELAY_NS
                 points += [f"{base + step}n {high}"
                            for step in (0, 0.5, 1, 1.5, 2, 2.5, 3, 3.5, 4, 5, 6, 8)]
@@ -267,7 +278,8 @@ def cell_ic(name, bit, card=".ic", level="{vdd}"):
 def schedule_sources(cycles, first_edge_ns=CYCLE_NS):
     """Node inputs for a list of cycles, each ('write', row, data),
     ('read', row) or ('idle',). Inputs change INPUT_DELAY_NS after the
-    previous rising edge. Returns (lines, expectations, edges)."""
+    previous rising edge. Returns (lines, expectations, edges, input_edges),
+    input_edges being the rising edges after which some input switches."""
     edges = [first_edge_ns + CYCLE_NS * index for index in range(len(cycles))]
     changes = {name: [] for name in
                [f"A{i}" for i in range(7)] + [f"D{i}" for i in range(COLUMNS)] + ["WE", "EN"]}
@@ -290,7 +302,9 @@ def schedule_sources(cycles, first_edge_ns=CYCLE_NS):
     lines = ["* node inputs at VDD, changing 100 ns after each rising edge"]
     for name, points in changes.items():
         lines += digital_source(name, name, points, "{vdd}")
-    return lines, expectations, edges
+    input_edges = [edges[index - 1] for index in range(1, len(cycles))
+                   if any(points[index][1] != points[index - 1][1] for points in changes.values())]
+    return lines, expectations, edges, input_edges
 
 
 def reduced_core(rows, idle_rows, codes_from):
@@ -462,8 +476,8 @@ def array_bench(name="array.sp", exercised=16, hold_check=True):
     lines += bypass()
     lines += supplies()
     lines.append("")
-    source_lines, expectations, edges = schedule_sources(cycles)
-    lines += clock_source(edges)
+    source_lines, expectations, edges, input_edges = schedule_sources(cycles)
+    lines += clock_source(edges, input_edges)
     lines.append("")
     lines += source_lines
     lines.append("")
@@ -539,11 +553,12 @@ def margin_bench(search=False):
     ramp_start = read_edges[-1] + CYCLE_NS
     ramp_windows = [ramp_start + 200 + RAMP_PITCH_NS * code for code in range(8)]
     hold = ramp_windows[-1] + RAMP_PITCH_NS
+    # the node inputs switch once, EN falling after the last read
     if search:
-        lines += clock_source(read_edges)
+        lines += clock_source(read_edges, [read_edges[-1]])
     else:
         # CLK stays high through the ramps
-        lines += clock_source(read_edges + [ramp_start], last_fall=hold)
+        lines += clock_source(read_edges + [ramp_start], [read_edges[-1]], last_fall=hold)
     lines.append("")
     lines.append("* node inputs at VDD: read row 0 every cycle; EN low for the ramps")
     for index in range(7):
@@ -704,8 +719,8 @@ def power_core_bench():
     ]
     lines += supplies()
     lines.append("")
-    source_lines, expectations, edges = schedule_sources(cycles)
-    lines += clock_source(edges)
+    source_lines, expectations, edges, input_edges = schedule_sources(cycles)
+    lines += clock_source(edges, input_edges)
     lines.append("")
     lines += source_lines
     lines.append("")

@@ -199,7 +199,7 @@ def control(stop_ns, saved):
 
 def wake_bench():
     schedule = cycles()
-    source_lines, expectations, edges = net.schedule_sources(schedule)
+    source_lines, expectations, edges, input_edges = net.schedule_sources(schedule)
     step_ns = edge_ns(STEP_EDGE)
     readback = [entry for entry in expectations if entry[1] == "read"]
     sleep_ns, _, sleep_word = readback.pop()
@@ -235,7 +235,7 @@ def wake_bench():
     lines += net.bypass()
     lines += supplies(step_ns)
     lines.append("")
-    lines += net.clock_source(edges)
+    lines += net.clock_source(edges, input_edges)
     lines.append("")
     lines += source_lines
     lines.append("")

@@ -146,8 +146,10 @@ runs at most five simulations at once. Every bench starts its transient with
 `uic` from rails and cells set by `.ic` and runs at reltol 2e-3; the array,
 function, margin, search and wake decks use device bypass, and the clock
 sources force time points for 6 ns after each edge (doc/failures.rst, notes
-4, 7 and 8) and, in the array-size decks, for 8 ns where the node inputs
-switch, 100 ns after each rising edge (note 16). The wake deck keeps trtol at 7 although it holds XSPICE
+4, 7 and 8), every 2 ns from 8 to 30 ns after each rising edge while the
+phase generator's delay chain switches (note 18), and for 8 ns where the
+node inputs switch, 100 ns after a rising edge, only in the cycles where
+some input does switch (note 16). The wake deck keeps trtol at 7 although it holds XSPICE
 devices (note 10). `tools/gen_netlists.py` writes the array netlists and the
 array benches, and `tools/gen_wake.py` the wake bench (the generated files
 say so). The Python under `measure/` measures every figure and has its own
