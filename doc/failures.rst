@@ -312,4 +312,5 @@ Run at reltol 1e-4, the decks before and after the change give 3.2645 and
 3.2641 uW, so the figure at reltol 2e-3 read 14% low before the change and
 reads 2.5% low with it: VDDH's charge over the four measured cycles is
 sensitive to the time points around the edges, as the clock's charge in
-retention was (README section 5).
+retention was (note 13). The power bench stays at reltol 2e-3 for its CPU
+time, and the README gives its figure with the 1e-4 run beside it.
