@@ -205,9 +205,12 @@ in README section 2.
        points at the input edges each cured it, so it too is numerical,
        and points for 8 ns after each input edge were added (note 16). A
        third numerical loss, 15 to 20 ns after the edge at the sf_cold
-       crossing, is open in signoff/pending (note 18).
-     - The recorded runs of notes 8 and 16; array and function benches
-       at every corner in CI.
+       crossing, was cured by the same three changes; points every 2 ns
+       from 8 to 30 ns after each rising edge, the cheapest, were added,
+       and the input-edge points kept only where an input switches
+       (note 18).
+     - The recorded runs of notes 8, 16 and 18; array and function
+       benches at every corner in CI; ``make crossings`` of 568b2b8.
    * - R3-6
      - At 0.55 to 0.65 V the trim moves VGND by well under a millivolt and
        the margin by a few millivolts, which no figure said plainly.
@@ -224,8 +227,12 @@ in README section 2.
        deck without ramps for the
        function and wake benches, a shorter wake sequence with trtol kept
        at 7 in the presence of XSPICE devices. The forced clock points
-       stay (R3-5). The CI run of d34cbed, drawn core extracted, took
-       54 min 32 s of wall time and 254.7 CPU-minutes on eight cores.
+       stay (R3-5), with the input-edge points only where an input
+       switches. The CI run of 568b2b8, drawn core extracted, took
+       58 min 59.9 s of wall time and 267.8 CPU-minutes on eight cores.
+       ``tools/cpu_minutes.py`` had counted the wake deck twice, since its
+       log prints ngspice's cumulative time twice; it counts it once now,
+       with a unit test.
      - README section 5, from that CI run.
    * - R3-8
      - Eight buffers share a VGND, but only checkerboards were read, so four
@@ -256,7 +263,7 @@ in README section 2.
      - A 200 CPU-minute CI cannot hold the specification's runs.
      - Blocks CI
      - Target of 60 minutes and 300 CPU-minutes with the drawn core; the
-       CI run of d34cbed took 54 min 32 s and 254.7 CPU-minutes.
+       CI run of 568b2b8 took 58 min 59.9 s and 267.8 CPU-minutes.
      - README section 5.
    * - DR-12
      - Suggested faults that the design cannot catch: a width under the

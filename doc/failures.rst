@@ -305,7 +305,8 @@ margin deck 9049 against 9420. Every error count stayed at 0, the access
 time went from 18.56 to 18.67 ns, the chosen code stayed 3, READY stayed
 at 25 cycles, and the margins moved by -0.10 mV (242.48 mV), +0.33 mV at
 0.50 V and -1.95 mV uncalibrated (233.84 mV). The crossing bench at sf_cold
-reads every bit with it (access 90.14 ns).
+reads every bit with it (access 90.14 ns), and ``make crossings`` of
+568b2b8 meets every row at every crossing (doc/crossings.rst).
 
 The power bench moved most: 3.1825 against 2.7981 uW (CI of 24e93b2).
 Run at reltol 1e-4, the decks before and after the change give 3.2645 and
