@@ -7,10 +7,9 @@ elapsed time', from `rusage everything` at the end of each deck), bench by
 bench. ngspice's elapsed time counts from the start of its process, so a log
 that prints it twice (the wake deck's does) counts once at its last figure,
 and a figure lower than the one before it starts a new process. Each run is
-one thread, so its elapsed time, reading of the models
-included, bounds its CPU time from above; with five runs at once it exceeds
-it by a tenth or more (README section 5). Runs whose logs print no time are
-counted and named, never taken as zero.
+one thread, so its elapsed time, reading of the models included, bounds its
+CPU time from above. Runs whose logs print no time are counted and named,
+never taken as zero.
 
     python3 tools/cpu_minutes.py build/signoff/etaram
 """
