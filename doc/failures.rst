@@ -308,6 +308,15 @@ at 25 cycles, and the margins moved by -0.10 mV (242.48 mV), +0.33 mV at
 reads every bit with it (access 90.14 ns), and ``make crossings`` of
 568b2b8 meets every row at every crossing (doc/crossings.rst).
 
+The CI run of 568b2b8 (58 min 59.9 s) moved the read access time by more
+than at tt: 78.14 to 83.50 ns at ss_cold and 56.75 to 52.48 ns at fs_cold.
+At ss_cold its reads scatter from 75.4 to 83.5 ns where the run before gave
+76.9 to 78.1 ns. The function bench at ss_cold at reltol 1e-4 gives 79.97 ns
+with the old clock points and 79.94 ns with the new (reads 76.0 to 79.9 ns,
+4003 and 4109 s), so at reltol 2e-3 the access time of a slow corner is
+good to about 5%, the old points reading low and the new high; every error
+count is unchanged.
+
 The power bench moved most: 3.1825 against 2.7981 uW (CI of 24e93b2).
 Run at reltol 1e-4, the decks before and after the change give 3.2645 and
 3.2641 uW, so the figure at reltol 2e-3 read 14% low before the change and

@@ -84,12 +84,13 @@ margin is taken.
 Two figures carry the decks' numerical error at reltol 2e-3 (doc/failures.rst,
 note 18). The read access time is the slowest of some 30 reads, and at the
 slow corners the reads scatter: 75.4 to 83.5 ns at ss_cold in the CI run of
-568b2b8, against 76.9 to 78.1 ns in the run before the clock points of
-note 18 changed, which moved the worst read at ss_cold from 78.14 to
-83.50 ns and at fs_cold from 56.75 to 52.48 ns (tt, ff_hot and sf_hot
-moved by 0.6, -1.2 and 2.1%). The power figure reads 2.5% below the same
-bench at reltol 1e-4 (3.1825 against 3.2641 uW at tt, signoff sim of the
-same decks).
+568b2b8. The same function bench at ss_cold run at reltol 1e-4 (signoff sim,
+decks of 568b2b8) gives 76.0 to 79.9 ns, worst 79.94 ns, so the CI figure
+of 83.50 ns is 4.4% high there; the decks before note 18's clock points gave
+78.14 ns in CI and 79.97 ns at reltol 1e-4. At fs_cold the CI figure moved
+from 56.75 to 52.48 ns with those points, and at tt, ff_hot and sf_hot by
+0.6, -1.2 and 2.1%. The power figure reads 2.5% below the same bench at
+reltol 1e-4 (3.1825 against 3.2641 uW at tt, signoff sim of the same decks).
 
 ## 3. Set-up and use
 
