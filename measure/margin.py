@@ -114,6 +114,14 @@ def analyse(table, reads, windows, length, vddh):
     return per_code
 
 
+def trim_margin(figures, reference):
+    """Margin of one code's trip points against another read's bitline
+    levels. The codes are read one after another, and the first read's high
+    bitline stands some millivolts below the later ones', so only a margin
+    taken at common levels shows what the trim itself moves."""
+    return min(reference["high"] - figures["trip0"], figures["trip1"] - reference["low"])
+
+
 def passing_set(per_code):
     passing = 0
     for code, figures in enumerate(per_code):
@@ -163,13 +171,19 @@ def report(per_code):
     # what the trim buys at this corner
     vgnds = [figures["vgnd"] for figures in per_code]
     trips = [min(figures["trip0"], figures["trip1"]) for figures in per_code]
-    gain = calibrated - uncalibrated
+    reference = per_code[chosen]
+    gain = trim_margin(per_code[chosen], reference) - trim_margin(reset, reference)
+    change = calibrated - uncalibrated
     lines.append(f"* trim over codes 0 to 7: VGND spans {(max(vgnds) - min(vgnds)) * 1e3:.2f} mV "
-                 f"and the trip point {(max(trips) - min(trips)) * 1e3:.2f} mV; the chosen code's "
-                 f"margin exceeds the reset code's by {gain * 1e3:.2f} mV")
+                 f"and the trip point {(max(trips) - min(trips)) * 1e3:.2f} mV; at the bitline levels "
+                 f"of the code {chosen} read, the chosen code's margin exceeds the reset code's by "
+                 f"{gain * 1e3:.2f} mV")
+    lines.append("* margin_change_mv compares each code at its own read's bitline levels, so it "
+                 "also holds the difference between the first read and the later ones")
     lines.append(f"vgnd_span_mv = {(max(vgnds) - min(vgnds)) * 1e3:.2f}")
     lines.append(f"trip_span_mv = {(max(trips) - min(trips)) * 1e3:.2f}")
     lines.append(f"cal_gain_mv = {gain * 1e3:.2f}")
+    lines.append(f"margin_change_mv = {change * 1e3:.2f}")
     figures = per_code[chosen]
     lines.append(f"vgnd_mv = {figures['vgnd'] * 1e3:.2f}")
     lines.append(f"vgnd_peak_mv = {max(f['vgnd_peak'] for f in per_code) * 1e3:.2f}")

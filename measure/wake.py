@@ -49,6 +49,7 @@ SIGNALS |= {"wake": "v(wake_rx)", "pwr_on": "v(pwr_on)", "vdd": "v(vdd)", "vddp"
             "ivddh": "i(vvddh)"}
 
 FAILED_CYCLES = 99
+REPLICA_WORDS = (0x5555, 0xAAAA)
 CODE_SAMPLE_NS = 500
 EDGE_WINDOW_NS = 50
 
@@ -244,6 +245,16 @@ def analyse(table, marks, vdd, vddh, checked, changed):
     falls = crossings(table, "pwr_on", vddh / 2, sleep_edge - EDGE_WINDOW_NS, end, direction=-1)
     result["switch_off_ns"] = falls[0] if falls else None
 
+    # DOUT in retention, before the switch turns on, and in calibration
+    powered = crossings(table, "vddp", vdd / 2, SETTLE_NS, end, direction=1)
+    if not powered:
+        raise MeasureError("VDDP never rose through VDD/2 after the first microsecond")
+    result["dout_retention_mv"] = max(extreme(table, f"dout{column}", SETTLE_NS, powered[0], np.max)
+                                      for column in range(16)) * 1e3
+    calibration = [edge for edge in edges if ready is not None and edge < ready]
+    result["cal_words"] = [word_at(table, edge + SAMPLE_NS, vdd / 2) for edge in calibration]
+    result["dout_cal_reads"] = sum(word in REPLICA_WORDS for word in result["cal_words"])
+
     result["vdd_min_mv"] = extreme(table, "vdd", wake, stop, np.min) * 1e3
     result["vddp_max_mv"] = extreme(table, "vddp", SETTLE_NS, end, np.max) * 1e3
     # A source's current is positive into its + node, so a supply's is negative
@@ -280,6 +291,11 @@ def report(result, search_code, search_note):
     lines.append(f"cycles = {cycles}")
     lines.append(f"errors = {result['errors']}")
     lines.append(f"last_read_errors = {result['last_read_errors']}")
+    if result["cal_words"]:
+        lines.append("* DOUT after each edge up to READY: "
+                     + " ".join(f"0x{word:04x}" for word in result["cal_words"]))
+    lines.append(f"dout_retention_mv = {result['dout_retention_mv']:.2f}")
+    lines.append(f"dout_cal_reads = {result['dout_cal_reads']}")
     lines.append(f"vdd_min_mv = {result['vdd_min_mv']:.2f}")
     lines.append(f"vddp_max_mv = {result['vddp_max_mv']:.2f}")
     lines.append(f"vddh_peak_ua = {result['vddh_peak_ua']:.2f}")

@@ -285,6 +285,27 @@ def test_trim_gain_and_spans_are_reported():
     assert float(figures["vgnd_span_mv"]) == pytest.approx(6.2, abs=0.5)
 
 
+def test_trim_gain_ignores_bitline_levels_that_differ_between_reads():
+    # code 0's read leaves column 1's bitline 50 mV higher than the later
+    # reads, while every trip point is the same
+    lows = [0.10] + [0.05] * 7
+    table, reads, windows = margin_table(lows, [0.30] * 8)
+    per_code = margin.analyse(table, reads, windows, 700.0, 1.8)
+    lines, chosen = margin.report(per_code)
+    figures = dict(line.split(" = ") for line in lines if " = " in line and not line.startswith("*"))
+    assert chosen == 3
+    assert float(figures["cal_gain_mv"]) == pytest.approx(0.0, abs=0.5)
+    assert float(figures["margin_change_mv"]) == pytest.approx(50.0, abs=3)
+
+    # the same history in the other direction
+    lows = [0.02] + [0.05] * 7
+    table, reads, windows = margin_table(lows, [0.30] * 8)
+    lines, _ = margin.report(margin.analyse(table, reads, windows, 700.0, 1.8))
+    figures = dict(line.split(" = ") for line in lines if " = " in line and not line.startswith("*"))
+    assert float(figures["cal_gain_mv"]) == pytest.approx(0.0, abs=0.5)
+    assert float(figures["margin_change_mv"]) == pytest.approx(-30.0, abs=3)
+
+
 def test_vgnd_peak_and_worst_case_flag_of_each_read():
     table, reads, windows = margin_table([0.05] * 8, [0.30] * 8)
     time = table["time"]

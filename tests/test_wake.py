@@ -261,6 +261,45 @@ def test_deck_without_cells_fails(tmp_path):
 # Worst values, in both orders
 # ------------------------------------------------------------------------------
 
+# ------------------------------------------------------------------------------
+# DOUT in retention and in calibration
+# ------------------------------------------------------------------------------
+
+def test_dout_in_retention_is_the_highest_bit_before_the_switch():
+    data = table()
+    # 40 mV on DOUT3 in retention, and 0.6 V on DOUT5 once VDDP is up at
+    # 3000 ns, which must not count
+    set_at(data, "dout3", 2000.0, 0.040)
+    set_at(data, "dout5", 3500.0, 0.6)
+    assert figures(data)["dout_retention_mv"] == pytest.approx(40.0, abs=0.01)
+    set_at(data, "dout1", 1700.0, 0.070)
+    assert figures(data)["dout_retention_mv"] == pytest.approx(70.0, abs=0.01)
+
+
+def test_dout_in_calibration_counts_the_replica_words():
+    data = table()
+    # the cycle of the edge at 4002 ns shows 0x5555, the next one 0x5554
+    time = data["time"]
+    for column in range(16):
+        first = (time >= 4100) & (time < 5002)
+        second = (time >= 5100) & (time < 6002)
+        data[f"dout{column}"][first] = VDD if (0x5555 >> column) & 1 else 0.0
+        data[f"dout{column}"][second] = VDD if (0x5554 >> column) & 1 else 0.0
+    result = figures(data)
+    assert result["dout_cal_reads"] == 1
+    assert result["cal_words"][-3:-1] == [0x5555, 0x5554]
+    lines = wake.report(result, 3, "search")
+    assert "dout_cal_reads = 1" in lines
+    assert any(line.startswith("* DOUT after each edge up to READY:") for line in lines)
+
+
+def test_vddp_that_never_rises_fails():
+    data = table()
+    data["vddp"][:] = 0.0
+    with pytest.raises(MeasureError, match="VDDP never rose"):
+        figures(data)
+
+
 @pytest.mark.parametrize("later, expected", [(0.395, 390), (0.37, 370)])
 def test_vdd_minimum(later, expected):
     data = table()
