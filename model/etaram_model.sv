@@ -383,6 +383,7 @@ module etaram_model (
   logic [15:0] read_bits;
   real         read_rise_s [0:COLUMNS - 1];   // DOUT rise after the edge, or -1
   real         read_vgnd   [0:1];
+  real         change_s    [0:COLUMNS - 1];   // last DOUT change after the edge, or -1
   real         read_high_level;               // bitline storing 0, at the strobe
   real         read_low_level;                // bitline storing 1, at the strobe
 
@@ -557,14 +558,16 @@ module etaram_model (
     last_s = -1.0;
     fall_s = t_clk_lato + t_buf_fall;
     for (int column = 0; column < COLUMNS; column++) begin
+      change_s[column] = -1.0;
       if (previous[column] !== 1'b0 && (!result[column] || read_rise_s[column] > fall_s)) begin
         drive(column, 1'b0, fall_s);
-        if (fall_s > last_s) last_s = fall_s;
+        change_s[column] = fall_s;
       end
       if (result[column] && previous[column] !== 1'b1 || result[column] && read_rise_s[column] > fall_s) begin
         drive(column, 1'b1, read_rise_s[column]);
-        if (read_rise_s[column] > last_s) last_s = read_rise_s[column];
+        change_s[column] = read_rise_s[column];
       end
+      if (change_s[column] > last_s) last_s = change_s[column];
     end
     access_ns = last_s < 0.0 ? -1.0 : last_s * 1e9;
     if (access_ns > access_worst_ns) access_worst_ns = access_ns;
