@@ -15,6 +15,8 @@ Each retention deck runs with the node inputs (A, D, WE and EN) low and
 again with them high at the retention rail, and leak_pa_per_bit is the
 worse of the two. The clock is stopped low in both. What a running 1 MHz
 clock adds is printed as retention_clock_* and is not part of the figure.
+The state machine's leakage, from a synthesis onto the cell library, is
+added to it.
 
     python3 -m measure.macro leakage
     python3 -m measure.macro power
@@ -25,7 +27,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import simulate
+from measure import logic_power, simulate
 from measure.wave import MeasureError, env_float
 
 BENCHES = simulate.ROOT / "benches"
@@ -269,8 +271,9 @@ def clock_lines(core, vret, vddh):
     ]
 
 
-def leakage_report(core, rows, cells, vret, vddh):
-    """Report lines from the drawn results of the three decks."""
+def leakage_report(core, rows, cells, vret, vddh, logic=0.0):
+    """Report lines from the drawn results of the three decks, with the
+    logic's leakage current (amperes at vret) added to leak_pa_per_bit."""
     lines = []
     figures = {}
     for state in STATES:
@@ -279,7 +282,7 @@ def leakage_report(core, rows, cells, vret, vddh):
         figures[state] = total / BITS
         lines += state_lines(state, parts, total, change, core[f"v_{state}_vddp"])
     worse = max(STATES, key=figures.get)
-    lines += [f"leak_pa_per_bit = {figures[worse] * 1e12:.3f}",
+    lines += [f"leak_pa_per_bit = {(figures[worse] + logic / BITS) * 1e12:.3f}",
               f"leak_worse_inputs_high = {int(worse == 'high')}",
               f"vddp_retention_mv = {core[f'v_{worse}_vddp'] * 1e3:.3f}"]
     return lines + clock_lines(core, vret, vddh)
@@ -314,12 +317,13 @@ def slice_bias(vbl_low, vp_low, vbl_high, vp_high, supply):
 
 
 def leakage(header, netlist, folder, vret, vddh):
+    logic_lines, logic = logic_power.retention_lines(folder, vret)
     core = held_deck("leakage_core.sp", folder, header, netlist, ["vdd", "vddh"], CORE_VOLTAGES)
     rows = held_deck("idle_rows.sp", folder, header, netlist, ["vddh"])
     levels = [f"{core[f'v_{state}_{node}']:.6g}" for state in STATES for node in ("rbl", "vddp")]
     cells = held_deck("idle_cells.sp", folder, header, netlist, CELL_SOURCES,
                       replace={SLICE_BIAS: slice_bias(*levels, "vret")})
-    return leakage_report(core, rows, cells, vret, vddh)
+    return logic_lines + leakage_report(core, rows, cells, vret, vddh, logic)
 
 
 def power(header, netlist, folder, vdd, vddh):

@@ -25,8 +25,8 @@ RECORDS = [MODEL, ROOT / "rtl" / "etaram_cal.sv", ROOT / "benches" / "model_reco
 ACCESS = [MODEL, ROOT / "benches" / "model_access.sv"]
 RECORD_FIGURES = ["wake_cycles", "passing_set_a", "passing_set_b", "code_a", "code_b", "cal_err",
                   "march_failures", "windows", "window_failures", "unmodelled_reads"]
-SWEEP_LINE = re.compile(r"^\*@ vgnd_model (\d+) (\w+) (\d) (\S+) (\S+) ([01])$")
-READ_LINE = re.compile(r"^\*@ read (\d+) (\S+) (\S+) (\S+) (\S+) ([0-9a-fx]{2}) ([0-9a-f]{2})$")
+SWEEP_LINE = re.compile(r"^\*@ vgnd_model\s+(\d+)\s+(\w+)\s+(\d)\s+(\S+)\s+(\S+)\s+([01])$")
+READ_LINE = re.compile(r"^\*@ read\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+([0-9a-fx]{2})\s+([0-9a-f]{2})$")
 TIMEOUT_S = 600
 
 
@@ -176,8 +176,9 @@ def main():
     for read in reads:
         print(f"* model read of row {read[0]}: access {read[1]:.2f} ns, VGND {read[2] * 1e3:.3f} mV, "
               f"bitlines {read[3] * 1e3:.1f} and {read[4] * 1e3:.1f} mV at the strobe, DOUT 0x{read[5]}")
+    # the read path's own figures, named as the read path's
     for line in read_path.lines(path):
-        print(line)
+        print(line if line.startswith("*") else f"path_{line}")
     print(f"model_errors = {wrong_model}")
     print(f"access_model_ns = {model_ns:.3f}")
     print(f"access_path_ns = {path_ns:.3f}")

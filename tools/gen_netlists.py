@@ -307,10 +307,8 @@ def schedule_sources(cycles, first_edge_ns=CYCLE_NS):
     return lines, expectations, edges, input_edges
 
 
-def reduced_core(rows, idle_rows, codes_from):
-    """The macro with only `rows` as real wordline drivers and cells; column 0
-    also holds `idle_rows` more cells on one driver that is held off.
-    codes_from: 'pins' (CODE_A/B nets driven by the bench)."""
+def clock_and_control():
+    """Clock buffer, input level shifters and the control block, as in the macro."""
     lines = ["* clock input buffer", "XCK CLK VSS VSS VDDH VDDH CLKI sky130_fd_sc_hd__clkbuf_4", ""]
     lines.append("* input level shifters")
     for index in range(7):
@@ -319,8 +317,13 @@ def reduced_core(rows, idle_rows, codes_from):
     lines.append("XLSE EN ENH VDD VDDH VSS etaram_ls")
     lines.append("")
     lines.append(ctrl_line())
-    lines.append("")
-    lines.append("* predecoders and the exercised row drivers")
+    return lines
+
+
+def row_drivers(rows):
+    """Predecoders, real drivers for `rows`, the replica row and one shared
+    idle row held off; the drivers left out load their lines as capacitance."""
+    lines = ["* predecoders and the exercised row drivers"]
     lines += predecoders()
     used = {"PA": {}, "PB": {}, "PC": {}}
     for row in rows:
@@ -343,6 +346,16 @@ def reduced_core(rows, idle_rows, codes_from):
     missing_rows = ROWS - len(rows) - 1
     for enable in ("RWLEN", "WWLEN"):
         lines.append(f"CL{enable} {enable} VSS {round(missing_rows * ROW_INPUT_FF, 1)}f")
+    return lines
+
+
+def reduced_core(rows, idle_rows, codes_from):
+    """The macro with only `rows` as real wordline drivers and cells; column 0
+    also holds `idle_rows` more cells on one driver that is held off.
+    codes_from: 'pins' (CODE_A/B nets driven by the bench)."""
+    lines = clock_and_control()
+    lines.append("")
+    lines += row_drivers(rows)
     lines.append("")
     lines.append("* cells: the exercised rows, the replica row, and the idle rows of column 0")
     for row in list(rows) + ["R"]:
@@ -665,6 +678,196 @@ def margin_bench(search=False):
         signals.append("v(sw)")
     stop = read_edges[-1] + CYCLE_NS if search else ramp_windows[-1] + RAMP_PITCH_NS
     lines += tran_control(stop, f"{deck_name.removesuffix('.sp')}_tran.txt", signals, tmax_ns=50)
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Read path bench
+# ------------------------------------------------------------------------------
+# Rows 2 and 3 hold the words that load one VGND worst, and each is read once
+# after one precharge. The output latches start from .ic as a read of the
+# last word leaves them, so no dummy read is needed.
+
+READ_WORDS = ((2, 0xFEFE), (3, 0x0101))
+READ_FIRST_EDGE_NS = 500
+# gate load of one cell on its read and write wordlines, as in the margin bench
+CELL_RWL_FF = 2.4
+CELL_WWL_FF = 1.2
+
+
+def latch_ic(column, bit):
+    """Output latch of a read buffer holding bit, with DOUT driven from it."""
+    high, low = ("{vdd}", "0") if bit else ("0", "{vdd}")
+    return (f".ic v(xrb{column}.l)={high} v(xrb{column}.lb)={low} "
+            f"v(xrb{column}.lf)={high} v(dout{column})={high}")
+
+
+def read_path_bench():
+    reads = [row for row, _ in READ_WORDS]
+    stored_words = dict(READ_WORDS)
+    if len(stored_words) != len(set(READ_WORDS)):
+        raise ValueError("read_path_bench: a row is read with two different words")
+    rows = list(stored_words)
+    edges = [READ_FIRST_EDGE_NS + CYCLE_NS * index for index in range(len(reads))]
+    lines = banner("read_path.sp", "read path of one VGND group, worst words")
+    lines += [
+        "* The transistor reference of the access-time model. CLK comes from the",
+        "* node's buffer through 1 kohm, and the control block is whole. Row 2",
+        "* holds 0xFEFE and row 3 0x0101, read in turn after one precharge each:",
+        "* in the first, column 0 of the group holds its bitline high while the",
+        "* other seven fall, and in the second the reverse. Column 0 carries all",
+        "* 129 cells; columns 1 to 7 carry the two read rows' cells and 127",
+        "* replica leakers each. Of columns 8 to 15 only the precharge devices,",
+        "* read buffers and write drivers are kept, as loads on the control",
+        "* block's lines; their bitlines hold no cells and their buffers sit on",
+        "* VSS. Rows left out load the predecoded lines and the enables as",
+        "* capacitance, as in the array bench. The output latches start holding",
+        "* 0x0101, as the read of row 3 leaves them.",
+        "",
+        ".param code=3",
+        "",
+    ]
+    lines += bypass()
+    lines += [
+        "* The header sets reltol=2e-3, at which a slow corner's access time is",
+        "* good to about 5% only (doc/failures.rst, note 18).",
+        ".options reltol=1e-4",
+        "",
+    ]
+    lines += supplies()
+    lines.append("")
+
+    changes = {}
+    for bit in range(7):
+        changes[f"A{bit}"] = [(0 if index == 0 else edges[index - 1] + INPUT_DELAY_NS, (row >> bit) & 1)
+                              for index, row in enumerate(reads)]
+    input_edges = sorted({edges[index - 1] for index in range(1, len(reads))
+                          if any(points[index][1] != points[index - 1][1]
+                                 for points in changes.values())})
+    clock = clock_source(edges, input_edges)
+    clock[-1] += "  $ the node's clock buffer"
+    lines += clock
+    lines.append("")
+    lines.append("* node inputs at VDD: each read's address 100 ns after the edge before it")
+    for name, points in changes.items():
+        if len({bit for _, bit in points}) == 1:
+            lines += static_source(name, name, "{vdd}" if points[0][1] else "0")
+        else:
+            lines += digital_source(name, name, points, "{vdd}")
+    lines += static_source("WE", "WE", "0")
+    lines += static_source("EN", "EN", "{vdd}")
+    for column in range(COLUMNS):
+        lines += static_source(f"D{column}", f"D{column}", "0")
+    lines.append("")
+    lines.append("* power and calibration pins: powered, code of the group on pins")
+    for pin in ("PWR_ON_WEAK", "PWR_ON"):
+        lines += static_source(pin, pin, "{vddh}")
+    for pin in ("CAL", "CAL_WE", "CAL_D"):
+        lines += static_source(pin, pin, "0")
+    for bit in range(3):
+        level = f"{{vddh * (floor(code / {2 ** bit}) - 2 * floor(code / {2 ** (bit + 1)}))}}"
+        lines += static_source(f"CODE_A{bit}", f"CODE_A{bit}", level)
+    lines.append("")
+
+    front = clock_and_control()
+    front[1] += "  $ the macro's clock input buffer"
+    lines += front
+    lines.append("")
+    lines += row_drivers(rows)
+    lines.append("")
+    lines.append("* wordline wire; columns 8 to 15 of the read rows, and 1 to 15 of the")
+    lines.append("* replica row, as gate load")
+    for row in rows + ["R"]:
+        absent = COLUMNS - GROUP if row != "R" else COLUMNS - 1
+        lines.append(f"CWR{row} RWL{row} VSS {WORDLINE_WIRE_FF}f")
+        lines.append(f"CWW{row} WWL{row} VSS {WORDLINE_WIRE_FF}f")
+        lines.append(f"CGR{row} RWL{row} VSS {round(absent * CELL_RWL_FF, 1)}f")
+        lines.append(f"CGW{row} WWL{row} VSS {round(absent * CELL_WWL_FF, 1)}f")
+    lines.append(f"CWRI RWLI VSS {WORDLINE_WIRE_FF}f")
+    lines.append(f"CWWI WWLI VSS {WORDLINE_WIRE_FF}f")
+    lines.append("")
+
+    idle = ROWS - len(rows)
+    leakers = ROWS + 1 - len(rows)
+    stored = []
+    lines.append(f"* column 0: the read rows, the replica row and {idle} idle rows")
+    for row, word in stored_words.items():
+        lines.append(cell(f"XC{row}_0", f"WWL{row}", f"RWL{row}", 0))
+        stored.append((f"XC{row}_0", word & 1))
+    lines.append(cell("XCR_0", "WWLR", "RWLR", 0))
+    stored.append(("XCR_0", 0))
+    for index in range(idle):
+        lines.append(cell(f"XCI{index}_0", "WWLI", "RWLI", 0))
+        stored.append((f"XCI{index}_0", index % 2))
+    lines.append("")
+    lines.append(f"* columns 1 to {GROUP - 1}: the read rows' cells, and leakers for the other {leakers} rows")
+    for column in range(1, GROUP):
+        for row, word in stored_words.items():
+            lines.append(cell(f"XC{row}_{column}", f"WWL{row}", f"RWL{row}", column))
+            stored.append((f"XC{row}_{column}", (word >> column) & 1))
+        for index in range(leakers):
+            lines.append(f"XL{column}_{index} VDDP VSS RBL{column} VSS {LEAKER}  $ M7 of an idle cell, A at VDDP")
+    lines.append("")
+
+    total = (ROWS + 1) * COLUMNS
+    real = (ROWS + 1) + (GROUP - 1) * len(rows)
+    rail_wire = total * CELL_WIDTH_UM * WIRE_FF_PER_UM
+    lines.append("* cell rails: wire over all 129 x 16 cells, and the junctions of the")
+    lines.append("* cells left out (M10's source on VDDP, both storage pfets' on VDD)")
+    lines.append(f"CRAILP VDDP VSS {round(rail_wire + (total - real - (GROUP - 1) * leakers) * DRAIN_FF, 1)}f")
+    lines.append(f"CRAILV VDD VSS {round(rail_wire + (total - real) * 2 * DRAIN_FF, 1)}f")
+    lines.append("* bitline wire, and the junctions of the cells left out")
+    for column in range(COLUMNS):
+        if column == 0:
+            cells_here = {"RBL": ROWS + 1, "WBL": ROWS + 1}
+        elif column < GROUP:
+            cells_here = {"RBL": ROWS + 1, "WBL": len(rows)}
+        else:
+            cells_here = {"RBL": 0, "WBL": 0}
+        for line, kind in (("RBL", "RBL"), ("WBL", "WBL"), ("WBLB", "WBL")):
+            extra = (ROWS + 1 - cells_here[kind]) * DRAIN_FF
+            lines.append(f"CW{line}{column} {line}{column} VSS {round(BITLINE_WIRE_FF + extra, 1)}f")
+    lines.append("")
+
+    lines.append("* column periphery; the buffers of columns 8 to 15 read their high")
+    lines.append("* bitlines on VSS. QCAL stays still with CAL low, so its level shifters")
+    lines.append("* are left out.")
+    lines.append("XPRE PRE_B " + bus("RBL", COLUMNS) + " VDDP VSS etaram_precharge")
+    lines.append("XVGA VGNDA CODE_A0 CODE_A1 CODE_A2 VDDP VDDH VSS etaram_vgnd")
+    for column in range(COLUMNS):
+        vgnd = "VGNDA" if column < GROUP else "VSS"
+        lines.append(rbuf(column, vgnd, f"DOUT{column}", f"QCAL{column}"))
+        lines.append(wdrv(column, f"D{column}"))
+    lines.append("")
+    lines += dout_loads(receivers=False)
+    lines.append("")
+
+    last = READ_WORDS[-1][1]
+    lines.append("* start: rails, bitlines, cells and output latches")
+    lines.append(".ic v(vdd)={vdd} v(vddh)={vddh} v(vddp)={vdd}")
+    for column in range(COLUMNS):
+        lines.append(f".ic v(rbl{column})={{vdd}} v(wbl{column})={{vdd}} v(wblb{column})={{vdd}}")
+    lines += [cell_ic(name, bit) for name, bit in stored]
+    for column in range(COLUMNS):
+        lines.append(latch_ic(column, (last >> column) & 1 if column < GROUP else 0))
+    lines.append("")
+
+    names = (["clk", "lato"] + [f"rwl{row}" for row in rows] + ["vgnda", "vddp"]
+             + [f"dout{c}" for c in range(GROUP)] + [f"rbl{c}" for c in range(GROUP)]
+             + [f"xrb{c}.x" for c in range(GROUP)])
+    lines.append("* reads, the wordline of each and the table, for measure.read_path")
+    for edge, (row, word) in zip(edges, READ_WORDS):
+        lines.append(f"*@ cycle {edge} read 0x{word:04x}")
+    for edge, (row, _) in zip(edges, READ_WORDS):
+        lines.append(f"*@ wordline {edge} rwl{row}")
+    lines.append("*@ table read_path_tran.txt " + " ".join(names))
+    lines.append("")
+    signals = [f"v({name})" for name in names]
+    control = tran_control(edges[-1] + CYCLE_NS, "read_path_tran.txt", signals, tmax_ns=20)
+    # the options in force after the run, so that the log shows reltol
+    control.insert(control.index("rusage everything"), "option")
+    lines += control
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -1070,6 +1273,7 @@ def outputs():
         "benches/array.sp": array_bench(),
         "benches/function.sp": array_bench("function.sp", hold_check=False),
         "benches/crossing.sp": array_bench("crossing.sp", exercised=6),
+        "benches/read_path.sp": read_path_bench(),
         "benches/leakage_core.sp": leakage_core_bench(),
         "benches/power_core.sp": power_core_bench(),
         "benches/idle_rows.sp": rows_bench(),
