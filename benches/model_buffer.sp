@@ -35,8 +35,9 @@ xvg vgnd c0 c1 c2 vddp vddh vss etaram_vgnd
 * ------------------------------------------------------------------------------
 * Event times
 * ------------------------------------------------------------------------------
-* ramp is the full swing of the bitline ramp, 1.25 times its 90 to 10% fall,
-* and trip the buffer's trip point at VGND = 0; the command sets both.
+* The command replaces the bitline ramp by the column block's own bitline
+* from the wordline's rise, sets ramp to its length and trip to the
+* buffer's trip point at VGND = 0.
 .param ramp=300n trip=0.3
 .param t_ramp=100n
 .param t_strobe={t_ramp + ramp + 400n}
@@ -50,7 +51,7 @@ xvg vgnd c0 c1 c2 vddp vddh vss etaram_vgnd
 * Inputs
 * ------------------------------------------------------------------------------
 vrbl  rbl_s 0 pwl(0 {vdd} {t_ramp} {vdd} {t_ramp + ramp} 0 {t_back} 0 {t_back + 50n} {vdd})
-rrbl  rbl_s rbl 20k
+rrbl  rbl_s rbl 1k
 crbl  rbl   0 100f
 
 * latch clocks from the phase generator's drivers

@@ -24,12 +24,14 @@ TOP = "etaram_cal"
 BITS = 2048
 TIMEOUT = 300
 
-# Liberty of each corner of the leakage bench. The kit has no fast Liberty
-# at 1.98 V and 70 C, so ff_hot takes the one at 1.95 V and 100 C.
+# Liberty of each corner of the leakage bench, the kit's nearest in
+# temperature (the hotter one on a tie). The kit has no fast Liberty at
+# 1.98 V and 70 C, so ff_hot takes the one at 1.95 V and 100 C.
 CORNER_LIBERTY = {
-    "tt":     ("tt_025C_1v80", "the typical Liberty tt_025C_1v80"),
-    "ff_hot": ("ff_100C_1v95", "the fast Liberty ff_100C_1v95 (1.95 V, 100 C, "
-                               "the kit's nearest to 1.98 V and 70 C)"),
+    "tt":     [(25, "tt_025C_1v80", "the typical Liberty tt_025C_1v80"),
+               (100, "tt_100C_1v80", "the typical Liberty tt_100C_1v80, the kit's nearest in temperature")],
+    "ff_hot": [(100, "ff_100C_1v95", "the fast Liberty ff_100C_1v95 (1.95 V, 100 C, "
+                                     "the kit's nearest to 1.98 V and 70 C)")],
 }
 DONT_USE = ("sky130_fd_sc_hd__lpflow_*", "sky130_fd_sc_hd__probe*")
 UNITS = {"Watts": 1.0, "W": 1.0, "mW": 1e-3, "uW": 1e-6, "nW": 1e-9, "pW": 1e-12}
@@ -97,11 +99,15 @@ def liberty(name):
     return path
 
 
-def corner_liberty(corner):
+def corner_liberty(corner, temperature):
+    """(path, words) of the Liberty for a corner at a temperature in C."""
     if corner not in CORNER_LIBERTY:
-        raise MeasureError(f"no Liberty of sky130_fd_sc_hd for corner {corner!r} "
+        raise MeasureError(f"no Liberty is mapped for corner {corner!r} "
                            f"(known: {', '.join(CORNER_LIBERTY)})")
-    return liberty(CORNER_LIBERTY[corner][0])
+    if not -40 <= temperature <= 125:
+        raise MeasureError(f"temperature {temperature} C is outside the kit's Liberty range")
+    _, name, words = min(CORNER_LIBERTY[corner], key=lambda entry: (abs(entry[0] - temperature), -entry[0]))
+    return liberty(name), words
 
 
 def run_tool(command, folder, log, script):
@@ -161,20 +167,24 @@ def report_power(folder, netlist, corner_lib):
     return report
 
 
-def retention_lines(folder, vret, corner=None):
+def retention_lines(folder, vret, corner=None, temperature=None):
     """Report lines of the logic's leakage at a corner (by default signoff's
     SIGNOFF_CORNER), and its current at vret in amperes."""
     if corner is None:
         corner = os.environ.get("SIGNOFF_CORNER")
         if not corner:
             raise MeasureError("SIGNOFF_CORNER is not set; run this through signoff")
-    corner_lib = corner_liberty(corner)
-    netlist = synthesise(folder, liberty(CORNER_LIBERTY["tt"][0]))
+    if temperature is None:
+        temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+        if temperature != temperature:
+            raise MeasureError("SIGNOFF_TEMP is not set; run this through signoff")
+    corner_lib, words = corner_liberty(corner, temperature)
+    netlist = synthesise(folder, liberty(CORNER_LIBERTY["tt"][0][1]))
     nanowatts = read_leakage_nw(report_power(folder, netlist, corner_lib))
     current = nanowatts * 1e-9 / vret
     lines = [
         f"* logic leakage from a Yosys synthesis of etaram_cal at the typical Liberty, "
-        f"not from the routed netlist; OpenSTA report_power at {CORNER_LIBERTY[corner][1]}",
+        f"not from the routed netlist; OpenSTA report_power at {words}",
         f"logic_leak_nw = {nanowatts:.4f}",
         f"logic_leak_pa_per_bit = {current / BITS * 1e12:.3f}",
     ]

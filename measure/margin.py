@@ -188,6 +188,8 @@ def report(per_code):
     lines.append(f"vgnd_mv = {figures['vgnd'] * 1e3:.2f}")
     lines.append(f"vgnd_peak_mv = {max(f['vgnd_peak'] for f in per_code) * 1e3:.2f}")
     lines.append(f"trip_mv = {min(figures['trip0'], figures['trip1']) * 1e3:.2f}")
+    lines.append(f"bitline_high_mv = {figures['high'] * 1e3:.2f}")
+    lines.append(f"bitline_low_mv = {figures['low'] * 1e3:.2f}")
     return lines, chosen
 
 

@@ -110,7 +110,7 @@ def sweep_lines(model_rows, transistor_rows, vdd):
             corner_text = (f"{float(at_corner[0]['vgnd']) * 1e3:.3f} mV on transistors and "
                            f"{at_corner[0]['vgnd_model'] * 1e3:.3f} mV in the model at {vdd:.2f} V"
                            if at_corner else "no point at the corner's supply")
-            first = f"above 10 mV from {above[0]:.2f} V" if above else "never above 10 mV"
+            first = f"above 10 mV at {above[-1]:.2f} V and below" if above else "never above 10 mV"
             lines.append(f"* VGND at code 0, {leakers} leakers, bitlines {bitlines}: {corner_text}; {first}")
     lines.append(f"vgnd_sweep_points = {compared}")
     lines.append(f"vgnd_sweep_error_mv = {worst * 1e3:.3f}")

@@ -275,11 +275,30 @@ def vgnd_currents(sweeps):
 
 
 def column_block(folder, header, netlist, vdd, cells):
+    """Bitline capacitance and fall time, and the bitline's own waveform
+    from the wordline's rise through half its swing, (seconds, volts)."""
     log = run_deck("column", folder, header, netlist, ["column_tran.txt"])
     table = wave.read_table(Path(log).parent / "column_tran.txt", ["rbl", "rwl", "pre_b"])
     time = table["time"] * 1e-9
     capacitance = bitline_capacitance(time, table["rbl"], vdd, cells["i_read1"], cells["i_idle"])
-    return capacitance, fall_time(time, table["rbl"], vdd)
+    rising = np.flatnonzero(table["rwl"] > 0.5 * float(np.max(table["rwl"])))
+    if rising.size == 0 or rising[0] == 0:
+        raise MeasureError("RWL never rose in the column block")
+    start = int(rising[0])
+    waveform = (time[start:] - time[start], np.asarray(table["rbl"][start:], float))
+    return capacitance, fall_time(time, table["rbl"], vdd), waveform
+
+
+def bitline_source(waveform, step_v=1e-3):
+    """PWL points of the column's bitline from the wordline's rise, a point
+    each time it has moved by step_v, the first and last kept."""
+    time, level = waveform
+    kept = [0]
+    for index in range(1, len(time) - 1):
+        if abs(level[index] - level[kept[-1]]) >= step_v:
+            kept.append(index)
+    kept.append(len(time) - 1)
+    return [(float(time[i]), float(level[i])) for i in kept]
 
 
 BUFFER_DELAYS = ("t_buf_rise", "t_qcal_rise", "t_buf_fall", "t_qcal_fall")
@@ -288,13 +307,21 @@ BUFFER_LEVELS = {"dout_ramp": (0, "vdd"), "dout_strobe": (1, "vdd"), "dout_back"
                  "qcal_stop": (0, "vddh")}
 
 
-def buffer_block(folder, header, netlist, vdd, vddh, trip, t_rbl_fall):
-    """The ramp's full swing takes 1.25 times t_rbl_fall, so that it falls
-    from 0.9 to 0.1 VDD in exactly that time."""
-    line = ".param ramp=300n trip=0.3"
-    ramp = t_rbl_fall / (FALL_FROM - FALL_TO)
-    log = run_deck("buffer", folder, header, netlist, [],
-                   replace={line: f".param ramp={ramp:.6e} trip={trip:.6e}"})
+def buffer_block(folder, header, netlist, vdd, vddh, trip, waveform):
+    """The buffer's bitline follows the column block's own from the
+    wordline's rise, so that the inverter sees the edge that it gets in a
+    read; a straight ramp of the same 90 to 10% time is slower where the
+    trip point lies and overstates the delay at the slow-nfet corners."""
+    points = bitline_source(waveform)
+    duration = points[-1][0]
+    pwl = " ".join(f"{{t_ramp + {t:.6e}}} {v:.6f}" for t, v in points)
+    source = (f"vrbl  rbl_s 0 pwl(0 {{vdd}} {{t_ramp}} {{vdd}}\n+ {pwl}\n"
+              f"+ {{t_back}} {points[-1][1]:.6f} {{t_back + 50n}} {{vdd}})")
+    replace = {
+        ".param ramp=300n trip=0.3": f".param ramp={duration:.6e} trip={trip:.6e}",
+        "vrbl  rbl_s 0 pwl(0 {vdd} {t_ramp} {vdd} {t_ramp + ramp} 0 {t_back} 0 {t_back + 50n} {vdd})": source,
+    }
+    log = run_deck("buffer", folder, header, netlist, [], replace=replace)
     return buffer_figures(measured(log, list(BUFFER_DELAYS) + list(BUFFER_LEVELS)), vdd, vddh)
 
 
@@ -348,8 +375,8 @@ def parameters(folder, header, netlist, vdd, vddh):
     for table in VGND_TABLES:
         values.update({f"{table}_{j}_{k}": float(tables[table][j, k])
                        for j in range(len(SUPPLIES)) for k in range(len(VGND_LEVELS))})
-    values["c_bitline"], values["t_rbl_fall"] = column_block(folder, header, netlist, vdd, cells)
-    values.update(buffer_block(folder, header, netlist, vdd, vddh, trips[0], values["t_rbl_fall"]))
+    values["c_bitline"], values["t_rbl_fall"], waveform = column_block(folder, header, netlist, vdd, cells)
+    values.update(buffer_block(folder, header, netlist, vdd, vddh, trips[0], waveform))
     values.update(control_block(folder, header, netlist, vddh))
     return {name: finite(name, values[name]) for name in parameter_names()}
 

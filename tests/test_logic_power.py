@@ -97,7 +97,17 @@ def test_two_tables_fail():
 
 def test_unknown_corner_fails():
     with pytest.raises(MeasureError, match="no Liberty"):
-        logic_power.corner_liberty("ss_cold")
+        logic_power.corner_liberty("ss_cold", 0)
+    with pytest.raises(MeasureError, match="outside"):
+        logic_power.corner_liberty("tt", 150)
+
+
+def test_liberty_nearest_in_temperature():
+    assert logic_power.corner_liberty("tt", 0)[0].name == "sky130_fd_sc_hd__tt_025C_1v80.lib"
+    assert logic_power.corner_liberty("tt", 27)[0].name == "sky130_fd_sc_hd__tt_025C_1v80.lib"
+    assert logic_power.corner_liberty("tt", 62.5)[0].name == "sky130_fd_sc_hd__tt_100C_1v80.lib"
+    assert logic_power.corner_liberty("tt", 70)[0].name == "sky130_fd_sc_hd__tt_100C_1v80.lib"
+    assert logic_power.corner_liberty("ff_hot", 70)[0].name == "sky130_fd_sc_hd__ff_100C_1v95.lib"
 
 
 # ------------------------------------------------------------------------------
@@ -135,7 +145,7 @@ def test_logic_leakage_is_added_to_the_retention_figure():
 
 def test_synthesis_at_typical(tmp_path):
     # Yosys and OpenSTA on the real RTL, about two seconds
-    lines, current = logic_power.retention_lines(tmp_path, 0.40, corner="tt")
+    lines, current = logic_power.retention_lines(tmp_path, 0.40, corner="tt", temperature=27)
     assert lines[0].startswith("* ") and "not from the routed netlist" in lines[0]
     figures = dict(line.split(" = ") for line in lines[1:])
     assert 0.1 < float(figures["logic_leak_nw"]) < 20

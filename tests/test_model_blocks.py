@@ -384,3 +384,18 @@ def test_vgnd_currents_fail_on_a_swapped_source_or_level():
         blocks.vgnd_currents(sweeps)
     with pytest.raises(MeasureError, match="10 VGND levels"):
         blocks.vgnd_currents(current_sweeps()[:10])
+
+
+def test_bitline_source_keeps_each_millivolt_and_both_ends():
+    time = np.linspace(0, 100e-9, 1001)
+    level = 0.6 - 0.006e9 * time          # 6 mV a nanosecond, down to 0
+    points = blocks.bitline_source((time, level))
+    assert points[0] == (0.0, 0.6)
+    assert points[-1][0] == pytest.approx(100e-9)
+    assert points[-1][1] == pytest.approx(0.0, abs=1e-12)
+    steps = np.diff([v for _, v in points[:-1]])
+    assert np.all(np.abs(steps) >= 1e-3 - 1e-12)
+    # a flat tail adds no points
+    flat = np.concatenate([level, np.zeros(500)])
+    longer = np.concatenate([time, 100e-9 + np.arange(1, 501) * 1e-10])
+    assert len(blocks.bitline_source((longer, flat))) == len(points) + 1

@@ -81,3 +81,21 @@ def test_rounded_figure_finds_its_netlist(tmp_path):
         "read_access,tt,19.0912,ns,layout\n")
     lines = results_table.render([folder], "run", {"read_access": "rbuf.delay_ns"}).splitlines()
     assert "| met | extracted | run |" in lines[2]
+
+
+def test_model_logic_and_flow_rows_name_their_source(tmp_path):
+    text = """\
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Model access time against the transistors | at most 15 | 8.65 | % | ff_hot | 0.9 | 8.65 | met on the schematic |
+| Worst hold slack of the logic, slow and fast | at least 0 | 0.16 | ns | tt | 0.16 | 0.16 | met |
+| Outputs unknown after reset | at most 0 | - | - | - | - | - | not measured |
+"""
+    abouts = {"model_access_agreement": "Model access time against the transistors",
+              "flow_hold_slack": "Worst hold slack of the logic, slow and fast",
+              "logic_reset": "Outputs unknown after reset"}
+    lines = results_table.render([folder_with(tmp_path, text)], "run", {}, abouts).splitlines()
+    assert "| model against schematic, drawn core extracted | run |" in lines[2]
+    assert "| routed layout of the logic | run |" in lines[3]
+    # a row with no figure is never credited to a source
+    assert "| not measured | not measured | run |" in lines[4]

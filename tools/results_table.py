@@ -49,8 +49,23 @@ def read_table(path):
 # rest of the bench (schematic)
 DRAWN_CORE_BENCHES = {"array", "function", "margin", "wake", "leakage", "power", "crossing"}
 
+# Rows whose figure comes from the model, the RTL or the routed logic, which
+# signoff's netlist label does not tell
+ROW_SOURCES = {
+    "model_access_agreement": "model against schematic, drawn core extracted",
+    "model_march": "model",
+    "model_windows": "model",
+    "logic_bench": "model and RTL",
+    "logic_reset": "RTL",
+    "flow_violations": "routed layout of the logic",
+    "flow_setup_slack": "routed layout of the logic",
+    "flow_hold_slack": "routed layout of the logic",
+}
 
-def source(status, bench=None, netlist=None):
+
+def source(status, bench=None, netlist=None, row=None):
+    if row in ROW_SOURCES and not status.startswith("not measured"):
+        return ROW_SOURCES[row]
     if netlist == "layout" or "extract" in status:
         return "extracted"
     if "schematic" in status or netlist == "schematic":
@@ -109,24 +124,34 @@ def figure(row):
     return text
 
 
-def render(folders, run, figures=None):
-    """figures maps a row name to its BENCH.FIGURE, to tell the bench."""
+def row_names(figures, abouts):
+    """Row name of each table title (signoff's table shows a row's about)."""
+    return {about: name for name, about in abouts.items()}
+
+
+def render(folders, run, figures=None, abouts=None):
+    """figures maps a row name to its BENCH.FIGURE, to tell the bench, and
+    abouts a row name to the title that the table shows."""
     figures = figures or {}
+    abouts = abouts or {}
     lines = ["| Configuration | Row | Limit | Worst figure | Status | Source | Run |",
              "|---|---|---|---|---|---|---|"]
     for folder in folders:
         folder = Path(folder)
         name = folder.name
         values = read_values(folder / "spec" / "values.csv")
+        names = row_names(figures, abouts)
         for row in read_table(folder / "spec" / "table.md"):
             bench, netlist = row_bench(folder, row["Where"], row["Worst"], values, figures)
+            status = source(row["Status"], bench, netlist, names.get(row["Row"]))
             lines.append(f"| {name} | {row['Row']} | {row['Limit']} | {figure(row)} | "
-                         f"{row['Status']} | {source(row['Status'], bench, netlist)} | {run} |")
+                         f"{row['Status']} | {status} | {run} |")
     return "\n".join(lines)
 
 
-def row_figures(configs):
-    """Row name -> BENCH.FIGURE from configurations and the files they include."""
+def row_figures(configs, key="figure"):
+    """Row name -> BENCH.FIGURE (or another key of the row, such as its
+    about) from configurations and the files they include."""
     import tomllib
     figures = {}
     for config in configs:
@@ -137,7 +162,8 @@ def row_figures(configs):
             if "include" in data:
                 pending.append(ROOT / data["include"])
             for spec in data.get("spec", []):
-                figures[spec["name"]] = spec["figure"]
+                if key in spec:
+                    figures[spec["name"]] = spec[key]
     return figures
 
 
@@ -157,8 +183,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         configs = sorted((ROOT / "signoff").glob("*.toml")) + [ROOT / "crossings" / "etaram_crossings.toml"]
-        table = render(args.folders, args.run, row_figures([c for c in configs
-                                                            if not c.name.endswith(".limits.toml")]))
+        configs = [c for c in configs if not c.name.endswith(".limits.toml")]
+        table = render(args.folders, args.run, row_figures(configs), row_figures(configs, "about"))
         if args.print:
             print(table)
             return 0
