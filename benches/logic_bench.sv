@@ -4,41 +4,12 @@
 
 `timescale 1ns / 1ps
 
-// Node inputs change 100 ns after a rising edge and DOUT is checked 350 ns
-// after it. Every check prints what it expected and what it got, and a
-// failing one adds to `failures`.
+// Every check prints what it expected and what it got, and a failing one
+// adds to `failures`.
 
 module tb_logic_bench;
 
-  localparam real PERIOD_NS    = 1000.0;
-  localparam real INPUT_NS     = 100.0;
-  localparam real SAMPLE_NS    = 350.0;
-  localparam int  READY_CYCLES = 32;
-  localparam real VRET         = 0.40;
-
-  real VDD, VSS, VDDH;
-
-  logic        CLK = 1'b0;
-  logic        RST_N = 1'b0;
-  logic        WAKE = 1'b0;
-  logic [6:0]  A = '0;
-  logic [15:0] D = '0;
-  logic        WE = 1'b0;
-  logic        EN = 1'b0;
-  logic [15:0] DOUT, QCAL_H;
-  logic        PWR_ON_WEAK, PWR_ON, CAL, CAL_WE, CAL_D, READY, CAL_ERR;
-  logic [2:0]  CODE_A, CODE_B;
-
-  etaram_model model (.*);
-
-  etaram_cal cal (
-    .CLK, .RST_N, .WAKE, .Q_CAL(QCAL_H), .PWR_ON_WEAK, .PWR_ON, .CAL, .CAL_WE, .CAL_D,
-    .CODE_A, .CODE_B, .READY, .CAL_ERR
-  );
-
-  `include "model_windows.svh"
-
-  always #(PERIOD_NS / 2) CLK = ~CLK;
+  `include "model_harness.svh"
 
   int failures = 0;
   int checks = 0;

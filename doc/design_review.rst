@@ -43,7 +43,8 @@ starts with ``etaram:`` or has no colon is a row of ``signoff/pending``.
        margin bench prints VGND, both trip points and pass or fail for each
        code.
      - Margin bench (per-code figures), sensing_margin_uncalibrated and
-       sensing_margin_050 rows; logic bench (``logic_bench``, pending).
+       sensing_margin_050 rows; logic bench (windows at both ends of the
+       code range).
    * - DR-4
      - Input latches and write drivers released while WWL is still high.
      - Blocks function
@@ -110,9 +111,9 @@ starts with ``etaram:`` or has no colon is a row of ``signoff/pending``.
    * - R2-2
      - The state machine's leakage is left out of the retention figure.
      - Can hide a retention miss
-     - Not built yet: the state machine has no routed netlist, so its
-       leakage is not in leak_pa_per_bit.
-     - ``flow`` and ``leakage_logic`` in ``signoff/pending``.
+     - The leakage bench synthesises the state machine and adds its
+       leakage, from OpenSTA's power report, to leak_pa_per_bit (DR-15).
+     - Leakage bench (logic_leak_nw, logic_leak_pa_per_bit).
    * - R2-3
      - Retention keepers feed VDDP through the write drivers' pull-ups.
      - Retention leakage
@@ -272,7 +273,8 @@ in README section 2.
      - Blocks the planted-fault requirement
      - The storage-pair fault stays within the bins and closes the hold
        margin at fs_cold (0 mV); the layout fault is a patch of the drawing
-       script, caught by LVS.
+       script, caught by LVS; the model-moving and logic faults follow in
+       section 3.
      - ``[[fault]]`` entries of ``signoff/etaram.toml`` and
        ``signoff/etaram_rbuf.toml``.
    * - DR-13
@@ -286,3 +288,139 @@ in README section 2.
      - Loses data
      - As R3-5.
      - Note 8.
+
+3. Findings on the corners, the core and the model
+==================================================
+
+A review of the corners and the drawn core gave the cases R4-1 to R4-4, and
+a review of the work on the model, the logic and the flow gave DR-15 to
+DR-20. R4-5 was found while that work was done. The figures quoted come from
+the CI run named in README section 2 unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - cal_gain_mv compared the chosen code's read with the first read,
+       whose high bitline stands 8 mV below the later reads', so it showed
+       the first read's history (+8.65 mV at tt) and not the trim, which
+       moves the trip point by at most 0.6 mV.
+     - Overstates the technique
+     - cal_gain_mv takes the chosen code's and the reset code's trip
+       points against the bitline levels of the chosen code's read;
+       margin_change_mv keeps the raw difference with a comment saying what
+       it holds.
+     - ``tests/test_measure.py``
+       (test_trim_gain_ignores_bitline_levels_that_differ_between_reads);
+       margin bench at every corner; README section 2.
+   * - R4-2
+     - The port table said DOUT is held until the next read, while it
+       follows the replica reads in calibration and is undriven in
+       retention.
+     - Misstates the interface
+     - The port table and the datasheet give DOUT in each mode, from the
+       array bench (read, write, idle), the wake bench (dout_cal_reads,
+       last_read_errors, dout_retention_mv) and the model. The model drives
+       DOUT unknown while VDDP is off.
+     - Logic bench: one check a mode; wake bench figures at every corner.
+   * - R4-3
+     - The model's reference at reltol 2e-3 is good to about 5% at the slow
+       corners, a third of the agreement row.
+     - Weakens the agreement row
+     - The transistor read path runs at reltol 1e-4 for two reads from
+       ``.ic``; ``measure/read_path.py`` refuses a log whose reltol in force
+       is looser.
+     - Model bench (path_reltol); ``tests/test_read_path.py``.
+   * - R4-4
+     - The configuration's comment said the order of the benches sets the
+       order of the runs; signoff follows the order of the rows.
+     - Misleads CI planning
+     - Comment corrected; README section 5 gives the start and end of each
+       array-size deck of the CI run (``tools/run_times.py``).
+     - README section 5.
+   * - R4-5
+     - The command benches (function, wake, leakage, power) listed the
+       macro in ``cell``, so signoff gave them the whole hierarchy as
+       schematics, and the drawn core was not simulated extracted there,
+       though the results table said so. The read path showed it: 19.0 ns
+       at tt and 80.2 ns at ss_cold on the schematic core, 21.6 and
+       97.9 ns extracted (signoff sim).
+     - Misstates the netlist of six rows
+     - Every command bench lists the leaf blocks that its decks
+       instantiate, never the macro (note 19).
+     - Every command bench in CI; the results table's source column.
+   * - DR-15
+     - The state machine's leakage cannot come from another bench's routed
+       netlist.
+     - Blocks the retention figure
+     - The leakage bench synthesises ``rtl/etaram_cal.sv`` itself (Yosys)
+       and takes its leakage from OpenSTA's report_power at the Liberty
+       nearest the run's temperature; the flow bench prints the routed
+       design's leakage beside it.
+     - Leakage bench (logic_leak_nw), flow bench (leakage_nw); datasheet
+       section 5.
+   * - DR-16
+     - The model's VGND left out the eight read buffers that set it.
+     - Blocks the model
+     - The model's VGND balances 128 leakers and the buffers' current
+       (tables with each bitline high and low, from a block simulation of
+       etaram_rbuf) against 1 + code stacks and the 7 - code stacks held
+       off. The model bench sweeps the drawn generator with its eight
+       buffers from 0.20 to 0.65 V with 128, 512 and 1,024 leakers, every
+       bitline high and seven low, beside the equation.
+     - Model bench (vgnd_sweep_error_mv, VGND lines); datasheet plot.
+   * - DR-17
+     - An agreement reference without the clock path and seven of the
+       eight buffers would agree with a model that left them out too.
+     - Blocks the agreement row
+     - The read path starts at the CLK pin through 1 kohm and holds the
+       whole control block with its real loads, the accessed row's decoder
+       path, column 0 with all 129 cells, and one generator with eight
+       buffers reading 0xFEFE and 0x0101. The model takes its clock to
+       wordline and latch delays from a block simulation of the control
+       block.
+     - Model bench at every corner (access_error_pct); datasheet plot.
+   * - DR-18
+     - The long records at each corner's parameters sat in a bench that
+       runs at tt only.
+     - Blocks the long records
+     - The March C- and the calibration over every passing window run in
+       the model bench at every corner, on the parameters it has just
+       extracted, judged by the project's rows model_march and
+       model_windows.
+     - Model bench (march_failures, window_failures).
+   * - DR-19
+     - A code-table fault would move the logic bench's expectation with
+       it.
+     - Blocks the logic fault
+     - The expected codes are written by hand in
+       ``tests/cases/logic_windows.txt``; the model reports passing sets
+       and never a code. The fault code_table_5_to_7 gives code 5 for codes
+       5 to 7 passing; one signoff sim showed logic_bench failing with 2
+       failures.
+     - Logic bench; the ``[[fault]]`` entry code_table_5_to_7.
+   * - DR-20
+     - Every new run would land in CI's tail.
+     - Blocks the CI budget
+     - The lock's rows are ordered longest first; the model-moving fault is
+       aimed at etaram_rbuf's own row; the read path runs two reads; the
+       model bench took 2.0 to 2.4 CPU-minutes a corner, the logic bench
+       seconds and the flow 2.5 CPU-minutes in signoff sim before they went
+       into CI.
+     - README section 5.
+
+Note on DR-12: the four planted faults of the specification are now
+``[[fault]]`` entries, each confirmed by one signoff sim before its entry
+was written. The storage pair at minimum size closes the hold margin
+(hold_snm); the calibration latch's clock pins exchanged in the drawing
+script fail LVS; the DOUT driver's pfet drawn and netlisted at 1 um (within
+the kit's bins, layout and schematic matching) gives 97.2 ns against the
+80 ns of rbuf_delay at ss_cold, and moves the model's t_buf_rise with it, so
+the agreement row alone could not have seen it; the code table's entry for
+codes 5 to 7 fails logic_bench.

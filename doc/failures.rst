@@ -324,3 +324,46 @@ reads 2.5% low with it: VDDH's charge over the four measured cycles is
 sensitive to the time points around the edges, as the clock's charge in
 retention was (note 13). The power bench stays at reltol 2e-3 for its CPU
 time, and the README gives its figure with the 1e-4 run beside it.
+
+19. Command benches simulated the drawn core as a schematic
+===========================================================
+
+The function, wake, leakage and power benches listed the macro, etaram, in
+their ``cell`` key. signoff then gives the command the whole hierarchy as
+schematics, and a listed parent hides its children's layout, so those
+benches never simulated the extracted precharge, read buffers and VGND
+generators, while the README's results table said they did. The read path
+of the model bench showed the difference: 19.00 ns at tt and 80.23 ns at
+ss_cold with the schematic core, 21.55 and 97.86 ns with the drawn core
+extracted (signoff sim of each, reltol 1e-4). Most of it is in the read
+buffer, whose extracted wiring adds 18.5 fF, so at ss_cold the inverter
+trips 5.3 ns later and X to DOUT takes 12.4 ns longer. Every command bench
+now lists the leaf blocks that its decks instantiate (no deck instantiates
+the macro or the array), and signoff's message for those runs names the
+schematic blocks alone.
+
+20. Model access time at fs_cold 18% high
+=========================================
+
+The first model took the read buffer's delay from a block simulation whose
+bitline fell as a straight ramp with the column's 90 to 10% fall time. At
+fs_cold the real bitline falls faster than that ramp near the trip point,
+which lies high at the slow-nfet corner (435 mV at 0.55 V), and the
+inverter's slow input lengthened the delay: t_buf_rise came out 51.7 ns,
+and the model's access time 71.0 ns against 60.2 ns on the read path, 18%
+over the agreement row's 15% (signoff sim of the model bench; tt 0.9%,
+ss_cold 4.2%, ff_hot 8.7%, sf_hot 1.2%). The buffer block now drives its
+bitline with the column block's own bitline waveform from the wordline's
+rise, taken from the same run, so the inverter sees the edge that it gets
+in a read. t_buf_rise fell to 45.9 ns and the agreement to 8.3% at fs_cold,
+and to 0.7, 2.4, 1.2 and 1.2% at tt, ss_cold, ff_hot and sf_hot.
+
+The model's bitline capacitance is an effective figure. The column block's
+transient gives 41 to 61 fF over the corners against about 82 fF of
+junctions and wire, because the wordline's rise lifts the accessed cell's
+Q by about 50 mV through the read stack, and the read current during the
+fall is 1.6 to 1.9 times the DC table's at the same bitline level. Fitted
+to the column's own fall from 0.8 to 0.4 VDD, the effective capacitance
+puts the model's bitline at the trip point 13.4 ns after the wordline's
+rise at fs_cold (the first model's 71.0 ns less t_clk_rwl and t_buf_rise),
+against 15.0 ns in the column block's waveform.

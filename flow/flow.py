@@ -17,7 +17,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import logic_power  # noqa: E402
+from measure import logic_power, simulate  # noqa: E402
 from measure.wave import MeasureError  # noqa: E402
 
 WORK = Path("build/flow")
@@ -259,6 +259,7 @@ def main():
         print(f"flow: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
+    print(simulate.tool_cpu_line())
     return 0
 
 

@@ -13,6 +13,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from measure import simulate
 from measure.wave import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -106,6 +107,7 @@ def main():
     print(f"checks = {counts['checks']}")
     print(f"unknown_outputs = {counts['unknown_outputs']}")
     print(f"ready_after_reset = {counts['ready_after_reset']}")
+    print(simulate.tool_cpu_line())
     return 0
 
 

@@ -185,6 +185,7 @@ def main():
     print(f"access_error_signed_pct = {error:.2f}")
     print(f"access_error_pct = {abs(error):.2f}")
     print("\n".join(comparison))
+    print(simulate.tool_cpu_line())
     return 0
 
 

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import os
+import resource
 import shutil
 import subprocess
 from pathlib import Path
@@ -85,3 +86,10 @@ def measures(log, names):
     if missing:
         raise MeasureError(f"{log}: no result for {', '.join(missing)}")
     return found
+
+
+def tool_cpu_line():
+    """The CPU time of every tool that this process has run and waited for,
+    as a comment line that tools/cpu_minutes.py reads."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return f"* CPU time of the tools that this command ran: {(usage.ru_utime + usage.ru_stime) / 60:.3f} min"

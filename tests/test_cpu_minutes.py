@@ -42,3 +42,16 @@ def test_a_time_printed_twice_counts_once_and_a_restart_adds(tmp_path):
 
 def test_missing_folder_fails(tmp_path):
     assert cpu_minutes.main([str(tmp_path / "absent")]) == 1
+
+
+def test_a_command_that_prints_its_tools_time_is_counted_by_it(tmp_path):
+    spec = tmp_path / "spec"
+    line = "* CPU time of the tools that this command ran: {} min\n"
+    write(spec / "model" / "tt" / "command.log", "access_error_pct = 1.2\n" + line.format("2.250"))
+    write(spec / "model" / "tt" / "read_path" / "run.log", "Total elapsed time (seconds) = 75 \n")
+    write(spec / "model" / "tt" / "blocks" / "cell" / "run.log", "ngspice-45, no time line\n")
+    write(spec / "model" / "ss_cold" / "command.log", line.format("2.5"))
+    write(spec / "model" / "ff_hot" / "read_path" / "run.log", "Total elapsed time (seconds) = 60 \n")
+    result = cpu_minutes.bench_minutes(spec)
+    # tt and ss_cold by their lines, ff_hot by its one log
+    assert result["model"] == (2.25 + 2.5 + 1.0, 3, [])

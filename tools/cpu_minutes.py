@@ -9,7 +9,9 @@ that prints it twice (the wake deck's does) counts once at its last figure,
 and a figure lower than the one before it starts a new process. Each run is
 one thread, so its elapsed time, reading of the models included, bounds its
 CPU time from above. Runs whose logs print no time are counted and named,
-never taken as zero.
+never taken as zero. A command bench that prints the CPU time of the tools
+it ran (measure.simulate.tool_cpu_line) is counted by that line instead,
+which also covers Icarus, Yosys and OpenROAD.
 
     python3 tools/cpu_minutes.py build/signoff/etaram
 """
@@ -19,6 +21,7 @@ import sys
 from pathlib import Path
 
 TIME = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.eE+-]+)", re.M)
+COMMAND_CPU = re.compile(r"^\* CPU time of the tools that this command ran: ([0-9.]+) min", re.M)
 
 
 def process_seconds(times):
@@ -31,13 +34,28 @@ def process_seconds(times):
     return total
 
 
+def command_minutes(log):
+    """The CPU minutes that a command bench printed for the tools it ran, or
+    None for a log without that line."""
+    found = COMMAND_CPU.findall(Path(log).read_text(errors="replace"))
+    return float(found[-1]) if found else None
+
+
 def bench_minutes(spec_folder):
     """{bench: (minutes, runs, logs without a time)} for one spec folder."""
     result = {}
     for bench in sorted(path for path in Path(spec_folder).iterdir() if path.is_dir()):
         seconds, runs, silent = 0.0, 0, []
+        commanded = []
+        for log in sorted(bench.rglob("command.log")):
+            minutes = command_minutes(log)
+            if minutes is not None:
+                commanded.append(log.parent)
+                seconds += 60 * minutes
+                runs += 1
         for log in sorted(bench.rglob("*.log")):
-            if log.name == "post.log":
+            if log.name == "post.log" or any(folder in log.parents or folder == log.parent
+                                             for folder in commanded):
                 continue
             times = [float(value) for value in TIME.findall(log.read_text(errors="replace"))]
             if times:

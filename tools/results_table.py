@@ -167,12 +167,13 @@ def row_figures(configs, key="figure"):
     return figures
 
 
-def replace_block(text, table):
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise TableError("README.md has no single results block between its markers")
-    head, rest = text.split(BEGIN)
-    _, tail = rest.split(END)
-    return f"{head}{BEGIN}\n{table}\n{END}{tail}"
+def replace_block(text, table, begin=BEGIN, end=END, gap=""):
+    """text with the block between its markers replaced by table."""
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise TableError("no single generated block between its markers")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    return f"{head}{begin}\n{gap}{table}\n{gap}{end}{tail}"
 
 
 def main(argv=None):
