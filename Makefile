@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS    ?= 5
 STAMP   := build/.deps
 
-.PHONY: all deps netlists cosim tables layout pictures array dr8 test signoff pending crossings clean
+.PHONY: all deps netlists cosim tables layout pictures array dr8 retention plots test signoff pending crossings clean
 
 all: test
 
@@ -48,6 +48,20 @@ DR8_RUN := signoff sim signoff/etaram.toml wake --corner sf_hot --samples 0
 dr8: deps netlists cosim layout
 	$(DR8_RUN) --out build/dr8_20p -D "wake_settings=--set wake_lead=2 --set decap=20p"
 	$(DR8_RUN) --out build/dr8_100p -D "wake_settings=--set wake_lead=2 --set decap=100p"
+
+# Retention current at typical process and 50 and 70 C, outside CI, for the
+# datasheet's plot; 0 C does not settle (doc/failures.rst, note 21)
+RETENTION_RUN := signoff sim signoff/etaram.toml leakage --corner tt --samples 0
+retention: deps netlists cosim layout
+	$(RETENTION_RUN) --at temp=50 --out build/retention_50
+	$(RETENTION_RUN) --at temp=70 --out build/retention_70
+
+# Datasheet plots and corner table from a sign-off run (RUN names it)
+SIGNOFF_OUT ?= build/signoff
+plots: deps
+	$(PYTHON) tools/datasheet_plots.py $(SIGNOFF_OUT)/etaram --retention build/retention_50 build/retention_70
+	$(PYTHON) tools/datasheet_table.py --run "$(RUN)" $(SIGNOFF_OUT)/etaram $(SIGNOFF_OUT)/etaram_precharge \
+	    $(SIGNOFF_OUT)/etaram_rbuf $(SIGNOFF_OUT)/etaram_vgnd
 
 # CI: unit tests, every sign-off configuration, the pending list
 test: deps netlists cosim layout

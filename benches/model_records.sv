@@ -127,7 +127,7 @@ module tb_model_records;
   int windows_lo [0:36];
   int windows_hi [0:36];
   int sweep_leakers [0:2] = '{128, 512, 1024};
-  int sweep_codes   [0:2] = '{0, 3, 7};
+  int sweep_codes   [0:1] = '{0, 7};
 
   initial begin
     int cycles, count;

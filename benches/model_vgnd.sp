@@ -3,7 +3,7 @@
 * ==============================================================================
 * The drawn generator with its 128 leakers feeds eight read buffers, and
 * 384 or 896 more leakers of the same size and junctions stand for taller
-* columns. The DC level of VGND is taken at codes 0, 3 and 7 over VDDP,
+* columns. The DC level of VGND is taken at codes 0 and 7 over VDDP,
 * once with every bitline at VDDP and once with seven at 0 and one at VDDP.
 * The buffers' latches are open, so that no latch of the DC solution is
 * left bistable.
@@ -138,7 +138,7 @@ foreach low 0 7
     alter rup = 1e12
     alter rdown = 1k
   end
-  foreach code 0 3 7
+  foreach code 0 7
     let level0 = vddh_level * ($code - 2 * floor($code / 2))
     let level1 = vddh_level * (floor($code / 2) - 2 * floor($code / 4))
     let level2 = vddh_level * floor($code / 4)

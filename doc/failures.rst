@@ -367,3 +367,29 @@ to the column's own fall from 0.8 to 0.4 VDD, the effective capacitance
 puts the model's bitline at the trip point 13.4 ns after the wordline's
 rise at fs_cold (the first model's 71.0 ns less t_clk_rwl and t_buf_rise),
 against 15.0 ns in the column block's waveform.
+
+21. Retention at 0 C and at fast and hot
+========================================
+
+The retention current at typical process and 0 C, added for the plot of
+retention current against temperature, stalled the CI run of b9e998a: the
+core deck at 0 C had run 25 CPU-minutes without reaching the 10 ms at which
+the currents are taken (at 27 and 70 C it takes under two minutes), and it
+was stopped. The currents at 0 C are a few femtoamperes a device
+against gmin of 1e-15 S, so the matrix is as badly conditioned as it was at
+ff_hot before note 12. The point was dropped; the plot holds 27 and 70 C
+at tt and 70 C at ff_hot.
+
+The state machine's leakage now counts in the retention figure. At tt it
+adds 1.16 pA a bit (0.95 nW at tt_025C_1v80), which the row holds with room.
+At ff_hot the kit's nearest fast Liberty is ff_100C_1v95, 30 C hotter than
+the corner, and the synthesised logic leaks 2.71 uW there, 3309 pA a bit,
+which with the transistors' 111 pA misses the 500 pA stretch row by itself.
+Three attempts were recorded: the synthesis as built (3420 pA a bit in the
+CI run of b9e998a); a mapping for least area (abc with a 500 ns delay
+target), which gave the same 327 cells and 2.71 uW; and the bound set by
+the 35 flops alone, 35.4 nW each at ff_100C_1v95, 1513 pA a bit. Scaling the
+Liberty's leakage exponentially between -40 and 100 C puts the logic near
+0.5 uW at 70 C, still over the row. Meeting it needs the state machine
+power-gated in retention behind a small always-on wake detector, and the kit
+has no switch cell; the row stays printed as missed, and it gates nothing.

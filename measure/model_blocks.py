@@ -38,7 +38,7 @@ FIT_FROM, FIT_TO = 0.8, 0.4
 FALL_FROM, FALL_TO = 0.9, 0.1
 
 LEAKER_COUNTS = (128, 512, 1024)
-SWEEP_CODES = (0, 3, 7)
+SWEEP_CODES = (0, 7)
 PATTERNS = {"high": 0, "seven_low": 7}
 SWEEP_FIELDS = ("n_leakers", "bitlines", "code", "vdd", "vgnd")
 LEAKER_GROUP = 32

@@ -248,7 +248,7 @@ def write_vgnd_files(folder, vddh, wrong_code=None):
 def test_vgnd_rows_carry_pattern_code_and_supply(tmp_path):
     write_vgnd_files(tmp_path, 1.8)
     rows = blocks.sweep_rows(tmp_path, 512, 1.8)
-    assert len(rows) == 2 * 3 * len(SUPPLIES)
+    assert len(rows) == 2 * len(blocks.SWEEP_CODES) * len(SUPPLIES)
     row = next(row for row in rows if row["bitlines"] == "seven_low" and row["code"] == 7
                and row["vdd"] == 0.25)
     assert row["vgnd"] == pytest.approx(synthetic_vgnd(0.25, 7, 7), rel=1e-9, abs=0)
@@ -259,7 +259,7 @@ def test_vgnd_rows_carry_pattern_code_and_supply(tmp_path):
 
 
 def test_vgnd_rows_fail_on_a_code_that_was_not_set(tmp_path):
-    write_vgnd_files(tmp_path, 1.8, wrong_code=3)
+    write_vgnd_files(tmp_path, 1.8, wrong_code=7)
     with pytest.raises(MeasureError, match="code line"):
         blocks.sweep_rows(tmp_path, 128, 1.8)
 

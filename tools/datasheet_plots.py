@@ -134,13 +134,14 @@ def vgnd_plot(spec, out, sweep_corner):
         if not chosen:
             raise PlotError(f"{path}: no rows for {leakers} leakers, bitlines {bitlines}")
         supply, transistors, model = zip(*chosen)
-        by_supply.semilogy(supply, transistors, "o", color=f"C{number}", markersize=4,
+        by_supply.semilogy(supply, transistors, "osx"[number], color=f"C{number}", markersize=5,
+                           fillstyle="none",
                            label=f"{leakers} leakers, {bitlines.replace('_', ' ')}")
         by_supply.semilogy(supply, model, "-", color=f"C{number}", linewidth=1)
     by_supply.axhline(10, color="0.5", linewidth=0.8, linestyle=":")
     by_supply.set_xlabel("VDD (V)")
     by_supply.set_ylabel("VGND at code 0 (mV)")
-    by_supply.set_title(f"Generator and eight buffers at {sweep_corner}: transistors (dots), model (lines)",
+    by_supply.set_title(f"Generator and eight buffers, {sweep_corner}\ntransistors (marks), model (lines)",
                         fontsize=8)
     by_supply.legend(fontsize=7)
     save(fig, "plot_vgnd.png", out)
@@ -162,46 +163,35 @@ def butterfly_plot(spec, out, corner):
     save(fig, "plot_butterfly.png", out)
 
 
-def retention_plot(spec, out):
-    runs = [("tt temp=0.0", 0), ("tt", 27), ("tt temp=70.0", 70)]
-    macro, logic, temperatures = [], [], []
-    for run, temperature in runs:
-        folder = leakage_folder(spec, run)
-        total = figure(folder, "leak_pa_per_bit")
-        part = figure(folder, "logic_leak_pa_per_bit")
-        macro.append(total - part)
-        logic.append(part)
-        temperatures.append(temperature)
-    folder = leakage_folder(spec, "ff_hot")
-    hot_total, hot_logic = figure(folder, "leak_pa_per_bit"), figure(folder, "logic_leak_pa_per_bit")
+def retention_plot(spec, out, extra):
+    """The leakage bench at tt and ff_hot from the sign-off run, and at tt and
+    other temperatures from `make retention` (signoff sim output folders)."""
+    points = [(27.0, run_folder(spec, "leakage", "tt"))]
+    for folder in extra:
+        runs = sorted((Path(folder) / "spec" / "leakage").glob("tt_temp_*"))
+        if len(runs) != 1:
+            raise PlotError(f"{folder}: expected one leakage run at tt and a temperature")
+        points.append((float(runs[0].name.rsplit("_", 1)[1]), runs[0]))
+    points.sort()
+    temperatures = [temperature for temperature, _ in points]
+    totals = [figure(folder, "leak_pa_per_bit") for _, folder in points]
+    logic = [figure(folder, "logic_leak_pa_per_bit") for _, folder in points]
+    hot = run_folder(spec, "leakage", "ff_hot")
+    hot_total, hot_logic = figure(hot, "leak_pa_per_bit"), figure(hot, "logic_leak_pa_per_bit")
     fig, axes = plt.subplots(figsize=(5.6, 3.4))
-    axes.semilogy(temperatures, macro, "o-", label="array and periphery, transistors (tt)")
+    axes.semilogy(temperatures, [t - l for t, l in zip(totals, logic)], "o-",
+                  label="array and periphery, transistors (tt)")
     axes.semilogy(temperatures, logic, "s--", label="state machine, Liberty nearest in temperature (tt)")
     axes.semilogy([70], [hot_total - hot_logic], "o", color="C0", fillstyle="none", label="transistors, ff_hot")
-    axes.semilogy([70], [hot_logic], "s", color="C1", fillstyle="none", label="state machine, ff_hot")
+    axes.semilogy([70], [hot_logic], "s", color="C1", fillstyle="none",
+                  label="state machine, ff_hot (100 C Liberty)")
     axes.axhline(50, color="0.5", linewidth=0.8, linestyle=":")
+    axes.axhline(500, color="0.5", linewidth=0.8, linestyle="-.")
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("current at 0.40 V per bit (pA)")
     axes.set_title("Retention current", fontsize=9)
     axes.legend(fontsize=7)
     save(fig, "plot_retention.png", out)
-
-
-def leakage_folder(spec, run):
-    """The leakage bench's run folder of a corner, or of a corner at a
-    temperature ('tt temp=70.0'), whose folder name signoff writes its own way."""
-    base = Path(spec) / "leakage"
-    if not base.is_dir():
-        raise PlotError(f"{base}: no such folder")
-    if " " not in run:
-        return run_folder(spec, "leakage", run)
-    corner, setting = run.split(" ", 1)
-    value = setting.split("=")[1]
-    for folder in sorted(base.iterdir()):
-        name = folder.name
-        if name.startswith(corner) and name != corner and value.rstrip("0").rstrip(".") in name:
-            return folder
-    raise PlotError(f"{base}: no run folder for {run}")
 
 
 def wake_plot(spec, out):
@@ -247,6 +237,7 @@ def main(argv=None):
     parser.add_argument("folder", help="build/signoff/etaram of a sign-off run")
     parser.add_argument("--out", default=str(ROOT / "doc"))
     parser.add_argument("--sweep-corner", default="fs_cold", help="corner of the VGND supply sweep")
+    parser.add_argument("--retention", nargs="*", default=[], help="output folders of make retention")
     args = parser.parse_args(argv)
     spec = Path(args.folder) / "spec"
     try:
@@ -254,7 +245,7 @@ def main(argv=None):
         margin_plot(spec, args.out)
         vgnd_plot(spec, args.out, args.sweep_corner)
         butterfly_plot(spec, args.out, worst_corner(spec / "values.csv", "hold_snm", min))
-        retention_plot(spec, args.out)
+        retention_plot(spec, args.out, args.retention)
         wake_plot(spec, args.out)
     except (PlotError, ValueError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
