@@ -24,11 +24,6 @@ module tb_logic_bench;
   // Cycles
   // ----------------------------------------------------------------------------
 
-  task automatic next_edge();
-    @(posedge CLK);
-    #(INPUT_NS);
-  endtask
-
   // One node cycle; returns at the sample time
   task automatic node_cycle(input logic write, input logic enable, input int row, input logic [15:0] word);
     A = row[6:0];
@@ -151,16 +146,7 @@ module tb_logic_bench;
     int    cycles;
 
     if (!$value$plusargs("cases=%s", path)) $fatal(1, "logic_bench: no +cases=FILE");
-    VSS = 0.0;
-    #1;
-    VDD = VRET;
-    VDDH = model.vddh_corner;
-    $display("* model parameters of corner %s", model.corner);
-
-    // Reset in retention
-    repeat (2) next_edge();
-    RST_N = 1'b1;
-    next_edge();
+    start_in_retention();
     check(DOUT === 16'bx, "retention, DOUT not driven", "x", word(DOUT));
 
     // Wake-up, with every code passing at the corner

@@ -35,3 +35,20 @@ etaram_cal cal (
 `include "model_windows.svh"
 
 always #(PERIOD_NS / 2) CLK = ~CLK;
+
+task automatic next_edge();
+  @(posedge CLK);
+  #(INPUT_NS);
+endtask
+
+// Reset with VDD at the retention level, then ready to wake
+task automatic start_in_retention();
+  VSS = 0.0;
+  #1;
+  VDD = VRET;
+  VDDH = model.vddh_corner;
+  $display("* model parameters of corner %s", model.corner);
+  repeat (2) next_edge();
+  RST_N = 1'b1;
+  next_edge();
+endtask

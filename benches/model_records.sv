@@ -18,11 +18,6 @@ module tb_model_records;
   // Node cycles
   // ----------------------------------------------------------------------------
 
-  task automatic next_edge();
-    @(posedge CLK);
-    #(INPUT_NS);
-  endtask
-
   // One node cycle, with its inputs set before the edge; a read is checked
   // SAMPLE_NS after the edge, and the next cycle's inputs follow from there
   task automatic node_cycle(input logic write, input int row, input logic [15:0] word);
@@ -133,16 +128,8 @@ module tb_model_records;
     int cycles, count;
     logic [7:0] passing_a, passing_b;
 
-    VSS = 0.0;
-    #1;
-    VDD = VRET;
-    VDDH = model.vddh_corner;
-    $display("* model parameters of corner %s", model.corner);
-
     // Reset in retention, then the first wake-up at the corner
-    repeat (2) next_edge();
-    RST_N = 1'b1;
-    next_edge();
+    start_in_retention();
     wake_up(cycles);
     passing_a = model.passing_set(0);
     passing_b = model.passing_set(1);

@@ -15,7 +15,7 @@ Every figure below names its source: the schematic (cells, decoder and
 control as hand-written SPICE), the extracted layout (the drawn precharge,
 read buffers and VGND generators, simulated from their extraction wherever
 a bench holds them), the real-number model, or the routed logic. Unless a
-line names another run, the figures come from RUN_NAME.
+line names another run, the figures come from the CI run of 0c16e22 on a clean clone (2026-12-23).
 
 1. Pins and supply domains
 ==========================
@@ -118,7 +118,60 @@ V, 27 C, VDDH 1.80 V), ss_cold (0.55 V, 0 C, VDDH 1.62 V), ff_hot (0.65 V,
 3. Timing
 =========
 
-TIMING_TEXT
+The node's inputs (A, D, WE and EN) must be set up before the rising edge
+of CLK and held 20 ns after it. The input latches are transparent while the
+precharge runs and close at the rising edge, and the data latches likewise.
+CAL, CAL_WE, CAL_D and the codes are used as they arrive from the state
+machine's flops just after the edge that starts their cycle. A read starts at
+the rising edge; the wordline enable and the output latch follow the edge
+through the clock gate and the delay chain (D1, about 6 ns), and the output
+latch closes at the falling edge.
+
+Read access runs from the clock's rise through VDDH/2 to DOUT's last
+crossing of VDD/2. The table gives it at each corner from the function
+bench (the worst of 36 reads after calibration, reltol 2e-3), from the
+model bench's transistor read path (two reads of 0xFEFE and 0x0101 on one
+generator, reltol 1e-4), and from the real-number model reading the same
+two words.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - read_access (ns)
+     - Read path (ns)
+     - Model (ns)
+     - Model against the path
+   * - tt
+     - 20.82
+     - 21.55
+     - 21.39
+     - -0.74%
+   * - ss_cold
+     - 97.39
+     - 97.86
+     - 100.16
+     - +2.35%
+   * - ff_hot
+     - 11.02
+     - 10.98
+     - 11.11
+     - +1.16%
+   * - fs_cold
+     - 62.49
+     - 60.20
+     - 65.20
+     - +8.30%
+   * - sf_hot
+     - 28.26
+     - 29.14
+     - 28.80
+     - -1.17%
+
+Every figure is on the schematic with the drawn core extracted. The
+specification's limit is 350 ns at every corner, against 97.4 ns at ss_cold.
+The function bench at reltol 2e-3 reads within about 5% of the same bench
+at reltol 1e-4 at the slow corners (doc/failures.rst, note 18).
 
 .. image:: plot_access.png
 
@@ -140,46 +193,207 @@ shows it.
    * - Read (EN high, WE low, READY high)
      - The word read, valid at most 350 ns after the rising edge, held until
        the next read
-     - DOUT_READ
+     - Array bench (tt) and function bench (every corner): 0 wrong bits sampled 990 ns after each edge; logic bench on the model
    * - Write (EN and WE high)
      - Holds the last read
-     - DOUT_WRITE
+     - Array bench (read, idle, write, read, DOUT checked every cycle); logic bench
    * - Idle (EN low)
      - Holds the last read
-     - DOUT_IDLE
+     - Array bench; logic bench
    * - Calibration (READY low, CAL high)
      - Follows the replica-row reads of the trim search, 0x5555 and 0xAAAA
-     - DOUT_CAL
+     - Wake bench: DOUT held one of the two patterns after 20 edges before READY at every corner (dout_cal_reads); logic bench: every replica read of the wake-up shown
    * - Drain (WAKE low, two edges)
      - Holds the read of the cycle in which WAKE fell until the switch opens
        two edges later
-     - DOUT_DRAIN
+     - Wake bench: the read in the cycle that enters retention, 0 wrong bits at every corner (last_read_errors); logic bench
    * - Retention (VDDP off)
-     - Not driven; it sits near VSS in the wake bench, and is undefined to
-       the node
-     - DOUT_RET
+     - Not driven, and undefined to the node: in the wake bench it floated
+       to between 19.9 mV (ss_cold) and 303.4 mV (ff_hot) before the switch
+       closed (dout_retention_mv)
+     - Wake bench; logic bench (the model drives DOUT unknown)
 
 The model drives DOUT unknown from the moment VDDP is off until the first
-read after power returns.
+read after power returns, so a node must not read DOUT between the second
+edge after WAKE falls and the first read after READY rises.
 
 5. Power and retention
 ======================
 
-POWER_TEXT
+Active power at 1 MHz, 0.60 V and 27 C with reads and writes alternating is
+3.37 uW on the schematic with the drawn core extracted (specification 5 uW).
+The power bench at reltol 2e-3 reads about 2.5% below the same decks at
+reltol 1e-4 (doc/failures.rst, note 18).
+
+In retention VDD is held at 0.40 V, the power switch is open, every
+wordline is held low, the write drivers keep the write bitlines at VDD and
+the clock is gated inside the macro and the state machine. The retention
+figure counts every rail of the macro as its power divided by 0.40 V, and
+adds the state machine's leakage from a Yosys synthesis and OpenSTA's power
+report at the Liberty nearest the run's temperature. The table gives it per
+bit (2048 bits).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Macro on transistors (pA)
+     - State machine (pA)
+     - Total (pA)
+     - Limit (pA)
+   * - tt, 27 C
+     - 1.60
+     - 1.16 (tt_025C_1v80)
+     - 2.76
+     - 50
+   * - ff_hot, 70 C
+     - 111.4
+     - 3308.8 (ff_100C_1v95)
+     - 3420.1
+     - 500 (stretch, missed)
+
+The routed state machine leaks 1.43 nW at tt_025C_1v80 (the flow bench)
+against 0.95 nW for its synthesis, which the retention figure uses; the
+difference is 0.6 pA a bit. At ff_hot the kit's nearest fast Liberty is at
+100 C, 30 C above the corner, and the state machine's 35 flops alone exceed
+the stretch row there (doc/failures.rst, note 21). A clock left running in
+retention is gated inside the macro but draws 19.6 nA from VDDH at tt
+(43 pA a bit), so the node must hold CLK low. The plot gives the retention
+current at tt against temperature: 27 C from the CI run, 50 and 70 C from
+``make retention`` (signoff sim of 0c16e22), with the state machine's share
+from the Liberty nearest each temperature (25 C up to 62.5 C, 100 C above),
+which makes its curve step.
 
 .. image:: plot_retention.png
 
 6. Wake-up
 ==========
 
-WAKE_TEXT
+On WAKE the state machine closes the narrow power switch, the wide one a
+cycle later, waits for VDDP and VGND to settle, writes the replica row
+with 0x5555, reads it at codes 0 to 7, writes 0xAAAA, reads again at codes 0
+to 7, chooses each generator's code and raises READY. The node raises VDD
+from 0.40 to 0.55 to 0.65 V through its own source. The wake bench steps
+VDD from 0.40 to 0.60 V in 1 us through 100 ohm with 100 pF of decoupling,
+runs the state machine in d_cosim behind the kit's standard cells, checks
+the storage nodes of every cell and reads two rows back.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cycles to READY
+     - Bits changed
+     - Lowest VDD (mV)
+     - Highest VDDP (mV)
+     - Peak VDDH current (uA)
+   * - tt
+     - 25
+     - 0
+     - 400.00
+     - 608.63
+     - 855.5
+   * - ss_cold
+     - 25
+     - 0
+     - 400.00
+     - 561.07
+     - 575.5
+   * - ff_hot
+     - 25
+     - 0
+     - 400.00
+     - 660.30
+     - 1244.5
+   * - fs_cold
+     - 25
+     - 0
+     - 400.00
+     - 558.55
+     - 1342.3
+   * - sf_hot
+     - 25
+     - 0
+     - 400.00
+     - 560.40
+     - 632.6
+
+The specification allows 32 cycles. CAL_ERR stayed low and both codes were
+3, the code of the transistor trim search at each corner. With 20 pF of
+decoupling and WAKE two cycles ahead of the step, VDD fell to 399.01 mV at
+sf_hot in an earlier ``make dr8`` run on the schematic core
+(doc/design_review.rst, DR-8). When WAKE
+falls, READY falls at the next edge and the switch opens two edges later,
+after which the node may lower VDD.
 
 .. image:: plot_wake.png
 
 7. Sensing margin and calibration
 =================================
 
-MARGIN_TEXT
+The sensing margin is the smaller of the high bitline less the read
+inverter's trip point and the trip point less the low bitline, at the
+strobe, with worst-case data in the idle cells and the other six buffers of
+the generator reading 1. It is set by where the read inverter trips, 265 to
+459 mV over the corners, against bitlines that stand within a few
+millivolts of VDDP and VSS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Margin after calibration (mV)
+     - At the reset code (mV)
+     - Trim gain (mV)
+     - VGND span over codes (mV)
+     - Margin at 0.50 V (mV)
+   * - tt
+     - 242.48
+     - 233.84
+     - +0.47
+     - 0.01
+     - 198.13
+   * - ss_cold
+     - 261.10
+     - 252.23
+     - +0.84
+     - 0.01
+     - 246.40
+   * - ff_hot
+     - 210.45
+     - 200.93
+     - +1.51
+     - 0.30
+     - 155.13
+   * - fs_cold
+     - 137.25
+     - 127.67
+     - +1.22
+     - 0.18
+     - 107.08
+   * - sf_hot
+     - 264.74
+     - 265.31
+     - -0.57
+     - 0.23
+     - 236.51
+
+In 20 fixed-seed mismatch samples at tt the margin is at least 232.85 mV
+(specification 30 mV). The trim gain is the chosen code's margin less the
+reset code's, both taken at the bitline levels of the chosen code's read.
+The margin at the reset code is higher by another 8 to 10 mV at most corners
+only because it is the first read of the sequence, whose high bitline stands
+about 8 mV lower (margin_change_mv). At 0.55 to 0.65 V the calibration
+therefore buys -0.6 to +1.5 mV, and at 0.50 V -0.01 to +8.65 mV (ff_hot).
+The replica holds VGND within 1.6 mV of ground at the strobe at every code
+(1.53 mV at ff_hot), because the stacks sink the leakers' and buffers'
+current at a few millivolts, and the trim search passes every code and
+returns code 3 at every corner. The model's VGND balance follows the drawn
+generator with its eight buffers within 3 uV at 0.55 to 0.65 V and within
+14 mV at 0.20 V, where the grid of its tables is coarse. At code 0 with 128
+leakers and every bitline high, VGND first exceeds 10 mV at 0.45 V (fs_cold),
+0.40 V (ff_hot) and 0.25 V (tt, sf_hot), and never at ss_cold, so the
+replica matters only well under the specified supply.
 
 .. image:: plot_margin.png
 
@@ -188,14 +402,42 @@ MARGIN_TEXT
 8. Hold margin
 ==============
 
-HOLD_TEXT
+The hold static noise margin at 0.40 V is the side of the largest square in
+the smaller lobe of the butterfly, with the write bitlines at VDD as the
+write drivers hold them in retention. It is 129.52 mV at sf_hot, the worst
+corner, and at least 98.74 mV in 30 fixed-seed mismatch samples at each
+corner (specification 40 mV), on the schematic. The plot is the butterfly at
+sf_hot.
 
 .. image:: plot_butterfly.png
 
 9. Real-number model
 ====================
 
-MODEL_TEXT
+``model/etaram_model.sv`` has the macro's ports and runs against the state
+machine. Its parameters come from block simulations that the model bench
+runs at each corner (``measure/model_blocks.py``): the control block's
+clock to wordline and latch delays, the accessed and idle cells' currents
+against the bitline, the column's own bitline fall, the read buffer's trip
+point against VGND and its delays driven by that bitline, and the currents
+into VGND of a leaker, a stack on and off and a buffer with its bitline high
+and low. A read integrates C dV/dt = 128 I_idle(V) - I_read(V) from VDDP,
+solves VGND from 128 I_leak + n_high I_buf,high + n_low I_buf,low =
+(1 + code) I_stack + (7 - code) I_stack,off, and reads a bit as 1 where the
+bitline crosses the trip point before the strobe. The bitline capacitance is
+an effective one fitted to the column's fall (41 to 61 fF against about
+82 fF of load), because the wordline's rise lifts the cell's stored node
+and the read current during the fall exceeds the DC table's
+(doc/failures.rst, note 20). The model leaves out the lift of VGND in the
+first nanoseconds of a read (20 to 60 mV, settled by the strobe).
+
+At every corner the model bench ran a March C- over the 128 words with 0
+failures and the calibration over all 37 passing windows of each generator
+(read-inverter offsets placing each window on the model's own trip points)
+with 0 failures, and its access time agreed with the transistor read path
+within 8.3% (fs_cold; specification 15%). The logic bench runs the state
+machine against the model at the typical corner's parameters
+(``tests/cases/model_params_tt.txt``) with 61 checks and 0 failures.
 
 10. Specification at every corner
 =================================
@@ -204,6 +446,247 @@ The table below gives every row of the specification and of the project's
 own configurations at each corner.
 
 .. corner table: generated by tools/datasheet_table.py; do not edit
+
+Figures of the CI run of 0c16e22 (clean clone, 2026-12-23). A dash marks a corner at which the row does not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Unit
+     - tt
+     - ss_cold
+     - ff_hot
+     - fs_cold
+     - sf_hot
+     - Source
+   * - Checkerboard and complement read back, trim codes on pins
+     - <= 0
+     - bits
+     - 0
+     - -
+     - -
+     - -
+     - -
+     - schematic, drawn core extracted
+   * - Checkerboard and complement read back after calibration
+     - <= 0
+     - bits
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic, drawn core extracted
+   * - Read access, clock edge to valid output
+     - <= 350
+     - ns
+     - 20.82
+     - 97.39
+     - 11.02
+     - 62.49
+     - 28.26
+     - schematic, drawn core extracted
+   * - Rail step 0.40 to 0.60 V to ready, calibration done
+     - <= 32
+     - cycles
+     - 25
+     - 25
+     - 25
+     - 25
+     - 25
+     - schematic, drawn core extracted
+   * - Stored bits changed across the wake-up
+     - <= 0
+     - bits
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic, drawn core extracted
+   * - Model access time against the transistors
+     - <= 15
+     - %
+     - 0.74
+     - 2.35
+     - 1.16
+     - 8.3
+     - 1.17
+     - model against schematic, drawn core extracted
+   * - Routing and design-rule violations of the logic
+     - <= 0
+     - 
+     - 0
+     - -
+     - -
+     - -
+     - -
+     - routed layout of the logic
+   * - Worst setup slack of the logic, slow and fast
+     - >= 0
+     - ns
+     - 396.2
+     - -
+     - -
+     - -
+     - -
+     - routed layout of the logic
+   * - Worst hold slack of the logic, slow and fast
+     - >= 0
+     - ns
+     - 0.1629
+     - -
+     - -
+     - -
+     - -
+     - routed layout of the logic
+   * - Power at 1 MHz, alternating read and write
+     - <= 5
+     - uW
+     - 3.369
+     - -
+     - -
+     - -
+     - -
+     - schematic, drawn core extracted
+   * - Sensing margin after calibration, worst-case data
+     - >= 50
+     - mV
+     - 242.5
+     - 261.1
+     - 210.4
+     - 137.2
+     - 264.7
+     - schematic, drawn core extracted
+   * - Sensing margin after calibration, fixed-seed mismatch, worst of 20 samples
+     - >= 30
+     - mV
+     - 232.8
+     - -
+     - -
+     - -
+     - -
+     - schematic, drawn core extracted
+   * - Sensing margin at the reset code, reported only
+     - reported
+     - mV
+     - 233.8
+     - 252.2
+     - 200.9
+     - 127.7
+     - 265.3
+     - schematic, drawn core extracted
+   * - Sensing margin after calibration at 0.50 V (vdd=0.5)
+     - >= 50 (stretch)
+     - mV
+     - 198.1
+     - 246.4
+     - 155.1
+     - 107.1
+     - 236.5
+     - schematic, drawn core extracted
+   * - Hold static noise margin at 0.40 V
+     - >= 40
+     - mV
+     - 163.2
+     - 137.2
+     - 156.9
+     - 137.7
+     - 129.5
+     - schematic
+   * - Hold static noise margin at 0.40 V, fixed-seed mismatch at every corner, worst of 30 samples
+     - >= 40
+     - mV
+     - 146.6
+     - 98.74
+     - 142.6
+     - 119.6
+     - 100.9
+     - schematic
+   * - Whole-macro current at 0.40 V divided by 2048
+     - <= 50
+     - pA
+     - 2.76
+     - -
+     - -
+     - -
+     - -
+     - schematic, drawn core extracted
+   * - Whole-macro current at 0.40 V divided by 2048, fast and hot
+     - <= 500 (stretch)
+     - pA
+     - -
+     - -
+     - 3420
+     - -
+     - -
+     - schematic, drawn core extracted
+   * - Calibration logic bench failures
+     - <= 0
+     - 
+     - 0
+     - -
+     - -
+     - -
+     - -
+     - model and RTL
+   * - Outputs unknown after reset
+     - <= 0
+     - 
+     - 0
+     - -
+     - -
+     - -
+     - -
+     - RTL
+   * - March C- over the 128 words on the model
+     - <= 0
+     - bits
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - model
+   * - Calibration over every passing window on the model
+     - <= 0
+     - 
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - model
+   * - PRE_B falling through VDDH/2 to a fully discharged RBL within 10 mV of VDDP, 129 idle cells and wire; low phase of the 1 MHz clock less D2
+     - <= 480
+     - ns
+     - 15.01
+     - 65.2
+     - 7.442
+     - 12.1
+     - 31
+     - extracted
+   * - read inverter output X through VDDP/2 (bitline at the trip point) to DOUT through VDDP/2, bitline falling over 300 ns, output latch open; plan budget 'Buffer and latch to DOUT'
+     - <= 80
+     - ns
+     - 22.99
+     - 48.04
+     - 9.312
+     - 39.06
+     - 23.91
+     - extracted
+   * - size of VGND at the strobe less VGND before the read, code 3, seven of eight buffers switching and one holding a high bitline; plan budget 'Disturbance of VGND at the strobe'
+     - <= 10
+     - mV
+     - 0.006205
+     - 0.002474
+     - 0.419
+     - 0.4446
+     - 0.0009732
+     - extracted
+
 .. end of corner table
 
 11. Not applicable

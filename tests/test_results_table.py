@@ -99,3 +99,19 @@ def test_model_logic_and_flow_rows_name_their_source(tmp_path):
     assert "| routed layout of the logic | run |" in lines[3]
     # a row with no figure is never credited to a source
     assert "| not measured | not measured | run |" in lines[4]
+
+
+def test_rows_are_named_from_their_own_configuration(tmp_path):
+    # the crossing configuration has a row named "function" too, on another
+    # bench; the etaram folder must take the one of signoff/etaram.toml
+    text = """\
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Checkerboard and complement read back after calibration | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+"""
+    folder = folder_with(tmp_path, text)
+    (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nfunction,tt,0.0,bits,schematic\n")
+    line = results_table.render([folder], "run").splitlines()[2]
+    assert "| schematic, drawn core extracted | run |" in line
+    with pytest.raises(results_table.TableError, match="no configuration"):
+        results_table.render([folder_with(tmp_path / "x", text, name="nokit")], "run")

@@ -16,7 +16,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from results_table import TableError, replace_block
+from results_table import TableError, replace_block, source
 
 ROOT = Path(__file__).resolve().parent.parent
 DATASHEET = ROOT / "doc" / "datasheet.rst"
@@ -26,16 +26,12 @@ CORNERS = ["tt", "ss_cold", "ff_hot", "fs_cold", "sf_hot"]
 
 
 def rows_of(config):
-    """{row name: spec dict} of a configuration and what it includes."""
-    found = {}
-    pending = [Path(config)]
-    while pending:
-        path = pending.pop()
-        data = tomllib.loads(path.read_text())
-        if "include" in data:
-            pending.append(ROOT / data["include"])
-        for spec in data.get("spec", []):
-            found[spec["name"]] = spec
+    """{row name: spec dict} of a configuration and what it includes, the
+    included file's rows first, in their order."""
+    data = tomllib.loads(Path(config).read_text())
+    found = rows_of(ROOT / data["include"]) if "include" in data else {}
+    for spec in data.get("spec", []):
+        found[spec["name"]] = spec
     return found
 
 
@@ -94,7 +90,7 @@ def render(folders, run):
     lines = [f"Figures of the {run}. A dash marks a corner at which the row does not run.", "",
              ".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Limit", "     - Unit"]
     lines += [f"     - {corner}" for corner in CORNERS]
-    lines.append("     - Netlist")
+    lines.append("     - Source")
     for folder in folders:
         folder = Path(folder)
         config = ROOT / "signoff" / f"{folder.name}.toml"
@@ -120,7 +116,8 @@ def render(folders, run):
                 for corner in CORNERS:
                     found = entry["corners"].get(corner)
                     lines.append(f"     - {cell(worst(found, spec)) if found else '-'}")
-                lines.append(f"     - {entry['netlist']}")
+                bench = spec["figure"].split(".")[0]
+                lines.append(f"     - {source('measured', bench, entry['netlist'], row)}")
     return "\n".join(lines)
 
 

@@ -132,21 +132,38 @@ def row_names(figures, abouts):
 def render(folders, run, figures=None, abouts=None):
     """figures maps a row name to its BENCH.FIGURE, to tell the bench, and
     abouts a row name to the title that the table shows."""
-    figures = figures or {}
-    abouts = abouts or {}
+    given = figures is not None
     lines = ["| Configuration | Row | Limit | Worst figure | Status | Source | Run |",
              "|---|---|---|---|---|---|---|"]
     for folder in folders:
         folder = Path(folder)
         name = folder.name
+        rows = read_table(folder / "spec" / "table.md")
         values = read_values(folder / "spec" / "values.csv")
-        names = row_names(figures, abouts)
-        for row in read_table(folder / "spec" / "table.md"):
-            bench, netlist = row_bench(folder, row["Where"], row["Worst"], values, figures)
-            status = source(row["Status"], bench, netlist, names.get(row["Row"]))
+        if not given:
+            # each configuration's own rows, since row names repeat across them
+            config = config_of(name)
+            figures, abouts = row_figures([config]), row_figures([config], "about")
+        names = row_names(figures, abouts or {})
+        for row in rows:
+            row_name = names.get(row["Row"])
+            if row_name in figures:
+                # the row's own name tells its bench even where figures repeat
+                bench = figures[row_name].split(".")[0]
+                netlist = next((found[1] for found in values.values() if found[0] == row_name), None)
+            else:
+                bench, netlist = row_bench(folder, row["Where"], row["Worst"], values, figures)
+            status = source(row["Status"], bench, netlist, row_name)
             lines.append(f"| {name} | {row['Row']} | {row['Limit']} | {figure(row)} | "
                          f"{row['Status']} | {status} | {run} |")
     return "\n".join(lines)
+
+
+def config_of(name):
+    for config in (ROOT / "signoff" / f"{name}.toml", ROOT / "crossings" / f"{name}.toml"):
+        if config.is_file():
+            return config
+    raise TableError(f"no configuration named {name}")
 
 
 def row_figures(configs, key="figure"):
@@ -183,9 +200,7 @@ def main(argv=None):
     parser.add_argument("folders", nargs="+", help="signoff output folders, build/signoff/NAME")
     args = parser.parse_args(argv)
     try:
-        configs = sorted((ROOT / "signoff").glob("*.toml")) + [ROOT / "crossings" / "etaram_crossings.toml"]
-        configs = [c for c in configs if not c.name.endswith(".limits.toml")]
-        table = render(args.folders, args.run, row_figures(configs), row_figures(configs, "about"))
+        table = render(args.folders, args.run)
         if args.print:
             print(table)
             return 0
