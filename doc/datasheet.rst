@@ -208,9 +208,9 @@ shows it.
        two edges later
      - Wake bench: the read in the cycle that enters retention, 0 wrong bits at every corner (last_read_errors); logic bench
    * - Retention (VDDP off)
-     - Not driven, and undefined to the node: in the wake bench it floated
-       to between 19.9 mV (ss_cold) and 303.4 mV (ff_hot) before the switch
-       closed (dout_retention_mv)
+     - Not driven, and undefined to the node: in the wake bench its highest
+       level before the switch closed was 19.9 mV at ss_cold and up to
+       303.4 mV at ff_hot (dout_retention_mv)
      - Wake bench; logic bench (the model drives DOUT unknown)
 
 The model drives DOUT unknown from the moment VDDP is off until the first

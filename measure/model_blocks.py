@@ -5,10 +5,11 @@
 the corner that signoff gives the command. Every figure comes from the
 decks benches/model_*.sp run here; nothing is read from another bench.
 
-    python3 -m measure.model_blocks      (a command bench, in $SIGNOFF_DIR)
+    python3 -m measure.model_blocks      (alone, as a command run by signoff)
 
 It writes model_params.txt (one 'name value' pair a line, SI units) and
-vgnd_sweep.csv there, and prints a few figures.
+vgnd_sweep.csv in $SIGNOFF_DIR, and prints a few figures. The model bench
+(measure.model) calls parameters() and vgnd_sweep() itself.
 """
 
 import csv
