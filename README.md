@@ -235,6 +235,11 @@ into the run), at which each array-size deck started and ended.
 | power core, tt | 42.4 | 45.5 |
 | leakage core, tt and ff_hot | 57.8 | 59.0 and 59.4 |
 
+A second clean-clone run, of e4cea95 (the same circuits and benches, with
+the model testbenches' start-up shared and the documents written), gave the
+same tables in 55 min 46.4 s and 270.2 CPU-minutes; the figures above are
+the slower run's.
+
 The sixth function block deck waits for a free slot and sets the tail
 with the margin runs, which fill the other slots from about 46 minutes; the
 models configuration ended 60.1 minutes into the run and the three drawn
