@@ -273,7 +273,7 @@ On WAKE the state machine closes the narrow power switch, the wide one a
 cycle later, waits for VDDP and VGND to settle, writes the replica row
 with 0x5555, reads it at codes 0 to 7, writes 0xAAAA, reads again at codes 0
 to 7, chooses each generator's code and raises READY. The node raises VDD
-from 0.40 to 0.55 to 0.65 V through its own source. The wake bench steps
+from 0.40 V to its active level through its own source. The wake bench steps
 VDD from 0.40 to 0.60 V in 1 us through 100 ohm with 100 pF of decoupling,
 runs the state machine in d_cosim behind the kit's standard cells, checks
 the storage nodes of every cell and reads two rows back.
@@ -335,8 +335,9 @@ The sensing margin is the smaller of the high bitline less the read
 inverter's trip point and the trip point less the low bitline, at the
 strobe, with worst-case data in the idle cells and the other six buffers of
 the generator reading 1. It is set by where the read inverter trips, 265 to
-459 mV over the corners, against bitlines that stand within a few
-millivolts of VDDP and VSS.
+459 mV over the corners, against bitlines that stand within about 20 mV of
+VDDP and VSS at the strobe (the high bitline up to 19 mV above VDDP, lifted
+by the wordline's rise).
 
 .. list-table::
    :header-rows: 1
@@ -381,7 +382,7 @@ millivolts of VDDP and VSS.
 In 20 fixed-seed mismatch samples at tt the margin is at least 232.85 mV
 (specification 30 mV). The trim gain is the chosen code's margin less the
 reset code's, both taken at the bitline levels of the chosen code's read.
-The margin at the reset code is higher by another 8 to 10 mV at most corners
+At most corners the margin at the reset code is another 8 to 10 mV lower,
 only because it is the first read of the sequence, whose high bitline stands
 about 8 mV lower (margin_change_mv). At 0.55 to 0.65 V the calibration
 therefore buys -0.6 to +1.5 mV, and at 0.50 V -0.01 to +8.65 mV (ff_hot).

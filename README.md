@@ -73,7 +73,7 @@ routed state machine.
 | etaram_vgnd | size of VGND at the strobe less VGND before the read, code 3, seven of eight buffers switching and one holding a high bitline; plan budget 'Disturbance of VGND at the strobe' | at most 10 | 0.4446 mV (fs_cold), range 0.00097322 to 0.4446 | met | extracted | CI of 0c16e22 (2026-12-23) |
 <!-- end of results table -->
 
-Every row is met. The stretch row of retention at fast and hot is missed
+Every binding row is met. The stretch row of retention at fast and hot is missed
 because it now counts the state machine's leakage at the kit's nearest fast
 Liberty, 100 C (doc/failures.rst, note 21); it gates nothing and stands in
 `signoff/pending` with its best figure. CI prints
