@@ -4,6 +4,8 @@
 
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MODELS  := signoff/etaram.toml
+DRAWN   := $(filter-out $(MODELS),$(CONFIGS))
 # An array-size ngspice run holds about 4 GB with the kit's per-instance
 # models, so at most five run at once on a 24 GB machine.
 JOBS    ?= 5
@@ -20,8 +22,10 @@ $(STAMP): requirements.txt
 
 deps: $(STAMP)
 
-# Generated netlists and benches, checked against the committed copies
-netlists: deps
+# Generated netlists and benches, checked against the committed copies; the
+# tile loads against a fresh extraction of the drawn cell
+netlists: deps layout
+	$(PYTHON) tools/cell_loads.py --check
 	$(PYTHON) tools/gen_netlists.py --check
 
 cosim:
@@ -30,13 +34,16 @@ cosim:
 tables: deps
 	$(PYTHON) tools/device_tables.py
 
-# Drawn core, build/gds/{cell}.gds
+# Drawn core, bit cell, array and the 4 x 4 block of tiles, build/gds/{cell}.gds
 layout: deps
 	$(PYTHON) layout/draw_core.py
+	$(PYTHON) layout/draw_array.py
+	$(PYTHON) layout/draw_array.py --rows 4 --columns 4 --name etaram_tiles
 
-# Pictures of the drawn core in doc/
+# Pictures of the drawn blocks in doc/
 pictures: deps
 	$(PYTHON) layout/draw_core.py --png doc
+	$(PYTHON) layout/draw_array.py --png doc
 
 # The array bench at the typical corner
 array: deps netlists cosim layout
@@ -63,11 +70,24 @@ plots: deps
 	$(PYTHON) tools/datasheet_table.py --run "$(RUN)" $(SIGNOFF_OUT)/etaram $(SIGNOFF_OUT)/etaram_precharge \
 	    $(SIGNOFF_OUT)/etaram_rbuf $(SIGNOFF_OUT)/etaram_vgnd
 
-# CI: unit tests, every sign-off configuration, the pending list
+# CI: unit tests, every sign-off configuration, the pending list. The drawn
+# blocks' configurations need under 1 GB and a few minutes, so they run one
+# after another beside the models configuration, and their reports follow
+# its own.
 test: deps netlists cosim layout
 	$(PYTHON) -m pytest -q tests
-	@status=0; for config in $(CONFIGS); do \
-	    signoff run -j $(JOBS) $$config || status=1; \
+	@mkdir -p build/logs; status=0; \
+	( for config in $(DRAWN); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run -j 1 $$config > build/logs/$$name.log 2>&1; \
+	    echo $$? > build/logs/$$name.status; \
+	done ) & drawn=$$!; \
+	signoff run -j $(JOBS) $(MODELS) || status=1; \
+	wait $$drawn; \
+	for config in $(DRAWN); do \
+	    name=$$(basename $$config .toml); \
+	    cat build/logs/$$name.log; \
+	    [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	echo "---- signoff/pending"; cat signoff/pending; \
 	exit $$status

@@ -147,7 +147,7 @@ module tb_logic_bench;
 
     if (!$value$plusargs("cases=%s", path)) $fatal(1, "logic_bench: no +cases=FILE");
     start_in_retention();
-    check(DOUT === 16'bx, "retention, DOUT not driven", "x", word(DOUT));
+    check(DOUT === 16'h0000, "retention, DOUT clamped low", "0x0000", word(DOUT));
 
     // Wake-up, with every code passing at the corner
     wake_up(cycles);
@@ -186,7 +186,7 @@ module tb_logic_bench;
     #(PERIOD_NS);
     check(PWR_ON === 1'b0 && PWR_ON_WEAK === 1'b0, "retention, both switches open", "0 0",
           $sformatf("%b %b", PWR_ON, PWR_ON_WEAK));
-    check(DOUT === 16'bx, "retention, DOUT not driven", "x", word(DOUT));
+    check(DOUT === 16'h0000, "retention, DOUT clamped low", "0x0000", word(DOUT));
     VDD = VRET;
     next_edge();
 

@@ -51,7 +51,7 @@ module tb_model_access;
     model.store_word(2, 16'hFEFE);
     model.store_word(3, 16'h0101);
     model.latch = 16'h0101;
-    model.DOUT = 16'h0101;
+    model.driven = 16'h0101;
     $display("* model parameters of corner %s", model.corner);
 
     @(posedge CLK);

@@ -52,7 +52,7 @@ xvg vgnd c0 c1 c2 vddp vddh vss etaram_vgnd
 * ------------------------------------------------------------------------------
 vrbl  rbl_s 0 pwl(0 {vdd} {t_ramp} {vdd} {t_ramp + ramp} 0 {t_back} 0 {t_back + 50n} {vdd})
 rrbl  rbl_s rbl 1k
-crbl  rbl   0 100f
+crbl  rbl   0 103.85f  $ 129 tiles, RBL total
 
 * latch clocks from the phase generator's drivers
 vlato lato_i_s 0 pwl(0 0 10n 0 12n {vddh} {t_strobe} {vddh} {t_strobe + 2n} 0
@@ -67,10 +67,15 @@ rlatc latc_i_s latc_i 1k
 xlc1  latc_i vss vss vddh vddh latc  sky130_fd_sc_hd__buf_4
 xlc2  latc_i vss vss vddh vddh latcb sky130_fd_sc_hd__inv_4
 
+* ISO from the control block's inverter, falling as the weak switch turns on
+vpww  pwr_on_weak_s 0 pwl(0 0 10n 0 12n {vddh})
+rpww  pwr_on_weak_s pwr_on_weak 1k
+xiso  pwr_on_weak vss vss vddh vddh iso sky130_fd_sc_hd__inv_2
+
 * ------------------------------------------------------------------------------
 * Read buffer and its loads
 * ------------------------------------------------------------------------------
-xrb   rbl vgnd lato latob latc latcb dout qcal vddp vss etaram_rbuf
+xrb   rbl vgnd lato latob latc latcb iso dout qcal vddp vss etaram_rbuf
 cdout dout 0 10f
 xlsq  qcal qcal_h vdd vddh vss etaram_ls
 xqr   qcal_h vss vss vddh vddh qr sky130_fd_sc_hd__buf_1

@@ -2,7 +2,7 @@
 * model_column.sp                read bitline fall of one column
 * ==============================================================================
 * One column as the array benches build it: the accessed cell storing 1 on
-* row 0 and 128 idle cells storing 0 on one bitline with its 38.7 fF of wire,
+* row 0 and 128 idle cells storing 0 on one bitline, all extracted tiles,
 * the precharge and one read buffer at the end. The precharge is released at
 * 100 ns and RWL rises from a kit buffer 6 ns later, D1 after the edge.
 
@@ -28,21 +28,21 @@ rpre  pre_i_s pre_i 1k
 xpdrv pre_i vss vss vddh vddh pre_b sky130_fd_sc_hd__buf_8
 cwpre pre_b 0 10f
 xpre  pre_b rbl rbx1 rbx2 rbx3 rbx4 rbx5 rbx6 rbx7 rbx8 rbx9 rbx10 rbx11 rbx12 rbx13 rbx14 rbx15 vddp vss etaram_precharge
-crx1  rbx1  0 100f
-crx2  rbx2  0 100f
-crx3  rbx3  0 100f
-crx4  rbx4  0 100f
-crx5  rbx5  0 100f
-crx6  rbx6  0 100f
-crx7  rbx7  0 100f
-crx8  rbx8  0 100f
-crx9  rbx9  0 100f
-crx10 rbx10 0 100f
-crx11 rbx11 0 100f
-crx12 rbx12 0 100f
-crx13 rbx13 0 100f
-crx14 rbx14 0 100f
-crx15 rbx15 0 100f
+crx1  rbx1  0 103.85f  $ 129 tiles, RBL total
+crx2  rbx2  0 103.85f  $ 129 tiles, RBL total
+crx3  rbx3  0 103.85f  $ 129 tiles, RBL total
+crx4  rbx4  0 103.85f  $ 129 tiles, RBL total
+crx5  rbx5  0 103.85f  $ 129 tiles, RBL total
+crx6  rbx6  0 103.85f  $ 129 tiles, RBL total
+crx7  rbx7  0 103.85f  $ 129 tiles, RBL total
+crx8  rbx8  0 103.85f  $ 129 tiles, RBL total
+crx9  rbx9  0 103.85f  $ 129 tiles, RBL total
+crx10 rbx10 0 103.85f  $ 129 tiles, RBL total
+crx11 rbx11 0 103.85f  $ 129 tiles, RBL total
+crx12 rbx12 0 103.85f  $ 129 tiles, RBL total
+crx13 rbx13 0 103.85f  $ 129 tiles, RBL total
+crx14 rbx14 0 103.85f  $ 129 tiles, RBL total
+crx15 rbx15 0 103.85f  $ 129 tiles, RBL total
 
 * ------------------------------------------------------------------------------
 * Wordlines
@@ -92,7 +92,6 @@ xi12 wwli rwli wbl wblb rbl vdd vddp vss idle8
 xi13 wwli rwli wbl wblb rbl vdd vddp vss idle8
 xi14 wwli rwli wbl wblb rbl vdd vddp vss idle8
 xi15 wwli rwli wbl wblb rbl vdd vddp vss idle8
-cwrbl rbl 0 38.7f
 
 * ------------------------------------------------------------------------------
 * Read buffer, output latch open from the wordline edge, VGND at code 3
@@ -112,7 +111,10 @@ vlatc latc_i_s 0 0
 rlatc latc_i_s latc_i 1k
 xlc1  latc_i vss vss vddh vddh latc  sky130_fd_sc_hd__buf_4
 xlc2  latc_i vss vss vddh vddh latcb sky130_fd_sc_hd__inv_4
-xrb   rbl vgnd lato latob latc latcb dout qcal vddp vss etaram_rbuf
+vpww  pwr_on_weak_s 0 pwl(0 0 10n 0 12n {vddh})
+rpww  pwr_on_weak_s pwr_on_weak 1k
+xiso  pwr_on_weak vss vss vddh vddh iso sky130_fd_sc_hd__inv_2
+xrb   rbl vgnd lato latob latc latcb iso dout qcal vddp vss etaram_rbuf
 cdout dout 0 10f
 
 * ------------------------------------------------------------------------------

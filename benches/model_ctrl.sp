@@ -63,7 +63,7 @@ rcd   cal_d vss 1k
 xck clk vss vss vddh vddh clki sky130_fd_sc_hd__clkbuf_4
 xctrl clki ah0 ah1 ah2 ah3 ah4 ah5 ah6 weh enh pwr_on_weak pwr_on
 + cal cal_we cal_d al0 al1 al2 al3 al4 al5 al6 rwlen wwlen rwlen_r
-+ wwlen_r pre_b lato latob latc latcb dlat dlatb wen wph cwd0 cwd1
++ wwlen_r pre_b lato latob latc latcb iso dlat dlatb wen wph cwd0 cwd1
 + vdd vddp vddh vss etaram_ctrl
 
 * ------------------------------------------------------------------------------
@@ -96,11 +96,9 @@ clwwlen wwlen vss 254f
 clrwlenr rwlen_r vss 2f
 clwwlenr wwlen_r vss 2f
 
-* wordline wire, and the gates of the 16 cells of row 0 (2.4 and 1.2 fF each)
-cwr0  rwl0 vss 6.4f
-cww0  wwl0 vss 6.4f
-cgr0  rwl0 vss 38.4f
-cgw0  wwl0 vss 19.2f
+* row 0 as the 16 extracted tiles load it
+cgr0  rwl0 vss 57.86f  $ 16 tiles, RWL total
+cgw0  wwl0 vss 48.7f  $ 16 tiles, WWL total
 
 * ------------------------------------------------------------------------------
 * Column periphery on the phase generator's outputs
@@ -109,38 +107,38 @@ cgw0  wwl0 vss 19.2f
 * the latch clocks see only the buffers' gates.
 cwpre pre_b vss 10f
 xpre  pre_b rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 vddp vss etaram_precharge
-crbl0  rbl0  0 100f
-crbl1  rbl1  0 100f
-crbl2  rbl2  0 100f
-crbl3  rbl3  0 100f
-crbl4  rbl4  0 100f
-crbl5  rbl5  0 100f
-crbl6  rbl6  0 100f
-crbl7  rbl7  0 100f
-crbl8  rbl8  0 100f
-crbl9  rbl9  0 100f
-crbl10 rbl10 0 100f
-crbl11 rbl11 0 100f
-crbl12 rbl12 0 100f
-crbl13 rbl13 0 100f
-crbl14 rbl14 0 100f
-crbl15 rbl15 0 100f
-xrb0  rbl0  vss lato latob latc latcb dout0  qcal0  vddp vss etaram_rbuf
-xrb1  rbl1  vss lato latob latc latcb dout1  qcal1  vddp vss etaram_rbuf
-xrb2  rbl2  vss lato latob latc latcb dout2  qcal2  vddp vss etaram_rbuf
-xrb3  rbl3  vss lato latob latc latcb dout3  qcal3  vddp vss etaram_rbuf
-xrb4  rbl4  vss lato latob latc latcb dout4  qcal4  vddp vss etaram_rbuf
-xrb5  rbl5  vss lato latob latc latcb dout5  qcal5  vddp vss etaram_rbuf
-xrb6  rbl6  vss lato latob latc latcb dout6  qcal6  vddp vss etaram_rbuf
-xrb7  rbl7  vss lato latob latc latcb dout7  qcal7  vddp vss etaram_rbuf
-xrb8  rbl8  vss lato latob latc latcb dout8  qcal8  vddp vss etaram_rbuf
-xrb9  rbl9  vss lato latob latc latcb dout9  qcal9  vddp vss etaram_rbuf
-xrb10 rbl10 vss lato latob latc latcb dout10 qcal10 vddp vss etaram_rbuf
-xrb11 rbl11 vss lato latob latc latcb dout11 qcal11 vddp vss etaram_rbuf
-xrb12 rbl12 vss lato latob latc latcb dout12 qcal12 vddp vss etaram_rbuf
-xrb13 rbl13 vss lato latob latc latcb dout13 qcal13 vddp vss etaram_rbuf
-xrb14 rbl14 vss lato latob latc latcb dout14 qcal14 vddp vss etaram_rbuf
-xrb15 rbl15 vss lato latob latc latcb dout15 qcal15 vddp vss etaram_rbuf
+crbl0  rbl0  0 103.85f  $ 129 tiles, RBL total
+crbl1  rbl1  0 103.85f  $ 129 tiles, RBL total
+crbl2  rbl2  0 103.85f  $ 129 tiles, RBL total
+crbl3  rbl3  0 103.85f  $ 129 tiles, RBL total
+crbl4  rbl4  0 103.85f  $ 129 tiles, RBL total
+crbl5  rbl5  0 103.85f  $ 129 tiles, RBL total
+crbl6  rbl6  0 103.85f  $ 129 tiles, RBL total
+crbl7  rbl7  0 103.85f  $ 129 tiles, RBL total
+crbl8  rbl8  0 103.85f  $ 129 tiles, RBL total
+crbl9  rbl9  0 103.85f  $ 129 tiles, RBL total
+crbl10 rbl10 0 103.85f  $ 129 tiles, RBL total
+crbl11 rbl11 0 103.85f  $ 129 tiles, RBL total
+crbl12 rbl12 0 103.85f  $ 129 tiles, RBL total
+crbl13 rbl13 0 103.85f  $ 129 tiles, RBL total
+crbl14 rbl14 0 103.85f  $ 129 tiles, RBL total
+crbl15 rbl15 0 103.85f  $ 129 tiles, RBL total
+xrb0  rbl0  vss lato latob latc latcb iso dout0  qcal0  vddp vss etaram_rbuf
+xrb1  rbl1  vss lato latob latc latcb iso dout1  qcal1  vddp vss etaram_rbuf
+xrb2  rbl2  vss lato latob latc latcb iso dout2  qcal2  vddp vss etaram_rbuf
+xrb3  rbl3  vss lato latob latc latcb iso dout3  qcal3  vddp vss etaram_rbuf
+xrb4  rbl4  vss lato latob latc latcb iso dout4  qcal4  vddp vss etaram_rbuf
+xrb5  rbl5  vss lato latob latc latcb iso dout5  qcal5  vddp vss etaram_rbuf
+xrb6  rbl6  vss lato latob latc latcb iso dout6  qcal6  vddp vss etaram_rbuf
+xrb7  rbl7  vss lato latob latc latcb iso dout7  qcal7  vddp vss etaram_rbuf
+xrb8  rbl8  vss lato latob latc latcb iso dout8  qcal8  vddp vss etaram_rbuf
+xrb9  rbl9  vss lato latob latc latcb iso dout9  qcal9  vddp vss etaram_rbuf
+xrb10 rbl10 vss lato latob latc latcb iso dout10 qcal10 vddp vss etaram_rbuf
+xrb11 rbl11 vss lato latob latc latcb iso dout11 qcal11 vddp vss etaram_rbuf
+xrb12 rbl12 vss lato latob latc latcb iso dout12 qcal12 vddp vss etaram_rbuf
+xrb13 rbl13 vss lato latob latc latcb iso dout13 qcal13 vddp vss etaram_rbuf
+xrb14 rbl14 vss lato latob latc latcb iso dout14 qcal14 vddp vss etaram_rbuf
+xrb15 rbl15 vss lato latob latc latcb iso dout15 qcal15 vddp vss etaram_rbuf
 cdout0  dout0  0 10f
 cdout1  dout1  0 10f
 cdout2  dout2  0 10f

@@ -44,12 +44,13 @@ rlato  lato  vddh 1k
 rlatob latob vss  1k
 rlatc  latc  vddh 1k
 rlatcb latcb vss  1k
+riso   iso   vss  1k
 rrbh  rbh vddp 1k
 rrbl  rbl vss  1k
 vgbh  gbh 0 0
 vgbl  gbl 0 0
-xbh   rbh gbh lato latob latc latcb douth qcalh vddp vss etaram_rbuf
-xbl   rbl gbl lato latob latc latcb doutl qcall vddp vss etaram_rbuf
+xbh   rbh gbh lato latob latc latcb iso douth qcalh vddp vss etaram_rbuf
+xbl   rbl gbl lato latob latc latcb iso doutl qcall vddp vss etaram_rbuf
 
 * ------------------------------------------------------------------------------
 * Measurement

@@ -26,8 +26,9 @@ rlato  lato  vddh 1k
 rlatob latob vss  1k
 rlatc  latc  vddh 1k
 rlatcb latcb vss  1k
+riso   iso   vss  1k
 vrbl  rbl 0 0
-xrb   rbl vgnd lato latob latc latcb dout qcal vddp vss etaram_rbuf
+xrb   rbl vgnd lato latob latc latcb iso dout qcal vddp vss etaram_rbuf
 
 * ------------------------------------------------------------------------------
 * Measurement

@@ -112,17 +112,18 @@ rlato  lato  vddh 1k
 rlatob latob vss  1k
 rlatc  latc  vddh 1k
 rlatcb latcb vss  1k
+riso   iso   vss  1k
 rup    rbls  vddp 1k
 rdown  rbls  vss  1e12
 rhigh  rblh  vddp 1k
-xrb0 rbls vgnd lato latob latc latcb dout0 qcal0 vddp vss etaram_rbuf
-xrb1 rbls vgnd lato latob latc latcb dout1 qcal1 vddp vss etaram_rbuf
-xrb2 rbls vgnd lato latob latc latcb dout2 qcal2 vddp vss etaram_rbuf
-xrb3 rbls vgnd lato latob latc latcb dout3 qcal3 vddp vss etaram_rbuf
-xrb4 rbls vgnd lato latob latc latcb dout4 qcal4 vddp vss etaram_rbuf
-xrb5 rbls vgnd lato latob latc latcb dout5 qcal5 vddp vss etaram_rbuf
-xrb6 rbls vgnd lato latob latc latcb dout6 qcal6 vddp vss etaram_rbuf
-xrb7 rblh vgnd lato latob latc latcb dout7 qcal7 vddp vss etaram_rbuf
+xrb0 rbls vgnd lato latob latc latcb iso dout0 qcal0 vddp vss etaram_rbuf
+xrb1 rbls vgnd lato latob latc latcb iso dout1 qcal1 vddp vss etaram_rbuf
+xrb2 rbls vgnd lato latob latc latcb iso dout2 qcal2 vddp vss etaram_rbuf
+xrb3 rbls vgnd lato latob latc latcb iso dout3 qcal3 vddp vss etaram_rbuf
+xrb4 rbls vgnd lato latob latc latcb iso dout4 qcal4 vddp vss etaram_rbuf
+xrb5 rbls vgnd lato latob latc latcb iso dout5 qcal5 vddp vss etaram_rbuf
+xrb6 rbls vgnd lato latob latc latcb iso dout6 qcal6 vddp vss etaram_rbuf
+xrb7 rblh vgnd lato latob latc latcb iso dout7 qcal7 vddp vss etaram_rbuf
 
 * ------------------------------------------------------------------------------
 * Measurement

@@ -2,9 +2,9 @@
 * precharge.sp                   precharge of a fully discharged read bitline
 * ==============================================================================
 * Column 0 carries its real load: the M7 drains of its 129 cells, idle with
-* RWL low and node A held at VDDP, the read inverter's gates and the 38.7 fF
-* bitline wire estimate. The other columns' bitlines are 100 fF each. All
-* bitlines start at 0 V and PRE_B falls at 100 ns.
+* RWL low and node A held at VDDP, the read inverter's gates and the wiring
+* of 129 extracted tiles. The other columns' bitlines carry 129 whole tiles
+* each. All bitlines start at 0 V and PRE_B falls at 100 ns.
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -65,27 +65,27 @@ xi13 rbl0 vddp vss idle_m7
 xi14 rbl0 vddp vss idle_m7
 xi15 rbl0 vddp vss idle_m7
 xi16 rbl0 vss vddp vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-cw0  rbl0 0 38.7f
+cw0  rbl0 0 67.98f  $ 129 tiles, RBL wiring
 
 * read inverter of column 0 as its load
 xbp  x0 rbl0 vddp vddp sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xbn  x0 rbl0 vss  vss  sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-cl1  rbl1  0 100f
-cl2  rbl2  0 100f
-cl3  rbl3  0 100f
-cl4  rbl4  0 100f
-cl5  rbl5  0 100f
-cl6  rbl6  0 100f
-cl7  rbl7  0 100f
-cl8  rbl8  0 100f
-cl9  rbl9  0 100f
-cl10 rbl10 0 100f
-cl11 rbl11 0 100f
-cl12 rbl12 0 100f
-cl13 rbl13 0 100f
-cl14 rbl14 0 100f
-cl15 rbl15 0 100f
+cl1  rbl1  0 103.85f  $ 129 tiles, RBL total
+cl2  rbl2  0 103.85f  $ 129 tiles, RBL total
+cl3  rbl3  0 103.85f  $ 129 tiles, RBL total
+cl4  rbl4  0 103.85f  $ 129 tiles, RBL total
+cl5  rbl5  0 103.85f  $ 129 tiles, RBL total
+cl6  rbl6  0 103.85f  $ 129 tiles, RBL total
+cl7  rbl7  0 103.85f  $ 129 tiles, RBL total
+cl8  rbl8  0 103.85f  $ 129 tiles, RBL total
+cl9  rbl9  0 103.85f  $ 129 tiles, RBL total
+cl10 rbl10 0 103.85f  $ 129 tiles, RBL total
+cl11 rbl11 0 103.85f  $ 129 tiles, RBL total
+cl12 rbl12 0 103.85f  $ 129 tiles, RBL total
+cl13 rbl13 0 103.85f  $ 129 tiles, RBL total
+cl14 rbl14 0 103.85f  $ 129 tiles, RBL total
+cl15 rbl15 0 103.85f  $ 129 tiles, RBL total
 
 .ic v(rbl0)=0 v(rbl1)=0 v(rbl2)=0 v(rbl3)=0 v(rbl4)=0 v(rbl5)=0 v(rbl6)=0 v(rbl7)=0
 .ic v(rbl8)=0 v(rbl9)=0 v(rbl10)=0 v(rbl11)=0 v(rbl12)=0 v(rbl13)=0 v(rbl14)=0 v(rbl15)=0

@@ -1,13 +1,14 @@
 * ==============================================================================
 * rbuf_delay.sp                  read buffer delay, bitline to DOUT
 * ==============================================================================
-* The bitline falls from VDDP to 0 in 300 ns, from a ramp behind 20 kohm into
-* 100 fF of bitline, with the output latch open as in a read cycle. The delay
-* runs from the read inverter's output X at mid-swing, where the bitline
-* passes the buffer's trip point, to DOUT at mid-swing. The bitline's own
-* time to the trip point is budgeted apart, and the trip point itself is the
-* margin bench's concern. The calibration latch is opened once at the start
-* so that it holds a defined state, then closed.
+* The bitline falls from VDDP to 0 in 300 ns, from a ramp behind 20 kohm
+* into the load of 129 extracted tiles, with the output latch open as in a
+* read cycle. The delay runs from the read inverter's output X at mid-swing,
+* where the bitline passes the buffer's trip point, to DOUT at mid-swing.
+* The bitline's own time to the trip point is budgeted apart, and the trip
+* point itself is the margin bench's concern. The calibration latch is
+* opened once at the start so that it holds a defined state, then closed.
+* The output clamps are released at the same time and stay off.
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -38,7 +39,7 @@ xvg vgnd c0 c1 c2 vddp vddh vss etaram_vgnd
 .param t_ramp=100n ramp=300n
 vrbl  rbl_s 0 pwl(0 {vdd} {t_ramp} {vdd} {t_ramp + ramp} 0)
 rrbl  rbl_s rbl 20k
-crbl  rbl   0 100f
+crbl  rbl   0 103.85f  $ 129 tiles, RBL total
 
 * latch clocks from the phase generator's drivers
 vlato lato_i_s 0 pwl(0 0 10n 0 12n {vddh})
@@ -50,10 +51,15 @@ rlatc latc_i_s latc_i 1k
 xlc1  latc_i vss vss vddh vddh latc  sky130_fd_sc_hd__buf_4
 xlc2  latc_i vss vss vddh vddh latcb sky130_fd_sc_hd__inv_4
 
+* ISO from the control block's inverter, falling as the weak switch turns on
+vpww  pwr_on_weak_s 0 pwl(0 0 10n 0 12n {vddh})
+rpww  pwr_on_weak_s pwr_on_weak 1k
+xiso  pwr_on_weak vss vss vddh vddh iso sky130_fd_sc_hd__inv_2
+
 * ------------------------------------------------------------------------------
 * Read buffer and its loads
 * ------------------------------------------------------------------------------
-xrb0  rbl vgnd lato latob latc latcb dout qcal vddp vss etaram_rbuf
+xrb0  rbl vgnd lato latob latc latcb iso dout qcal vddp vss etaram_rbuf
 cdout dout 0 10f
 .include $ROOT/cells/etaram_ls.spice
 xlsq  qcal qcal_h vdd vddh vss etaram_ls

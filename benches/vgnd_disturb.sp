@@ -1,12 +1,13 @@
 * ==============================================================================
 * vgnd_disturb.sp                VGND at the strobe with eight read buffers
 * ==============================================================================
-* One generator at code 3 feeds eight read buffers. Bitlines 0 to 6 fall from
-* 200 ns, each from a ramp behind 20 kohm into 100 fF, while bitline 7 stays
-* high, the worst pattern for the buffer whose nfet holds X low through VGND.
-* The output latches close at the strobe, 500 ns after the read starts, where
-* VGND is compared with its level before the read. The bitlines then return
-* high and the code steps through 0 to 7, 600 ns each, for the static levels.
+* One generator at code 3 feeds eight read buffers. Bitlines 0 to 6 fall
+* from 200 ns, each from a ramp behind 20 kohm into the load of 129
+* extracted tiles, while bitline 7 stays high, the worst pattern for the
+* buffer whose nfet holds X low through VGND. The output latches close at
+* the strobe, 500 ns after the read starts, where VGND is compared with its
+* level before the read. The bitlines then return high and the code steps
+* through 0 to 7, 600 ns each, for the static levels.
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -38,28 +39,28 @@ rc2 c2_s c2 1k
 .param t_read=200n ramp=300n t_back=800n
 vrbl0 rbl0_s 0 pwl(0 {vdd} {t_read} {vdd} {t_read + ramp} 0 {t_back} 0 {t_back + 50n} {vdd})
 rrbl0 rbl0_s rbl0 20k
-crbl0 rbl0 0 100f
+crbl0 rbl0 0 103.85f  $ 129 tiles, RBL total
 vrbl1 rbl1_s 0 pwl(0 {vdd} {t_read} {vdd} {t_read + ramp} 0 {t_back} 0 {t_back + 50n} {vdd})
 rrbl1 rbl1_s rbl1 20k
-crbl1 rbl1 0 100f
+crbl1 rbl1 0 103.85f  $ 129 tiles, RBL total
 vrbl2 rbl2_s 0 pwl(0 {vdd} {t_read} {vdd} {t_read + ramp} 0 {t_back} 0 {t_back + 50n} {vdd})
 rrbl2 rbl2_s rbl2 20k
-crbl2 rbl2 0 100f
+crbl2 rbl2 0 103.85f  $ 129 tiles, RBL total
 vrbl3 rbl3_s 0 pwl(0 {vdd} {t_read} {vdd} {t_read + ramp} 0 {t_back} 0 {t_back + 50n} {vdd})
 rrbl3 rbl3_s rbl3 20k
-crbl3 rbl3 0 100f
+crbl3 rbl3 0 103.85f  $ 129 tiles, RBL total
 vrbl4 rbl4_s 0 pwl(0 {vdd} {t_read} {vdd} {t_read + ramp} 0 {t_back} 0 {t_back + 50n} {vdd})
 rrbl4 rbl4_s rbl4 20k
-crbl4 rbl4 0 100f
+crbl4 rbl4 0 103.85f  $ 129 tiles, RBL total
 vrbl5 rbl5_s 0 pwl(0 {vdd} {t_read} {vdd} {t_read + ramp} 0 {t_back} 0 {t_back + 50n} {vdd})
 rrbl5 rbl5_s rbl5 20k
-crbl5 rbl5 0 100f
+crbl5 rbl5 0 103.85f  $ 129 tiles, RBL total
 vrbl6 rbl6_s 0 pwl(0 {vdd} {t_read} {vdd} {t_read + ramp} 0 {t_back} 0 {t_back + 50n} {vdd})
 rrbl6 rbl6_s rbl6 20k
-crbl6 rbl6 0 100f
+crbl6 rbl6 0 103.85f  $ 129 tiles, RBL total
 vrbl7 rbl7_s 0 {vdd}
 rrbl7 rbl7_s rbl7 20k
-crbl7 rbl7 0 100f
+crbl7 rbl7 0 103.85f  $ 129 tiles, RBL total
 
 * ------------------------------------------------------------------------------
 * Latch clocks from the phase generator's drivers
@@ -73,33 +74,38 @@ rlatc latc_i_s latc_i 1k
 xlc1  latc_i vss vss vddh vddh latc  sky130_fd_sc_hd__buf_4
 xlc2  latc_i vss vss vddh vddh latcb sky130_fd_sc_hd__inv_4
 
+* ISO from the control block's inverter, falling as the weak switch turns on
+vpww  pwr_on_weak_s 0 pwl(0 0 10n 0 12n {vddh})
+rpww  pwr_on_weak_s pwr_on_weak 1k
+xiso  pwr_on_weak vss vss vddh vddh iso sky130_fd_sc_hd__inv_2
+
 * ------------------------------------------------------------------------------
 * Generator, its eight buffers and their loads
 * ------------------------------------------------------------------------------
 xvg vgnd c0 c1 c2 vddp vddh vss etaram_vgnd
 .include $ROOT/cells/etaram_ls.spice
-xrb0 rbl0 vgnd lato latob latc latcb dout0 qcal0 vddp vss etaram_rbuf
+xrb0 rbl0 vgnd lato latob latc latcb iso dout0 qcal0 vddp vss etaram_rbuf
 cdout0 dout0 0 10f
 xlsq0 qcal0 qcal_h0 vdd vddh vss etaram_ls
-xrb1 rbl1 vgnd lato latob latc latcb dout1 qcal1 vddp vss etaram_rbuf
+xrb1 rbl1 vgnd lato latob latc latcb iso dout1 qcal1 vddp vss etaram_rbuf
 cdout1 dout1 0 10f
 xlsq1 qcal1 qcal_h1 vdd vddh vss etaram_ls
-xrb2 rbl2 vgnd lato latob latc latcb dout2 qcal2 vddp vss etaram_rbuf
+xrb2 rbl2 vgnd lato latob latc latcb iso dout2 qcal2 vddp vss etaram_rbuf
 cdout2 dout2 0 10f
 xlsq2 qcal2 qcal_h2 vdd vddh vss etaram_ls
-xrb3 rbl3 vgnd lato latob latc latcb dout3 qcal3 vddp vss etaram_rbuf
+xrb3 rbl3 vgnd lato latob latc latcb iso dout3 qcal3 vddp vss etaram_rbuf
 cdout3 dout3 0 10f
 xlsq3 qcal3 qcal_h3 vdd vddh vss etaram_ls
-xrb4 rbl4 vgnd lato latob latc latcb dout4 qcal4 vddp vss etaram_rbuf
+xrb4 rbl4 vgnd lato latob latc latcb iso dout4 qcal4 vddp vss etaram_rbuf
 cdout4 dout4 0 10f
 xlsq4 qcal4 qcal_h4 vdd vddh vss etaram_ls
-xrb5 rbl5 vgnd lato latob latc latcb dout5 qcal5 vddp vss etaram_rbuf
+xrb5 rbl5 vgnd lato latob latc latcb iso dout5 qcal5 vddp vss etaram_rbuf
 cdout5 dout5 0 10f
 xlsq5 qcal5 qcal_h5 vdd vddh vss etaram_ls
-xrb6 rbl6 vgnd lato latob latc latcb dout6 qcal6 vddp vss etaram_rbuf
+xrb6 rbl6 vgnd lato latob latc latcb iso dout6 qcal6 vddp vss etaram_rbuf
 cdout6 dout6 0 10f
 xlsq6 qcal6 qcal_h6 vdd vddh vss etaram_ls
-xrb7 rbl7 vgnd lato latob latc latcb dout7 qcal7 vddp vss etaram_rbuf
+xrb7 rbl7 vgnd lato latob latc latcb iso dout7 qcal7 vddp vss etaram_rbuf
 cdout7 dout7 0 10f
 xlsq7 qcal7 qcal_h7 vdd vddh vss etaram_ls
 

@@ -9,7 +9,7 @@
 .subckt etaram_ctrl CLK AH0 AH1 AH2 AH3 AH4 AH5 AH6 WEH ENH
 + PWR_ON_WEAK PWR_ON CAL CAL_WE CAL_D
 + AL0 AL1 AL2 AL3 AL4 AL5 AL6 RWLEN WWLEN RWLEN_R WWLEN_R
-+ PRE_B LATO LATOB LATC LATCB DLAT DLATB WEN WPH CWD0 CWD1
++ PRE_B LATO LATOB LATC LATCB ISO DLAT DLATB WEN WPH CWD0 CWD1
 + VDD VDDP VDDH VSS
 
 * clock gate for retention
@@ -86,6 +86,9 @@ XR2  LATO_I VSS VSS VDDH VDDH LATOB sky130_fd_sc_hd__inv_4        $ 16 pass gate
 XR3  CLKG CAL VSS VSS VDDH VDDH LATC_I sky130_fd_sc_hd__and2b_1   $ open while CLK is low in calibration
 XR4  LATC_I VSS VSS VDDH VDDH LATC sky130_fd_sc_hd__buf_4         $ 16 pass gates and wire
 XR5  LATC_I VSS VSS VDDH VDDH LATCB sky130_fd_sc_hd__inv_4        $ 16 pass gates and wire
+
+* output clamps, on while the weak switch is off
+XI0  PWR_ON_WEAK VSS VSS VDDH VDDH ISO sky130_fd_sc_hd__inv_2      $ 32 clamp gates and 300 um of wire
 
 * write phase, D1 wide so the drivers hold until the wordline is off
 XD0  D1 WRN CALB VSS VSS VDDH VDDH WEN_I sky130_fd_sc_hd__and3_1  $ one load

@@ -11,10 +11,10 @@ generator for each eight columns, trimmed at every wake-up by a 3-bit code.
 A state machine on the node's always-on 1.8 V rail sequences the power
 switch, runs the trim search and raises READY.
 
-Every figure below names its source: the schematic (cells, decoder and
-control as hand-written SPICE), the extracted layout (the drawn precharge,
-read buffers and VGND generators, simulated from their extraction wherever
-a bench holds them), the real-number model, or the routed logic. Unless a
+Every figure below names its source: the schematic (decoder and control
+as hand-written SPICE), the extracted layout (the drawn bit cell,
+precharge, read buffers and VGND generators, simulated from their
+extraction wherever a bench holds them), the real-number model, or the routed logic. Unless a
 line names another run, the figures come from the CI run of 0c16e22 on a clean clone (2026-12-23).
 
 1. Pins and supply domains
@@ -208,14 +208,15 @@ shows it.
        two edges later
      - Wake bench: the read in the cycle that enters retention, 0 wrong bits at every corner (last_read_errors); logic bench
    * - Retention (VDDP off)
-     - Not driven, and undefined to the node: in the wake bench its highest
-       level before the switch closed was 19.9 mV at ss_cold and up to
-       303.4 mV at ff_hot (dout_retention_mv)
-     - Wake bench; logic bench (the model drives DOUT unknown)
+     - Driven low by a clamp nfet on each output, whose gate (ISO) is high
+       while PWR_ON_WEAK is low: in the wake bench its highest level up to
+       the edge that takes WAKE was 0.0027 mV at tt and 0.030 mV at fs_cold
+       (dout_retention_mv)
+     - Wake bench; logic bench (the model drives DOUT low)
 
-The model drives DOUT unknown from the moment VDDP is off until the first
-read after power returns, so a node must not read DOUT between the second
-edge after WAKE falls and the first read after READY rises.
+The model drives DOUT low while PWR_ON_WEAK is low, and unknown from the
+switch's closing until the first read after it, so a node must not use DOUT
+between the edge that takes WAKE and the first read after READY rises.
 
 5. Power and retention
 ======================
@@ -229,40 +230,56 @@ In retention VDD is held at 0.40 V, the power switch is open, every
 wordline is held low, the write drivers keep the write bitlines at VDD and
 the clock is gated inside the macro and the state machine. The retention
 figure counts every rail of the macro as its power divided by 0.40 V, and
-adds the state machine's leakage from a Yosys synthesis and OpenSTA's power
-report at the Liberty nearest the run's temperature. The table gives it per
-bit (2048 bits).
+adds the state machine's leakage, found the same way. Its Yosys netlist,
+mapped at tt_025C_1v80, is simulated on the kit's sky130_fd_sc_hd
+transistor netlists at the corner's process, VDDH and temperature. It is
+held in SLEEP after a reset pulse, with CLK, WAKE and QCAL_H low through
+1 kohm, and its VDDH current is taken over 40 to 70 and 70 to 100 us,
+which must agree within 1%. Every flop output and every output must stand
+within 10% of a rail, with the state at SLEEP and PWR_ON_WEAK, PWR_ON and
+READY low.
+
+The table below gives the retention current per bit (2048 bits). OpenSTA's
+leakage of the same netlist at the Liberty nearest the corner's temperature
+is given beside it for comparison and is not counted.
 
 .. list-table::
    :header-rows: 1
 
    * - Condition
      - Macro on transistors (pA)
-     - State machine (pA)
+     - State machine on transistors (pA)
      - Total (pA)
      - Limit (pA)
+     - State machine, Liberty (pA)
    * - tt, 27 C
      - 1.60
-     - 1.16 (tt_025C_1v80)
-     - 2.76
+     - 1.32
+     - 2.92
      - 50
+     - 1.16 (tt_025C_1v80)
    * - ff_hot, 70 C
      - 111.4
+     - 23.1
+     - 134.4
+     - 500 (stretch)
      - 3308.8 (ff_100C_1v95)
-     - 3420.1
-     - 500 (stretch, missed)
 
-The routed state machine leaks 1.43 nW at tt_025C_1v80 (the flow bench)
-against 0.95 nW for its synthesis, which the retention figure uses; the
-difference is 0.6 pA a bit. At ff_hot the kit's nearest fast Liberty is at
-100 C, 30 C above the corner, and the state machine's 35 flops alone exceed
-the stretch row there (doc/failures.rst, note 21). A clock left running in
-retention is gated inside the macro but draws 19.6 nA from VDDH at tt
-(43 pA a bit), so the node must hold CLK low. The plot gives the retention
-current at tt against temperature: 27 C from the CI run, 50 and 70 C from
-``make retention`` (signoff sim of 0c16e22), with the state machine's share
-from the Liberty nearest each temperature (25 C up to 62.5 C, 100 C above),
-which makes its curve step.
+At tt the state machine draws 0.60 nA from VDDH (1.08 nW), within 15% of
+the 0.95 nW that the Liberty gives. At ff_hot it draws 9.55 nA. The kit's
+nearest fast Liberty is at 100 C, 30 C above that corner, so its figure
+there is only a bound. The kit's cell netlists carry no junction areas.
+With W x 0.29 um added to every device the state machine's current at
+ff_hot rises by 1.1%. The routed state machine leaks 1.43 nW at
+tt_025C_1v80 (the flow bench) against 0.95 nW for the synthesised netlist
+that the retention figure simulates, a difference of 0.6 pA a bit at that
+Liberty. A clock left running in retention is gated inside the macro but
+draws 19.6 nA from VDDH at tt (43 pA a bit), so the node must hold CLK
+low. The plot gives the retention current at tt against temperature: 27 C
+from the CI run, 50 and 70 C from ``make retention`` (signoff sim of
+0c16e22). It predates the transistor figure for the state machine and shows
+its share from the Liberty nearest each temperature (25 C up to 62.5 C,
+100 C above), which makes that curve step.
 
 .. image:: plot_retention.png
 
@@ -395,6 +412,21 @@ generator with its eight buffers within 3 uV at 0.55 to 0.65 V and within
 leakers and every bitline high, VGND first exceeds 10 mV at 0.45 V (fs_cold),
 0.40 V (ff_hot) and 0.25 V (tt, sf_hot), and never at ss_cold, so the
 replica matters only well under the specified supply.
+
+Each generator's code is chosen from the replica reads at codes 0 to 7. A
+code passes when the generator's eight columns read back both patterns
+correctly at that code. The longest run of consecutive passing codes is
+taken, and of two or more equally long runs the one with the lowest codes.
+Within the run, the code c is chosen whose ln(1 + c) lies nearest the mean
+of ln(1 + k) over the codes k of the run, because VGND moves with the
+logarithm of the stack count. The distances are compared exactly, and when
+the mean lies exactly halfway between two codes, as it does in every run of
+two codes, the higher code is taken. When no code passes, the generator is
+set to code 3 and CAL_ERR is asserted. For example, with codes 0 and 2
+passing the two runs are equally long and code 0 is chosen. With codes 0, 1,
+3 and 4 passing, the run 0 to 1 is taken, its mean (ln 2)/2 lies halfway
+between ln 1 and ln 2, and code 1 is chosen. The state machine's code table,
+the trim search and the model all follow this rule.
 
 .. image:: plot_margin.png
 
@@ -702,9 +734,50 @@ rows. A design that adds such a block adds its rows.
 12. Layout
 ==========
 
-The drawn core is the precharge, one read buffer (placed sixteen times)
-and one VGND generator (placed twice), each with zero DRC errors in Magic
-and KLayout and an LVS match in netgen.
+The bit cell is a tile of 6.99 by 1.72 um (12.02 um2) that abuts itself
+mirrored in both directions: neighbouring rows share the VSS rail on one
+edge and VDD and the bitline contacts on the other, the wordlines run along
+the row on met2 and the bitlines and VDDP through the column on met1. The
+array places it 129 by 16, the replica row on top, in 111.84 by 221.88 um
+(24,815 um2, 12.0 um2 a bit). The kit's OpenRAM macros take 23.3 um2 a bit
+(sky130_sram_1kbyte_1rw1r_32x256_8, 479.78 by 397.5 um) and 17.4 um2 a bit
+(sky130_sram_2kbyte_1rw1r_32x512_8) with their periphery, which Etaram has
+not drawn yet. The drawn core is the precharge, one read buffer (placed
+sixteen times) and one VGND generator (placed twice). The cell, a 4 by 4
+block of tiles, the whole array and each block of the core have zero DRC
+errors in Magic and KLayout and an LVS match in netgen.
+
+The table below gives one column's and one row's load from the extracted
+tiles, which every bench uses for the cells that it leaves out, against the
+wire and gate estimates that they replace.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Extracted tiles
+     - Of which wiring
+     - Estimate replaced
+   * - RBL, 129 cells
+     - 103.8 fF
+     - 68.0 fF
+     - 72.2 fF
+   * - WBL, 129 cells
+     - 106.8 fF
+     - 64.4 fF
+     - 72.2 fF
+   * - RWL, 16 cells
+     - 57.9 fF
+     - 31.0 fF
+     - 44.8 fF
+   * - WWL, 16 cells
+     - 48.7 fF
+     - 36.9 fF
+     - 25.6 fF
+
+.. image:: layout_etaram_cell.png
+
+.. image:: layout_etaram_array_corner.png
 
 .. image:: layout_etaram_precharge.png
 

@@ -112,8 +112,9 @@ starts with ``etaram:`` or has no colon is a row of ``signoff/pending``.
      - The state machine's leakage is left out of the retention figure.
      - Can hide a retention miss
      - The leakage bench synthesises the state machine and adds its
-       leakage, from OpenSTA's power report, to leak_pa_per_bit (DR-15).
-     - Leakage bench (logic_leak_nw, logic_leak_pa_per_bit).
+       leakage to leak_pa_per_bit (DR-15), now from a transistor transient
+       of the synthesised netlist (R5-2).
+     - Leakage bench (logic_pa_per_bit, logic_liberty_pa_per_bit).
    * - R2-3
      - Retention keepers feed VDDP through the write drivers' pull-ups.
      - Retention leakage
@@ -363,8 +364,8 @@ the CI run named in README section 2 unless a row names another run.
        and takes its leakage from OpenSTA's report_power at the Liberty
        nearest the run's temperature; the flow bench prints the routed
        design's leakage beside it.
-     - Leakage bench (logic_leak_nw), flow bench (leakage_nw); datasheet
-       section 5.
+     - Leakage bench (logic_vddh_na, logic_liberty_nw), flow bench
+       (leakage_nw); datasheet section 5.
    * - DR-16
      - The model's VGND left out the eight read buffers that set it.
      - Blocks the model
@@ -424,3 +425,115 @@ the kit's bins, layout and schematic matching) gives 97.2 ns against the
 80 ns of rbuf_delay at ss_cold, and moves the model's t_buf_rise with it, so
 the agreement row alone could not have seen it; the code table's entry for
 codes 5 to 7 fails logic_bench.
+
+4. Findings on the drawn cell and array
+=======================================
+
+A review of the model, the logic and the datasheet gave R5-1 to R5-3, and a
+review of the work that draws the cell and the array gave DR-21 to DR-28.
+Figures without a run named come from the CI run named in README section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5-1
+     - DOUT and QCAL are driven from VDDP, which floats in retention, so
+       their level depends on how long the macro has slept (88 to 92 mV in
+       the wake bench).
+     - Undefined output
+     - Each read buffer clamps DOUT and QCAL to VSS with an nfet_01v8 whose
+       gate is ISO, a VDDH signal from etaram_ctrl that is high while
+       PWR_ON_WEAK is low, so in reset and in retention, and low in every
+       cycle with VDDP up. The model drives DOUT low with VDDP off.
+     - Wake bench rows wake_dout_retention and wake_qcal_retention (at most
+       10 mV, every corner); logic bench; leakage bench.
+   * - R5-2
+     - The state machine's retention leakage at ff_hot came from the
+       ff_100C_1v95 Liberty, 30 C hotter than the corner.
+     - Figure is a bound
+     - The leakage bench simulates the synthesised netlist on the kit's
+       sky130_fd_sc_hd SPICE cells at each corner, held in SLEEP after a
+       reset, checks every flop and output at a rail, and prints the
+       Liberty figure beside it (note 21).
+     - Leakage bench (logic_pa_per_bit, logic_liberty_pa_per_bit); the
+       stretch row retention_leakage_hot.
+   * - R5-3
+     - The code table takes the lower of two equally long passing runs,
+       and no document said so.
+     - Undocumented rule
+     - The datasheet's calibration section states the rule whole, tie
+       included.
+     - ``tests/test_cal.py`` (passing sets {0, 2} and {0, 1, 3, 4}, worked by
+       hand, against the rule and the generated table).
+   * - DR-21
+     - Dropping the wire estimates would leave every reduced deck about half
+       loaded.
+     - Optimistic figures
+     - ``tools/cell_loads.py`` takes one tile's wiring from its extraction
+       and its whole load at each port from an AC run of the extraction;
+       every deck adds the whole load of each tile it leaves out and the
+       wiring alone where a replica leaker stands in for M7. The array
+       netlist holds no capacitor.
+     - ``make netlists`` (the loads against a fresh extraction, the decks
+       against their generator); ``tests/test_cell_loads.py``; README
+       section 4.
+   * - DR-22
+     - The storage-pair fault would patch only the schematic while every
+       bench simulates the unpatched drawing.
+     - Fault not caught
+     - The fault patches ``layout/draw_array.py`` and the schematic
+       together, rebuilds the drawing and is aimed at cell_hold_snm of
+       ``signoff/etaram_cell.toml``; a signoff sim of the patched copy at
+       fs_cold gave 0 mV.
+     - CI's faults check of etaram_cell.
+   * - DR-23
+     - The model and the logic bench would keep DOUT unknown in retention
+       after R5-1.
+     - Contradicting views
+     - The model drives DOUT to 0x0000 while VDDP is off, and the logic
+       bench's retention checks expect 0x0000.
+     - Logic bench.
+   * - DR-24
+     - The CI budget was already spent, and a drawn cell could add devices
+       and a long configuration.
+     - Blocks the CI budget
+     - The tile keeps the schematic's ten devices with M8 in one finger;
+       the array deck was timed before and after the cell's layout key;
+       the whole array's DRC, LVS and extraction took 1 min 14 s and stay
+       in CI; the drawn blocks' configurations run beside the models
+       configuration; the forced clock points are 1 ns apart (note 22).
+     - README section 5.
+   * - DR-25
+     - The first text of this work could not be done with its runs in the
+       time given.
+     - Scope
+     - This work draws the cell and the array with R5-1 to R5-3. The column
+       periphery at the array's pitch, the write driver and the core as one
+       drawn block follow.
+     - The scope of this work.
+   * - DR-26
+     - The tie case cannot be written in the logic bench's windows.
+     - Minor
+     - The tie is a unit test of the rule (R5-3).
+     - ``tests/test_cal.py``.
+   * - DR-27
+     - A clamped output's figure sits microvolts above VSS and would be
+       refused as not printed in mV.
+     - Minor
+     - The wake bench lists dout_retention_mv and qcal_retention_mv in
+       as_printed.
+     - ``signoff/etaram.toml``.
+   * - DR-28
+     - No deck holds a VGND strap, so the drawn core's strap has no
+       estimate to replace.
+     - Minor
+     - README section 4 says that the models configuration joins the
+       extracted generator and its eight buffers at an ideal VGND node
+       until the core is drawn as one block.
+     - README section 4.

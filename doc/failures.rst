@@ -393,3 +393,70 @@ Liberty's leakage exponentially between -40 and 100 C puts the logic near
 0.5 uW at 70 C, still over the row. Meeting it needs the state machine
 power-gated in retention behind a small always-on wake detector, and the kit
 has no switch cell; the row stays printed as missed, and it gates nothing.
+
+The leakage bench now takes the state machine's share from a transient of
+the synthesised netlist on the kit's sky130_fd_sc_hd SPICE cells at the
+corner's own process, VDDH and temperature, held in SLEEP after a reset,
+with the Liberty figure printed beside it. In ``signoff sim`` runs at tt
+and ff_hot the transistors give 1.318 and 23.07 pA a bit for the logic
+against 1.160 and 3308.8 pA from the Liberty, so the whole macro comes to
+2.917 and 134.44 pA a bit, and the stretch row is met. At 100 C the kit's
+SPICE cells leak 25 to 44 times less than its Liberty files say (tt_100C_1v80
+and ff_100C_1v95, same netlist), so the Liberty bound, not the logic, had
+missed the row.
+
+22. Forced clock points cost more steps than they were meant to
+===============================================================
+
+The array deck took 42.6 minutes at tt on this machine (``signoff sim``
+of 9bcea12, 88537 Newton iterations in 21557 time points), against 27.3
+minutes in the CI run of 0c16e22 on another machine. The margin deck at tt
+took the same 9049 iterations here as in the run of note 18, in 2.94
+minutes, where CI's 30 margin runs of 0c16e22 averaged 1.84 minutes, so
+each iteration costs about 1.6 times as much here and so does every
+figure of the CPU budget. A histogram of the deck's time
+points showed 222 of its 273 steps a cycle inside the windows of forced
+points (notes 8, 16 and 18). ngspice cuts the step after each forced point
+to a tenth of the gap to the next one, so points 0.5 ns apart gave steps of
+0.13 ns on average, four times finer than the 0.5 ns that the points were
+meant to hold, while the longest step in each window stayed about 0.5 ns.
+
+Fix: the points along and after each edge and at the input edges are now
+1 ns apart, which keeps the same longest step in each window (0.52 ns
+after the rising edge, 0.83 ns at the input edges, against 0.51 and 1.02 ns
+before) with mean steps of 0.20 ns. Over the deck's first 13 cycles this
+took 12275 Newton iterations against 14067. Without any forced points the
+same stretch took 8225, which notes 8 and 18 showed to lose data; steering
+the step with a windowed sine on a dummy capacitor gave 23% fewer time
+points but 9% more iterations and was dropped; reltol at 3e-3 and trtol at
+10 saved 3% each and were not adopted. The power and read path decks keep
+the 0.5 ns points, because the power figure is VDDH's charge around the
+edges (note 18) and the read path is the model's reference.
+
+23. Latch-up rule on the whole array only
+=========================================
+
+The first drawing of the bit cell passed Magic's and KLayout's DRC alone
+and as a 4 by 4 block, but the whole 129 by 16 array failed Magic's
+latch-up rule LU.2 at 13040 places. Each column's n-well runs the array's
+full height, Magic does not reach a substrate tap across it, and the read
+strip's side of the column had none within 15 um. A substrate tap on the
+read side of each tile, with its own VSS line, cleared it; the array is
+now clean in both decks and matches ``cells/etaram_array.spice``.
+
+24. Model access 12% off at tt with the drawn cell
+==================================================
+
+With the cell extracted in every bench, the model bench at tt gave an
+agreement of 12.02% against 0.74% before (signoff sim while this work was
+in progress). The column block, ``benches/model_column.sp``, holds all 129
+cells of its column, which now arrive as extracted tiles with their own
+wiring, and it still carried the 38.7 fF bitline wire estimate, so its
+bitline held the wire twice: the fitted c_bitline went from 47.9 to 88.6 fF
+while the read path, generated with the tiles' loads, saw the wire once.
+The estimate is gone from the column block, and the other hand-written
+benches take a bitline's and a row's load from the extracted tile
+(``tests/test_cell_loads.py`` checks the marked values against
+``layout/etaram_cell_loads.json``). The model bench then agreed within 0.80,
+1.85, 1.13, 9.32 and 1.66% at tt, ss_cold, ff_hot, fs_cold and sf_hot, with
+c_bitline from 54.3 to 84.5 fF (signoff sim at each corner).

@@ -425,7 +425,8 @@ def draw_vgnd():
 # One row of pfets under VDDP and one of nfets over VSS, a gate line per
 # inverter and three met1 tracks between the rows. Each end of both rows has a
 # dummy tied to its rail, so every one of the sixteen copies sees the same
-# edges.
+# edges. The two output clamps are standard-threshold nfets, so they sit past
+# the right dummy where the lvtn ends, with DOUT brought over on met2.
 
 # name, (pfet W, L) or None, (nfet W, L), gate net, drain net, nfet source
 RBUF_COLUMNS = [
@@ -448,6 +449,7 @@ PROBED = {"X"}           # inner nets that benches probe keep their names
 COLUMN_SPACE = 0.6     # drain contact of one column to source contact of the next
 ISLAND_SPACE = COLUMN_SPACE - END
 EDGE = 0.35            # dummy diffusion to the cell edge, more than half of 0.27
+CLAMP_W, CLAMP_L = 0.42, 0.15
 
 
 def draw_rbuf():
@@ -544,7 +546,32 @@ def draw_rbuf():
     last = max(length_of(RBUF_COLUMNS[-1][1]), RBUF_COLUMNS[-1][2][1])
     right_dummy = x - END / 2
     dummy(right_dummy, RBUF_COLUMNS[-1][1], RBUF_COLUMNS[-1][2])
-    right_end = right_dummy + 2 * END + last + EDGE
+    lvt_end = right_dummy + 2 * END + last + LVT
+
+    # output clamps: QCAL drain, shared VSS source, DOUT drain, gates joined above
+    clamp_x = right_dummy + 2 * END + last + ISLAND_SPACE
+    (qcal_x, vss_x, dout_x), spans = block.strip(clamp_x, n_top - CLAMP_W, CLAMP_W,
+                                                 [CLAMP_L, CLAMP_L], "x")
+    iso_y = track_y[0]
+    block.rect("poly", spans[0][0], n_top + 0.1, spans[1][1], iso_y)
+    block.poly_contact(vss_x, iso_y)
+    block.mcon(vss_x, iso_y)
+    pins["ISO"] = (vss_x, iso_y)
+    block.rect("li", vss_x - CUT / 2, rail_top - 0.2, vss_x + CUT / 2, n_top - CLAMP_W / 2)
+    for drain in (qcal_x, dout_x):
+        block.rect("li", drain - CUT / 2, n_top - CLAMP_W / 2, drain + CUT / 2, iso_y + 0.085)
+    connections["QCAL"].append((qcal_x, None))
+    right_end = clamp_x + 2 * END + INNER + 2 * CLAMP_L + EDGE
+
+    # DOUT reaches its clamp on met2. Each via's met1 is narrow towards its
+    # nearest neighbour: track 1 at the driver, the ISO pad at the clamp.
+    dout_from = connections["DOUT"][0][0]
+    block.centred("via", dout_from, iso_y, VIA, VIA)
+    block.centred("met1", dout_from, iso_y, 0.32, 0.26)
+    block.centred("via", dout_x, iso_y, VIA, VIA)
+    block.centred("met1", dout_x, iso_y, 0.26, 0.32)
+    block.mcon(dout_x, iso_y, pad=False)
+    block.rect("met2", dout_from - 0.16, iso_y - 0.13, dout_x + 0.16, iso_y + 0.13)
 
     # tracks
     for net, points in connections.items():
@@ -588,7 +615,7 @@ def draw_rbuf():
 
     block.rect("nsdm", left_end + 0.2, n_low - IMPLANT, right_end - 0.2, n_top + IMPLANT)
     block.rect("psdm", left_end + 0.2, p_bottom - IMPLANT, right_end - 0.2, p_high + IMPLANT)
-    block.rect("lvtn", left_end + 0.2, n_low - LVT, right_end - 0.2, n_top + LVT)
+    block.rect("lvtn", left_end + 0.2, n_low - LVT, lvt_end, n_top + LVT)
     block.rect("lvtn", left_end + 0.2, p_bottom - LVT, right_end - 0.2, p_high + LVT)
     block.rect("nwell", left_end, p_bottom - WELL - 0.4, right_end, vddp_top + 0.2)
     return block

@@ -3,9 +3,10 @@
 # ==============================================================================
 """Leakage of the calibration state machine, from an OpenSTA power report.
 
-The retention figure gets the state machine's leakage from a synthesis of
-rtl/etaram_cal.sv onto sky130_fd_sc_hd in the run folder. The flow script
-reads its routed report through the same parser.
+The leakage bench synthesises rtl/etaram_cal.sv onto sky130_fd_sc_hd at
+tt_025C_1v80 in the run folder, simulates that netlist on the kit's
+transistors (measure.macro) and prints this module's Liberty figure beside
+it. The flow script reads its routed report through the same parser.
 
     python3 -m measure.logic_power REPORT      leakage of a report, in nW
 """
@@ -23,6 +24,7 @@ RTL = ROOT / "rtl" / "etaram_cal.sv"
 TOP = "etaram_cal"
 BITS = 2048
 TIMEOUT = 300
+TYPICAL = "tt_025C_1v80"
 
 # Liberty of each corner of the leakage bench, the kit's nearest in
 # temperature (the hotter one on a tie). The kit has no fast Liberty at
@@ -168,8 +170,9 @@ def report_power(folder, netlist, corner_lib):
 
 
 def retention_lines(folder, vret, corner=None, temperature=None):
-    """Report lines of the logic's leakage at a corner (by default signoff's
-    SIGNOFF_CORNER), and its current at vret in amperes."""
+    """Synthesise the logic and report its Liberty leakage at a corner (by
+    default signoff's SIGNOFF_CORNER). Returns the report lines, the
+    current at vret in amperes and the mapped netlist."""
     if corner is None:
         corner = os.environ.get("SIGNOFF_CORNER")
         if not corner:
@@ -179,16 +182,16 @@ def retention_lines(folder, vret, corner=None, temperature=None):
         if temperature != temperature:
             raise MeasureError("SIGNOFF_TEMP is not set; run this through signoff")
     corner_lib, words = corner_liberty(corner, temperature)
-    netlist = synthesise(folder, liberty(CORNER_LIBERTY["tt"][0][1]))
+    netlist = synthesise(folder, liberty(TYPICAL))
     nanowatts = read_leakage_nw(report_power(folder, netlist, corner_lib))
     current = nanowatts * 1e-9 / vret
     lines = [
-        f"* logic leakage from a Yosys synthesis of etaram_cal at the typical Liberty, "
-        f"not from the routed netlist; OpenSTA report_power at {words}",
-        f"logic_leak_nw = {nanowatts:.4f}",
-        f"logic_leak_pa_per_bit = {current / BITS * 1e12:.3f}",
+        f"* logic_liberty: a Yosys synthesis of etaram_cal at the typical Liberty, "
+        f"not the routed netlist, in OpenSTA report_power at {words}",
+        f"logic_liberty_nw = {nanowatts:.4f}",
+        f"logic_liberty_pa_per_bit = {current / BITS * 1e12:.3f}",
     ]
-    return lines, current
+    return lines, current, netlist
 
 
 def main(argv=None):

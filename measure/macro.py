@@ -15,19 +15,27 @@ Each retention deck runs with the node inputs (A, D, WE and EN) low and
 again with them high at the retention rail, and leak_pa_per_bit is the
 worse of the two. The clock is stopped low in both. What a running 1 MHz
 clock adds is printed as retention_clock_* and is not part of the figure.
-The state machine's leakage, from a synthesis onto the cell library, is
-added to it.
+
+The state machine's leakage (logic_pa_per_bit) is added to it. Its Yosys
+netlist, mapped at tt_025C_1v80, runs on the kit's sky130_fd_sc_hd SPICE
+cells at the corner, held in SLEEP after a reset, and its VDDH current is
+taken once two windows agree. logic_liberty_pa_per_bit, printed beside
+it and not added, is OpenSTA's figure for the same netlist at the Liberty
+nearest the corner's temperature (tt_025C_1v80 at tt, ff_100C_1v95 at
+ff_hot, which is 30 C hotter than that corner).
 
     python3 -m measure.macro leakage
     python3 -m measure.macro power
 """
 
+import re
+import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from measure import logic_power, simulate
+from measure import gate_spice, logic_power, simulate
 from measure.wave import MeasureError, env_float
 
 BENCHES = simulate.ROOT / "benches"
@@ -38,6 +46,17 @@ SETTLE_SHARE = 0.01
 SLICE_BIAS = ".param vbl_low=0 vp_low=0 vbl_high=0 vp_high=0 vsup={vdd}"
 CELL_SOURCES = ("vdd", "bl", "rbl", "vddp")
 CORE_VOLTAGES = [f"v_{state}_{node}" for state in STATES for node in ("vddp", "rbl")] + ["v_clock_clkg"]
+
+# State machine deck, seconds. The nodes inside its off stacks charge by
+# leakage alone, so at tt its current is still 10% high 5 us after the
+# reset and two windows agree within 1% only from about 30 us.
+LOGIC_RESET = (100e-9, 300e-9)
+LOGIC_EDGE = 2e-9
+LOGIC_HOLD = (40e-6, 70e-6, 100e-6)
+LOGIC_MAX_STEP = 1e-6
+LOGIC_METER = 1e-12
+RAIL_SHARE = 0.10
+SLEEP_LOW = ("PWR_ON_WEAK", "PWR_ON", "READY")
 
 
 # ------------------------------------------------------------------------------
@@ -289,6 +308,160 @@ def leakage_report(core, rows, cells, vret, vddh, logic=0.0):
 
 
 # ------------------------------------------------------------------------------
+# State machine in retention
+# ------------------------------------------------------------------------------
+
+def state_code(name, rtl=logic_power.RTL):
+    """(code, width) of a state of the RTL's state_t, numbered in order."""
+    text = Path(rtl).read_text()
+    match = re.search(r"typedef\s+enum\s+logic\s*\[(\d+)\s*:\s*0\s*\]\s*\{([^}]*)\}\s*state_t\s*;", text)
+    if not match:
+        raise MeasureError(f"{rtl}: no 'typedef enum logic [N:0] {{...}} state_t'")
+    states = [word.strip() for word in match[2].split(",")]
+    if name not in states or any("=" in word for word in states):
+        raise MeasureError(f"{rtl}: no implicitly numbered state {name} in state_t")
+    return states.index(name), int(match[1]) + 1
+
+
+def sleep_levels(netlist):
+    """{net: 0 or 1} that SLEEP with its outputs low must show."""
+    code, width = state_code("SLEEP")
+    levels = {f"state[{bit}]": (code >> bit) & 1 for bit in range(width)}
+    missing = [net for net in levels if net not in netlist.stored]
+    if missing:
+        raise MeasureError(f"no flop of the netlist drives {missing[0]}, so SLEEP can't be checked")
+    for port in SLEEP_LOW:
+        if port not in netlist.nodes:
+            raise MeasureError(f"the netlist has no output {port}")
+        levels[port] = 0
+    return levels
+
+
+def logic_vector(netlist, net):
+    """The ngspice vector of a net of the state machine in the deck."""
+    node = netlist.nodes[net]
+    if node in ("VPWR", "VGND"):
+        return {"VPWR": "vddh", "VGND": "vss"}[node]
+    return node.lower() if node in netlist.ports else f"xdut.{node}".lower()
+
+
+def logic_deck(folder, header, cells, module, netlist):
+    """Write the deck of the state machine held in SLEEP; returns it and
+    the vectors of the flop outputs and primary outputs."""
+    bits = [(direction, net, node) for (direction, net), node in zip(gate_spice.port_bits(module), netlist.ports)]
+    if ("input", "RST_N", "RST_N") not in bits:
+        raise MeasureError("the netlist has no input RST_N")
+    fall, rise = (f"{time * 1e9:g}n" for time in LOGIC_RESET)
+    after = [f"{(time + LOGIC_EDGE) * 1e9:g}n" for time in LOGIC_RESET]
+    lines = [
+        "* etaram_cal held in SLEEP on the kit's cells",
+        f".include {header}",
+        f".include {cells}",
+        "",
+        ".options gmin=1e-15 method=gear",
+        "",
+        "* supply: the node's always-on rail through its source impedance",
+        "VVDDH VDDH_S 0 {vddh}",
+        "RVDDH VDDH_S VDDH 100",
+        "CVDDH VDDH   0 100p",
+        "VVSS  VSS    0 0",
+        "",
+        "* reset pulse, then every other input held low",
+    ]
+    for direction, net, node in bits:
+        if direction != "input":
+            continue
+        level = (f"pwl(0 {{vddh}} {fall} {{vddh}} {after[0]} 0 {rise} 0 {after[1]} {{vddh}})"
+                 if net == "RST_N" else "0")
+        lines += [f"V{node} {node}_S 0 {level}", f"R{node} {node}_S {node} 1k"]
+    lines += [
+        "",
+        f"XDUT {' '.join(netlist.ports)} VDDH VSS {module.name}",
+        "",
+        "* charge meter",
+        ".ic v(qvddh)=0",
+        "FQVDDH QVDDH 0 VVDDH 1",
+        f"CQVDDH QVDDH 0 {LOGIC_METER:g}",
+    ]
+
+    probed = netlist.stored + [net for direction, net, _ in bits if direction == "output"]
+    probes = {net: logic_vector(netlist, net) for net in probed}
+    vectors = " ".join(f"v({vector})" for vector in dict.fromkeys(["qvddh", "vddh", *probes.values()]))
+    lines += [
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {vectors}",
+        f"tran 1n {LOGIC_HOLD[-1] * 1e6:g}u 0 {LOGIC_MAX_STEP * 1e6:g}u",
+        f"wrdata logic.txt {vectors}",
+        "rusage everything",
+        ".endc",
+        ".end",
+    ]
+    deck = Path(folder) / "run.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck, probes
+
+
+def check_logic_state(signals, probes, levels, start):
+    """Every probed net stays within RAIL_SHARE of a rail from start to the
+    end, and the nets of levels at their level."""
+    time = signals["time"]
+    inside = time >= start
+    if not inside.any():
+        raise MeasureError(f"state machine: the run ends before {start * 1e6:.0f} us")
+    rail = signals["vddh"][inside]
+    for net, vector in probes.items():
+        if vector not in signals:
+            raise MeasureError(f"state machine: no waveform of {net}")
+        volts = signals[vector][inside]
+        low = np.abs(volts) <= RAIL_SHARE * rail
+        high = np.abs(rail - volts) <= RAIL_SHARE * rail
+        stray = ~(low | high)
+        if stray.any():
+            moment = time[inside][stray][0]
+            raise MeasureError(f"state machine: {net} stands at {volts[stray][0]:.3f} V at {moment * 1e6:.2f} us, "
+                               f"not within {RAIL_SHARE:.0%} of a rail")
+        if net in levels and not (high if levels[net] else low).all():
+            raise MeasureError(f"state machine is not in SLEEP with its outputs low: {net} is not "
+                               f"{'high' if levels[net] else 'low'} after the reset")
+    unprobed = [net for net in levels if net not in probes]
+    if unprobed:
+        raise MeasureError(f"state machine: {unprobed[0]} was not probed")
+
+
+def logic_leakage(header, folder, vret, vddh):
+    """Report lines of the state machine's leakage, and its current at vret
+    in amperes from the transistor transient."""
+    lines, _, verilog = logic_power.retention_lines(folder, vret)
+    run = Path(folder) / "logic_leakage"
+    run.mkdir(parents=True, exist_ok=True)
+    cells = run / "etaram_cal.spice"
+    module, netlist = gate_spice.write_spice(verilog, cells, logic_power.liberty(logic_power.TYPICAL))
+    deck, probes = logic_deck(run, header, cells, module, netlist)
+    levels = sleep_levels(netlist)
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    simulate.run(deck, ["logic.txt"])
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
+    signals = read_signals(run / "logic.txt")
+    check_logic_state(signals, probes, levels, LOGIC_HOLD[0])
+    first, second = window_currents(signals, ["vddh"], LOGIC_HOLD, LOGIC_METER)["vddh"]
+    current, change = settled_total({"state machine VDDH": (vddh / vret, first, second)})
+    lines += [
+        f"* logic: transient of the same netlist on the kit's cells, {len(module.instances)} cells, "
+        f"{len(netlist.stored)} flops in SLEEP, {seconds:.1f} CPU seconds in ngspice",
+        f"logic_vddh_na = {second * 1e9:.4f}",
+        f"logic_settle_pct = {100 * change:.3f}",
+        f"logic_pa_per_bit = {current / BITS * 1e12:.3f}",
+    ]
+    return lines, current
+
+
+# ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
 
@@ -317,7 +490,7 @@ def slice_bias(vbl_low, vp_low, vbl_high, vp_high, supply):
 
 
 def leakage(header, netlist, folder, vret, vddh):
-    logic_lines, logic = logic_power.retention_lines(folder, vret)
+    logic_lines, logic = logic_leakage(header, folder, vret, vddh)
     core = held_deck("leakage_core.sp", folder, header, netlist, ["vdd", "vddh"], CORE_VOLTAGES)
     rows = held_deck("idle_rows.sp", folder, header, netlist, ["vddh"])
     levels = [f"{core[f'v_{state}_{node}']:.6g}" for state in STATES for node in ("rbl", "vddp")]

@@ -20,6 +20,9 @@ cycles counts the rising CLK edges from the rail step to READY rising, the
 edge that raises READY included. It is printed as 99 when CAL_ERR is high
 at READY or either code differs from the search's code. When READY has not
 risen by the first read, it is one more than the edges up to that read.
+
+dout_retention_mv and qcal_retention_mv are the highest DOUT and QCAL of
+any column in retention, from SETTLE_NS to the rising edge that takes WAKE.
 """
 
 import argparse
@@ -47,6 +50,7 @@ SIGNALS |= {"ready": "v(ready)", "cal_err": "v(cal_err)"}
 SIGNALS |= {f"code_{group}{bit}": f"v(code_{group}{bit})" for group in "ab" for bit in range(3)}
 SIGNALS |= {"wake": "v(wake_rx)", "pwr_on": "v(pwr_on)", "vdd": "v(vdd)", "vddp": "v(vddp)",
             "ivddh": "i(vvddh)"}
+SIGNALS |= {f"qcal{column}": f"v(qcal{column})" for column in range(16)}
 
 FAILED_CYCLES = 99
 REPLICA_WORDS = (0x5555, 0xAAAA)
@@ -245,12 +249,15 @@ def analyse(table, marks, vdd, vddh, checked, changed):
     falls = crossings(table, "pwr_on", vddh / 2, sleep_edge - EDGE_WINDOW_NS, end, direction=-1)
     result["switch_off_ns"] = falls[0] if falls else None
 
-    # DOUT in retention, before the switch turns on, and in calibration
-    powered = crossings(table, "vddp", vdd / 2, SETTLE_NS, end, direction=1)
-    if not powered:
+    # DOUT and QCAL in retention, up to the edge that takes WAKE, and DOUT in calibration
+    if not crossings(table, "vddp", vdd / 2, SETTLE_NS, end, direction=1):
         raise MeasureError("VDDP never rose through VDD/2 after the first microsecond")
-    result["dout_retention_mv"] = max(extreme(table, f"dout{column}", SETTLE_NS, powered[0], np.max)
-                                      for column in range(16)) * 1e3
+    taken = crossings(table, "clk", vddh / 2, wake, end, direction=1)
+    if not taken:
+        raise MeasureError(f"no clock edge after WAKE rose at {wake:.0f} ns")
+    for name in ("dout", "qcal"):
+        result[f"{name}_retention_mv"] = max(extreme(table, f"{name}{column}", SETTLE_NS, taken[0], np.max)
+                                             for column in range(16)) * 1e3
     calibration = [edge for edge in edges if ready is not None and edge < ready]
     result["cal_words"] = [word_at(table, edge + SAMPLE_NS, vdd / 2) for edge in calibration]
     result["dout_cal_reads"] = sum(word in REPLICA_WORDS for word in result["cal_words"])
@@ -294,7 +301,8 @@ def report(result, search_code, search_note):
     if result["cal_words"]:
         lines.append("* DOUT after each edge up to READY: "
                      + " ".join(f"0x{word:04x}" for word in result["cal_words"]))
-    lines.append(f"dout_retention_mv = {result['dout_retention_mv']:.2f}")
+    lines.append(f"dout_retention_mv = {result['dout_retention_mv']:.4g}")
+    lines.append(f"qcal_retention_mv = {result['qcal_retention_mv']:.4g}")
     lines.append(f"dout_cal_reads = {result['dout_cal_reads']}")
     lines.append(f"vdd_min_mv = {result['vdd_min_mv']:.2f}")
     lines.append(f"vddp_max_mv = {result['vddp_max_mv']:.2f}")

@@ -440,6 +440,7 @@ module etaram_model (
   logic [15:0] rows [0:ROWS - 1];
   logic [15:0] replica;
   logic [15:0] latch;           // output latch L of each read buffer
+  logic [15:0] driven;          // DOUT from the drivers, ahead of the clamps
 
   task automatic store_word(input int row, input logic [15:0] data);
     rows[row] = data;
@@ -475,19 +476,22 @@ module etaram_model (
     latch = 'x;
     replica = 'x;
     foreach (rows[row]) rows[row] = 'x;
-    DOUT = 'x;
+    driven = 'x;
     QCAL_H = '0;
   end
 
-  // DOUT's driver and the calibration latch sit on VDDP. With VDDP off DOUT
-  // is undriven and the level shifters' inputs are held low.
+  // DOUT's driver and the calibration latch sit on VDDP. With VDDP off the
+  // drivers lose their state and the level shifters' inputs are held low.
   always @(powered) begin
     if (!powered) begin
       latch = 'x;
-      DOUT = 'x;
+      driven = 'x;
       QCAL_H = '0;
     end
   end
+
+  // The clamps hold DOUT low while ISO, the inverse of PWR_ON_WEAK, is high
+  assign DOUT = PWR_ON_WEAK ? driven : '0;
 
   always @(negedge CLK) begin
     fall_ns = $realtime;
@@ -541,7 +545,7 @@ module etaram_model (
       $display("etaram_model: read at %.1f ns not modelled (VDD %.3f V against %.3f V, or unknown data or code)",
                rise_ns, VDD - VSS, vdd_corner);
       latch = 'x;
-      DOUT <= #(t_clk_lato * 1e9 - COMMAND_NS) 'x;
+      driven <= #(t_clk_lato * 1e9 - COMMAND_NS) 'x;
       return;
     end
 
@@ -576,7 +580,7 @@ module etaram_model (
   // Nonblocking with an intra-assignment delay, so that each change keeps
   // its own column and value
   task automatic drive(input int column, input logic value, input real after_s);
-    DOUT[column] <= #(after_s * 1e9 - COMMAND_NS) value;
+    driven[column] <= #(after_s * 1e9 - COMMAND_NS) value;
   endtask
 
 endmodule

@@ -69,6 +69,32 @@ def test_low_and_high_windows():
     assert choose_code(0b1110_0000) == (6, False)
 
 
+TABLE_ROW = re.compile(r"(?m)^\s*8'b([01]{8}): etaram_code_choice = \{1'b([01]), 3'd([0-7])\};$")
+
+
+def table_choice(passing):
+    text = (ROOT / "rtl" / "etaram_code_table.svh").read_text()
+    rows = {int(bits, 2): (int(code), error == "1") for bits, error, code in TABLE_ROW.findall(text)}
+    assert len(rows) == 256
+    return rows[passing]
+
+
+STATED_CASES = [
+    # runs {0} and {2} are equally long, so the lower run, and a run of one is its own code: 0
+    (0b0000_0101, (0, False)),
+    # runs 0..1 and 3..4 tie, so 0..1; mean (ln 1 + ln 2)/2 = 0.347 is 0.347 from ln 1 and ln 2, so the higher: 1
+    (0b0001_1011, (1, False)),
+    # nothing passes: code 3 and CAL_ERR
+    (0b0000_0000, (3, True)),
+]
+
+
+@pytest.mark.parametrize("passing, expected", STATED_CASES)
+def test_rule_as_stated_and_table_agree(passing, expected):
+    assert choose_code(passing) == expected
+    assert table_choice(passing) == expected
+
+
 @pytest.mark.parametrize("garbled", [-1, 256, 3.0, "255", None, True])
 def test_garbled_passing_set_is_rejected(garbled):
     with pytest.raises(ValueError):

@@ -16,7 +16,7 @@ import draw_core  # noqa: E402
 # real devices plus the dummies at the row ends
 GATES = {
     "etaram_precharge": 16 + 2,
-    "etaram_rbuf": 18 + 4,
+    "etaram_rbuf": 20 + 4,
     "etaram_vgnd": 4 * (32 + 2) + 3 * (8 + 2),
 }
 

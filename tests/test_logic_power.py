@@ -145,11 +145,23 @@ def test_logic_leakage_is_added_to_the_retention_figure():
 
 def test_synthesis_at_typical(tmp_path):
     # Yosys and OpenSTA on the real RTL, about two seconds
-    lines, current = logic_power.retention_lines(tmp_path, 0.40, corner="tt", temperature=27)
-    assert lines[0].startswith("* ") and "not from the routed netlist" in lines[0]
+    lines, current, netlist = logic_power.retention_lines(tmp_path, 0.40, corner="tt", temperature=27)
+    assert lines[0].startswith("* ") and "not the routed netlist" in lines[0]
     figures = dict(line.split(" = ") for line in lines[1:])
-    assert 0.1 < float(figures["logic_leak_nw"]) < 20
-    assert float(figures["logic_leak_pa_per_bit"]) == pytest.approx(current / 2048 * 1e12, abs=1e-3)
+    assert 0.1 < float(figures["logic_liberty_nw"]) < 20
+    assert float(figures["logic_liberty_pa_per_bit"]) == pytest.approx(current / 2048 * 1e12, abs=1e-3)
+    assert netlist.is_file()
+
+
+def test_synthesised_netlist_on_the_kit(tmp_path):
+    # Every cell of the real synthesis is found in the kit and fully connected
+    from measure import gate_spice, macro
+    netlist = logic_power.synthesise(tmp_path, logic_power.liberty(logic_power.TYPICAL))
+    module, spice = gate_spice.write_spice(netlist, tmp_path / "etaram_cal.spice",
+                                           logic_power.liberty(logic_power.TYPICAL))
+    assert len(module.instances) > 100
+    assert len(spice.stored) >= 35
+    assert set(macro.sleep_levels(spice)) == {"state[0]", "state[1]", "state[2]", *macro.SLEEP_LOW}
 
 
 # ------------------------------------------------------------------------------

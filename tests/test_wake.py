@@ -265,15 +265,63 @@ def test_deck_without_cells_fails(tmp_path):
 # DOUT in retention and in calibration
 # ------------------------------------------------------------------------------
 
-def test_dout_in_retention_is_the_highest_bit_before_the_switch():
+@pytest.mark.parametrize("name", ["dout", "qcal"])
+def test_retention_level_is_the_highest_column_up_to_the_wake_edge(name):
     data = table()
-    # 40 mV on DOUT3 in retention, and 0.6 V on DOUT5 once VDDP is up at
-    # 3000 ns, which must not count
-    set_at(data, "dout3", 2000.0, 0.040)
-    set_at(data, "dout5", 3500.0, 0.6)
-    assert figures(data)["dout_retention_mv"] == pytest.approx(40.0, abs=0.01)
-    set_at(data, "dout1", 1700.0, 0.070)
-    assert figures(data)["dout_retention_mv"] == pytest.approx(70.0, abs=0.01)
+    # WAKE rises at 1701 ns and the edge that takes it crosses at 2001 ns.
+    # Levels before SETTLE_NS, after that edge (VDDP crosses VDD/2 only near
+    # 2400 ns) and once VDDP is up must not count.
+    set_at(data, f"{name}3", 2000.0, 0.040)
+    set_at(data, f"{name}7", 500.0, 0.200)
+    set_at(data, f"{name}9", 2002.0, 0.150)
+    set_at(data, f"{name}11", 2100.0, 0.150)
+    set_at(data, f"{name}5", 3500.0, 0.6)
+    result = figures(data)
+    assert result[f"{name}_retention_mv"] == pytest.approx(40.0, abs=0.01)
+    set_at(data, f"{name}1", 1700.0, 0.070)
+    assert figures(data)[f"{name}_retention_mv"] == pytest.approx(70.0, abs=0.01)
+
+
+def test_retention_levels_are_kept_apart():
+    data = table()
+    set_at(data, "dout15", 1500.0, 12e-6)
+    set_at(data, "qcal0", 1500.0, 3e-6)
+    result = figures(data)
+    assert result["dout_retention_mv"] == pytest.approx(0.012, rel=1e-6)
+    assert result["qcal_retention_mv"] == pytest.approx(0.003, rel=1e-6)
+    lines = wake.report(result, 3, "search")
+    assert "dout_retention_mv = 0.012" in lines
+    assert "qcal_retention_mv = 0.003" in lines
+
+
+def test_clamped_levels_print_in_full():
+    result = figures(table())
+    result["dout_retention_mv"] = 2.345e-5
+    assert "dout_retention_mv = 2.345e-05" in wake.report(result, 3, "search")
+
+
+def test_no_clock_edge_after_wake_fails():
+    data = table()
+    data["clk"][data["time"] > 1600] = 0.0
+    with pytest.raises(MeasureError, match="no clock edge after WAKE rose"):
+        figures(data)
+
+
+def test_waveform_without_qcal_fails(tmp_path):
+    lines = [" ".join(line.split()[:-16]) for line in WAVE.read_text().splitlines()]
+    (tmp_path / "wave.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="expected 47 columns, got 31"):
+        read_table(tmp_path / "wave.txt", list(wake.SIGNALS))
+
+
+def test_garbled_qcal_fails(tmp_path):
+    lines = WAVE.read_text().splitlines()
+    fields = lines[5].split()
+    fields[-1] = "0.0.1"
+    lines[5] = " ".join(fields)
+    (tmp_path / "wave.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        read_table(tmp_path / "wave.txt", list(wake.SIGNALS))
 
 
 def test_dout_in_calibration_counts_the_replica_words():

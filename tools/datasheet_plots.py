@@ -175,16 +175,16 @@ def retention_plot(spec, out, extra):
     points.sort()
     temperatures = [temperature for temperature, _ in points]
     totals = [figure(folder, "leak_pa_per_bit") for _, folder in points]
-    logic = [figure(folder, "logic_leak_pa_per_bit") for _, folder in points]
+    logic = [figure(folder, "logic_pa_per_bit") for _, folder in points]
     hot = run_folder(spec, "leakage", "ff_hot")
-    hot_total, hot_logic = figure(hot, "leak_pa_per_bit"), figure(hot, "logic_leak_pa_per_bit")
+    hot_total, hot_logic = figure(hot, "leak_pa_per_bit"), figure(hot, "logic_pa_per_bit")
     fig, axes = plt.subplots(figsize=(5.6, 3.4))
     axes.semilogy(temperatures, [t - l for t, l in zip(totals, logic)], "o-",
                   label="array and periphery, transistors (tt)")
-    axes.semilogy(temperatures, logic, "s--", label="state machine, Liberty nearest in temperature (tt)")
+    axes.semilogy(temperatures, logic, "s--", label="state machine, transistors (tt)")
     axes.semilogy([70], [hot_total - hot_logic], "o", color="C0", fillstyle="none", label="transistors, ff_hot")
     axes.semilogy([70], [hot_logic], "s", color="C1", fillstyle="none",
-                  label="state machine, ff_hot (100 C Liberty)")
+                  label="state machine, ff_hot")
     axes.axhline(50, color="0.5", linewidth=0.8, linestyle=":")
     axes.axhline(500, color="0.5", linewidth=0.8, linestyle="-.")
     axes.set_xlabel("temperature (C)")

@@ -9,9 +9,10 @@ bitline, so that the buffer's trip point follows the bitline's low level. A
 state machine on the node's always-on 1.8 V rail (VDDH) powers the array,
 trims the replica at every wake-up and raises READY. The circuits are
 hand-written SPICE on the kit's devices; the state machine is SystemVerilog.
-The core (the precharge, the read buffer and the VGND generator) is drawn in
-gdstk, checked in Magic, KLayout and netgen, and simulated from its
-extraction in every bench that holds it. A real-number SystemVerilog model
+The bit cell, tiled into the 129 by 16 array, and the core (the precharge,
+the read buffer and the VGND generator) are drawn in gdstk, checked in
+Magic, KLayout and netgen, and simulated from their extraction in every
+bench that holds them. A real-number SystemVerilog model
 (`model/etaram_model.sv`) takes its parameters from block simulations at
 each corner and carries the long records. The state machine is routed
 through the kit's stock OpenROAD flow. `doc/datasheet.rst` is the
@@ -24,11 +25,11 @@ Blocks marked (drawn) are simulated from their extracted layout.
 ```
                  VDDH (1.62-1.98 V)                              VDD / VDDP (0.40 or 0.55-0.65 V)
  CLK -----> clock buffer, phase generator (etaram_ctrl) -------> etaram_precharge (drawn), latches, write drivers
- A, WE, EN (VDD) -> etaram_ls -> input latches -> etaram_decoder -> RWL/WWL (0..VDDH) -> 129 x 16 etaram_array
- RST_N, WAKE -> etaram_cal --PWR_ON_WEAK, PWR_ON--------------> power switch in etaram_ctrl, VDD -> VDDP
+ A, WE, EN (VDD) -> etaram_ls -> input latches -> etaram_decoder -> RWL/WWL (0..VDDH) -> 129 x 16 etaram_cell (drawn)
+ RST_N, WAKE -> etaram_cal --PWR_ON_WEAK, PWR_ON--------------> power switch and ISO in etaram_ctrl, VDD -> VDDP
  READY, CAL_ERR <-   |     --CAL, CAL_WE, CAL_D, CODE_A, CODE_B -> etaram_ctrl, two etaram_vgnd (drawn)
                      +<-- etaram_ls <-- calibration latches <-- etaram_rbuf (drawn) on VGNDA / VGNDB
- D (VDD) -> data latches in etaram_wdrv -> WBL/WBLB      RBL -> etaram_rbuf -> output latches -> DOUT
+ D (VDD) -> data latches in etaram_wdrv -> WBL/WBLB      RBL -> etaram_rbuf -> output latches, clamps on ISO -> DOUT
 ```
 
 ## 2. Results
@@ -74,10 +75,12 @@ routed state machine.
 <!-- end of results table -->
 
 Every binding row is met. The stretch row of retention at fast and hot is missed
-because it now counts the state machine's leakage at the kit's nearest fast
-Liberty, 100 C (doc/failures.rst, note 21); it gates nothing and stands in
-`signoff/pending` with its best figure. CI prints
-that list.
+in the table above, which took the state machine's leakage from the kit's
+nearest fast Liberty at 100 C (doc/failures.rst, note 21). The leakage bench
+now simulates the state machine's netlist on the kit's transistors, and a
+local `signoff sim` at ff_hot gives 134.4 pA a bit, 23.1 pA of it the state
+machine's. The row gates nothing and stands in `signoff/pending` with its
+best CI figure. CI prints that list.
 
 At 0.55 to 0.65 V the replica does little. In the margin bench of the CI
 run of 0c16e22, VGND sits within 1.6 mV of ground at the strobe at every
@@ -120,8 +123,8 @@ ngspice 45 with its XSPICE code models, Icarus Verilog 13, Python 3.11,
 Magic, netgen, KLayout, Yosys with read_slang, OpenROAD and OpenSTA,
 OpenROAD-flow-scripts under `$FLOW_HOME` and the sky130A kit under
 `$PDK_ROOT`. `make test` installs the Python packages that the project
-imports (`requirements.txt`, gdstk among them) and draws the core into
-`build/gds/`.
+imports (`requirements.txt`, gdstk among them) and draws the cell, the
+array and the core into `build/gds/`.
 
 Longer runs are make targets outside CI: `make crossings` runs the short
 benches at the crossing corners (`doc/crossings.rst` records the results),
@@ -132,27 +135,76 @@ the leakage bench at tt and 50 and 70 C for the datasheet's plot.
 table from a sign-off run's outputs (`tools/datasheet_plots.py`,
 `tools/datasheet_table.py`).
 
-## 4. Drawn core
+## 4. Drawn cell, array and core
 
+The bit cell is drawn as a tile by `layout/draw_array.py` and placed 129 by
+16 by the same script, the replica row on top. Columns alternate mirrored
+about their vertical edge and rows about their horizontal edge, so
+neighbouring rows share the VSS rail on one edge and VDD with the bitline
+contacts on the other. RWL and WWL run straight along the row on met2; RBL,
+WBL, WBLB and VDDP run straight through the column on met1. The tile keeps
+the schematic's ten devices with M8 in one finger, and M10 sits in the
+storage pfets' n-well (its body is VDD, cells/etaram_cell.spice). Each tile
+taps the substrate on both sides of its n-well and the well itself.
 `layout/draw_core.py` draws the three leaf blocks of the core from
-rectangles; the level above places the read buffer sixteen times and the
-generator twice. Pictures of each block are in `doc/` (`make pictures`).
+rectangles, and the level above places the read buffer sixteen times and
+the generator twice. Pictures are in `doc/` (`make pictures`).
 
-| Block | Size (um) | Devices | Extracted wiring | Configuration and row |
+The drawn blocks and their areas are listed below, beside the kit's own
+OpenRAM macros (their LEF SIZE lines under
+`$PDK_ROOT/sky130A/libs.ref/sky130_sram_macros`).
+
+| Block | Size (um) | Area | Devices | Configuration and row |
 |---|---|---|---|---|
-| etaram_precharge | 33.14 x 3.16 | 16 pfet_01v8_lvt 1/0.35 um, gates on PRE_B | 18.4 fF | `signoff/etaram_precharge.toml`: fully discharged bitline to within 10 mV of VDDP, at most 480 ns (the low phase less D2) |
-| etaram_rbuf | 17.95 x 5.51 | read inverter on VGND, output and calibration latches, drivers | 18.5 fF | `signoff/etaram_rbuf.toml`: read inverter output to DOUT, at most 80 ns (the plan's buffer and latch budget) |
-| etaram_vgnd | 26.74 x 9.22 | 128 replica leakers in four rows, eight quarter read stacks, dummies at every row end | 34.2 fF | `signoff/etaram_vgnd.toml`: VGND at the strobe against before the read with eight buffers, at most 10 mV (the plan's budget) |
+| etaram_cell | 6.99 x 1.72 (pitch) | 12.02 um2 | the cell's ten | `signoff/etaram_cell.toml`: hold SNM at 0.40 V of the extracted cell, at least 40 mV at every corner |
+| etaram_array | 111.84 x 221.88 (pitch), 129 x 16 tiles | 24,815 um2, 12.0 um2 a bit | 20,640 | `signoff/etaram_cell.toml`: DRC, LVS against `cells/etaram_array.spice` |
+| etaram_tiles | 4 x 4 tiles | | 160 | `signoff/etaram_cell.toml`: DRC and LVS of every junction in a block small enough to read |
+| etaram_precharge | 33.14 x 3.16 | | 16 pfet_01v8_lvt 1/0.35 um, gates on PRE_B | `signoff/etaram_precharge.toml`: fully discharged bitline to within 10 mV of VDDP, at most 480 ns (the low phase less D2) |
+| etaram_rbuf | 17.95 x 5.51 | | read inverter on VGND, output and calibration latches, drivers, output clamps | `signoff/etaram_rbuf.toml`: read inverter output to DOUT, at most 80 ns (the plan's buffer and latch budget) |
+| etaram_vgnd | 26.74 x 9.22 | | 128 replica leakers in four rows, eight quarter read stacks, dummies at every row end | `signoff/etaram_vgnd.toml`: VGND at the strobe against before the read with eight buffers, at most 10 mV (the plan's budget) |
+| OpenRAM sky130_sram_1kbyte_1rw1r_32x256_8 | 479.78 x 397.5 | 23.3 um2 a bit | 8 kb macro with periphery | reference |
+| OpenRAM sky130_sram_2kbyte_1rw1r_32x512_8 | 683.1 x 416.54 | 17.4 um2 a bit | 16 kb macro with periphery | reference |
 
-The replica leakers and stacks are drawn as the cell's M7 and M8 would be,
-in regular rows of one orientation, and the read buffer carries its own
-edge dummies so that every instance sees the same surroundings. Each block
-has zero errors in Magic's and KLayout's DRC and matches its schematic in
-netgen; the planted layout fault (the calibration latch's clock pins
-exchanged in the drawing script) is caught by LVS, and the planted circuit
-fault that moves the model (the DOUT driver's pfet drawn and netlisted at
-1 um) by rbuf_delay. The VGND strap between
-the eight buffers of a group stays an estimate at the level above.
+The array alone takes 12.0 um2 a bit; the row and column periphery are
+not drawn yet, so the macro's area is not known. The VDDP strap above the
+top row joins the sixteen VDDP lines until the periphery takes them over.
+
+The cell and the core are simulated from their extraction in every bench
+that holds them. A deck that leaves cells out loads each bitline, wordline
+and rail with the whole load of one extracted tile for every cell that it
+leaves out, and with the tile's wiring alone where a replica leaker stands
+in for the cell's M7 (`tools/cell_loads.py` writes
+`layout/etaram_cell_loads.json` from the extraction and an AC run of it at
+tt, and `make netlists` checks it against a fresh extraction). One column's
+and one row's loads are given below against the estimates that they
+replace (3.0 by 4.0 um a cell, 0.1 fF/um of wire, 0.26 fF a drain, 2.4 and
+1.2 fF of gate on RWL and WWL).
+
+| Line | Extracted tiles, whole load | of which wiring | Estimate replaced |
+|---|---|---|---|
+| RBL, 129 cells | 103.8 fF | 68.0 fF | 72.2 fF (38.7 fF of wire and 129 drains) |
+| WBL, 129 cells | 106.8 fF | 64.4 fF | 72.2 fF |
+| WBLB, 129 cells | 100.6 fF | 58.2 fF | 72.2 fF |
+| RWL, 16 cells | 57.9 fF | 31.0 fF | 44.8 fF (6.4 fF of wire and 16 gates) |
+| WWL, 16 cells | 48.7 fF | 36.9 fF | 25.6 fF |
+
+The model's fitted bitline capacitance, an effective figure (doc/failures.rst,
+note 20), is MODEL_CBL.
+
+The replica leakers and stacks of the generator are drawn as the cell's M7
+and M8 would be, in regular rows of one orientation, and the read buffer
+carries its own edge dummies so that every instance sees the same
+surroundings. Each drawn block has zero errors in Magic's and KLayout's
+DRC and matches its schematic in netgen. The models configuration joins the
+extracted generator and its eight extracted buffers at an ideal VGND node,
+because no deck holds the strap between them; the strap is drawn and
+simulated with the core as one block.
+
+Three planted faults act on the drawings: the calibration latch's clock pins
+exchanged in the read buffer's drawing script (caught by LVS), the DOUT
+driver's pfet drawn and netlisted at 1 um, which moves the model (caught by
+rbuf_delay), and the storage pair at minimum size in the cell's drawing and
+schematic (caught by cell_hold_snm; 0 mV at fs_cold in one signoff sim).
 
 ## 5. Verification and CPU time
 
@@ -169,13 +221,14 @@ note 19). The benches are listed below.
 | function | The trim search (benches/search.sp), then the same block at the chosen code without the read, idle, write, read check | code, errors, access_ns |
 | margin | Two columns of 129 cells with opposite data, their generator with six more read buffers reading 1 on three clones of column 1's bitline, inputs through the level shifters; codes 0 to 7 read in turn, then a triangular ramp on each bitline at each code for the static trip points | margin_mv, margin_uncal_mv, code, cal_gain_mv, per-code VGND, trip and pass |
 | snm | One cell at the retention rail, butterfly curves with the write bitlines at VDD and at ground | hold_snm_mv, hold_snm_wbl_low_mv |
-| leakage | The whole macro in retention as three decks that hold each device once, settled for 10 ms and taken over two 5 ms windows that must agree within 1%, inputs all low and all high, every latch checked; then a running clock | leak_pa_per_bit (the worse state) and its parts, retention_clock_na |
+| leakage | The whole macro in retention as three decks that hold each device once, settled for 10 ms and taken over two 5 ms windows that must agree within 1%, inputs all low and all high, every latch checked; then a running clock; the synthesised state machine on the kit's sky130_fd_sc_hd SPICE cells held in SLEEP after a reset, every flop and output checked at a rail | leak_pa_per_bit (the worse state) and its parts, logic_pa_per_bit beside logic_liberty_pa_per_bit, retention_clock_na |
 | power | The whole macro at 1 MHz, write and read alternating, as three decks | power_uw and its parts |
-| wake | The trim search, then rows 0 to 3 of the block with column 0 full, started in a checkerboard at 0.40 V, the rail step through 100 ohm and 100 pF, the state machine in d_cosim behind sky130_fd_sc_hd cells; storage nodes of every cell checked, two rows read back and the read that enters retention | cycles, errors, vdd_min_mv, vddp_max_mv, vddh_peak_ua, last_read_errors |
+| wake | The trim search, then rows 0 to 3 of the block with column 0 full, started in a checkerboard at 0.40 V, the rail step through 100 ohm and 100 pF, the state machine in d_cosim behind sky130_fd_sc_hd cells; storage nodes of every cell checked, two rows read back and the read that enters retention; the highest DOUT and QCAL from the settling time to the edge that takes WAKE | cycles, errors, vdd_min_mv, vddp_max_mv, vddh_peak_ua, last_read_errors, dout_retention_mv, qcal_retention_mv |
 | model | Block simulations for the model's parameters (control block and decoder path, cell currents, the column's own bitline fall, the read buffer's trip point and delays driven by that bitline, the VGND currents of leaker, stack and buffer); the model in Icarus with the state machine (wake-up, March C- over the 128 words, the calibration over all 37 passing windows); the transistor read path from the CLK pin through the whole control block to DOUT, column 0 full and one generator with eight buffers reading 0xFEFE and 0x0101 at reltol 1e-4; the drawn generator with eight buffers against supply with 128, 512 and 1,024 leakers | access_error_pct, march_failures, window_failures, model and path figures, VGND sweep |
 | logic | The state machine against the model at the typical corner's parameters (`tests/cases/model_params_tt.txt`): wake-up, passing windows from `tests/cases/logic_windows.txt`, WAKE and reset in mid-calibration, DOUT in each mode; the reset test of the state machine alone from unknown inputs | failures, unknown_outputs |
 | flow | `rtl/etaram_cal.sv` through Yosys, OpenROAD and OpenSTA onto sky130_fd_sc_hd, timed at ss_100C_1v60 and ff_n40C_1v95 with a 5% derate | violations, setup_slack_ns, hold_slack_ns, leakage_nw |
 | precharge, rbuf, vgnd | The drawn blocks alone, extracted, with their drivers and loads | precharge_ns, rbuf_delay_ns, vgnd_disturb_mv |
+| snm (etaram_cell) | The extracted cell alone, as the snm bench; the configuration also checks the cell, the 4 x 4 block and the whole array in DRC and LVS | hold_snm_mv |
 
 A deck of the whole macro needs about 16 GB in ngspice, because the kit's
 device models carry their bins inside each device's subcircuit, so the
@@ -183,11 +236,12 @@ leakage and power benches split the macro into three decks and `make test`
 runs at most five simulations at once. Every bench starts its transient with
 `uic` from rails and cells set by `.ic` and runs at reltol 2e-3; the array,
 function, margin, search and wake decks use device bypass, and the clock
-sources force time points for 6 ns after each edge (doc/failures.rst, notes
-4, 7 and 8), every 2 ns from 8 to 30 ns after each rising edge while the
-phase generator's delay chain switches (note 18), and for 8 ns where the
-node inputs switch, 100 ns after a rising edge, only in the cycles where
-some input does switch (note 16). The wake deck keeps trtol at 7 although it holds XSPICE
+sources force time points every nanosecond for 6 ns after each edge
+(doc/failures.rst, notes 4, 7, 8 and 22), every 2 ns from 8 to 30 ns after
+each rising edge while the phase generator's delay chain switches (note
+18), and for 8 ns where the node inputs switch, 100 ns after a rising edge,
+only in the cycles where some input does switch (note 16). The power and
+read path decks keep the points every 0.5 ns of the earlier runs. The wake deck keeps trtol at 7 although it holds XSPICE
 devices (note 10). `tools/gen_netlists.py` writes the array netlists and the
 array benches, and `tools/gen_wake.py` the wake bench (the generated files
 say so). The Python under `measure/` measures every figure and has its own
@@ -257,7 +311,7 @@ which sits outside `cells/etaram.spice`.
 | VDDH | | supply | Always-on 1.62 to 1.98 V rail |
 | CLK | VDDH | in | 1 MHz clock; access while high, precharge while low. Held low in retention: a running clock is gated inside the macro but draws 19.6 nA from VDDH at tt (43 pA a bit), almost the whole retention budget |
 | A[6:0], D[15:0], WE, EN | VDD | in | Address, data, write enable, access enable; set up before the rising edge and held 20 ns after it |
-| DOUT[15:0] | VDD | out | Read data, valid at most 350 ns after the rising edge and held through write and idle cycles; it follows the replica reads in calibration, holds the last read through the two drain cycles, and is not driven in retention (datasheet, section 4) |
+| DOUT[15:0] | VDD | out | Read data, valid at most 350 ns after the rising edge and held through write and idle cycles; it follows the replica reads in calibration, holds the last read through the two drain cycles, and is driven low by the output clamps in retention (datasheet, section 4) |
 | PWR_ON_WEAK, PWR_ON | VDDH | in | Narrow and wide power switch, from the state machine |
 | CAL, CAL_WE, CAL_D | VDDH | in | Calibration mode, write, data (column j stores CAL_D xor j odd) |
 | CODE_A[2:0], CODE_B[2:0] | VDDH | in | Trim codes of the generators of columns 0-7 and 8-15 |
@@ -273,6 +327,7 @@ signal reaches the array domain only on a gate, never on a diffusion.
 | RWL, WWL | decoder (VDDH) | cell gates M7, M9, M10, access devices | gates only |
 | PRE_B | etaram_ctrl (VDDH) | precharge pfet gates | gates only |
 | LATO, LATOB, LATC, LATCB | etaram_ctrl (VDDH) | nfet pass gates in etaram_rbuf | gates only |
+| ISO | etaram_ctrl (VDDH) | DOUT and QCAL clamp nfet gates in etaram_rbuf | gates only |
 | DLAT, DLATB, WEN, WPH, CWD0, CWD1 | etaram_ctrl (VDDH) | gates in etaram_wdrv | gates only |
 | CODE_A, CODE_B | state machine (VDDH) | nfet_01v8 switches in etaram_vgnd | gates only |
 | SWW, SWS | etaram_ctrl (VDDH) | power switch gates | gates only |
@@ -285,7 +340,8 @@ signal reaches the array domain only on a gate, never on a diffusion.
 - `doc/failures.rst`: each design failure met, its cause and fix.
 - `doc/crossings.rst`: the crossing runs and what they found.
 - `doc/tables/`: device tables from `tools/device_tables.py` (generated).
-- `doc/layout_etaram_*.png`: the drawn blocks.
+- `doc/layout_etaram_*.png`: the drawn blocks, the bit cell and a corner of
+  the array.
 - References: "A 0.2 V, 480 kb Subthreshold SRAM With 1 k Cells Per Bitline for
   Ultra-Low-Voltage Computing" (Kim, Liu, Keane and Kim, IEEE Journal of
   Solid-State Circuits, 2008), Sections II-D to II-F.
