@@ -507,7 +507,9 @@ Figures without a run named come from the CI run named in README section 2.
        the array deck was timed before and after the cell's layout key;
        the whole array's DRC, LVS and extraction took 1 min 14 s and stay
        in CI; the drawn blocks' configurations run beside the models
-       configuration; the forced clock points are 1 ns apart (note 22).
+       configuration; the forced clock points are 1 ns apart (note 22),
+       and the CI decks leave out those over the delay chain and the QCAL
+       level shifters where QCAL stays still (note 25).
      - README section 5.
    * - DR-25
      - The first text of this work could not be done with its runs in the

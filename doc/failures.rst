@@ -460,3 +460,31 @@ benches take a bitline's and a row's load from the extracted tile
 ``layout/etaram_cell_loads.json``). The model bench then agreed within 0.80,
 1.85, 1.13, 9.32 and 1.66% at tt, ss_cold, ff_hot, fs_cold and sf_hot, with
 c_bitline from 54.3 to 84.5 fF (signoff sim at each corner).
+
+25. CI on this machine near two hours
+=====================================
+
+The first clean-clone CI run with the cell extracted (b731214) passed every
+row but took 1 h 57 min 38 s of wall time and 580.9 CPU-minutes, against
+60 minutes and 295 CPU-minutes for 0c16e22 on a faster machine. Two causes
+add up. Each Newton iteration costs about 1.6 times as much here (note 22),
+and five array-size decks at once slow each other by about a third, since
+every device carries its own model cards (3.7 GB a deck) and the decks
+contend for memory: the first five function and array decks took 58 to 60
+minutes each, the sixth, which ran beside smaller decks, 43.5. The
+extracted cell adds 55 capacitors a tile, 21,000 in an array-size deck,
+which cost 22% of each iteration over the schematic cell in a 13-cycle
+run of the array deck (31.5 against 25.7 ms an iteration, five such runs at
+once).
+
+Fix: the forced points every 2 ns over the delay chain (note 18), which
+cost 12% of the array deck's iterations (10827 against 12324 over its first
+13 cycles) and about a fifth of a margin run's (7134 against 8727 at
+ss_cold, 260.94 against 260.97 mV), stay in the crossing deck, whose
+sf_cold case they were added for, and leave the CI decks, which read every
+bit without them in every CI run before 568b2b8. The array and function
+decks leave out the sixteen QCAL level shifters and their receivers, whose
+input stays still with CAL low, as the read path deck does. Dropping the
+tile's coupling capacitors under 50 aF saved 7% of an iteration and 8% of
+the tile's capacitance, and turning every coupling capacitor into two
+grounded ones cost 12% more; neither is used.

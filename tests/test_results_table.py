@@ -68,7 +68,7 @@ def test_rows_on_benches_with_the_drawn_core_say_so(tmp_path):
     assert "| schematic | run |" in lines[2]
     figures["read_access"] = "function.access_ns"
     lines = results_table.render([folder], "run", figures).splitlines()
-    assert "| schematic, drawn core extracted | run |" in lines[2]
+    assert "| schematic, drawn cell and core extracted | run |" in lines[2]
 
 
 def test_rounded_figure_finds_its_netlist(tmp_path):
@@ -95,7 +95,7 @@ def test_model_logic_and_flow_rows_name_their_source(tmp_path):
               "flow_hold_slack": "Worst hold slack of the logic, slow and fast",
               "logic_reset": "Outputs unknown after reset"}
     lines = results_table.render([folder_with(tmp_path, text)], "run", {}, abouts).splitlines()
-    assert "| model against schematic, drawn core extracted | run |" in lines[2]
+    assert "| model against schematic, drawn cell and core extracted | run |" in lines[2]
     assert "| routed layout of the logic | run |" in lines[3]
     # a row with no figure is never credited to a source
     assert "| not measured | not measured | run |" in lines[4]
@@ -112,6 +112,6 @@ def test_rows_are_named_from_their_own_configuration(tmp_path):
     folder = folder_with(tmp_path, text)
     (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nfunction,tt,0.0,bits,schematic\n")
     line = results_table.render([folder], "run").splitlines()[2]
-    assert "| schematic, drawn core extracted | run |" in line
+    assert "| schematic, drawn cell and core extracted | run |" in line
     with pytest.raises(results_table.TableError, match="no configuration"):
         results_table.render([folder_with(tmp_path / "x", text, name="nokit")], "run")

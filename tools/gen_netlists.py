@@ -230,7 +230,7 @@ def frac(low, high, share):
     return f"vddh * {share}" if low == "0" else f"vddh * {1 - share}"
 
 
-def clock_source(edges, input_edges, last_fall=None, dense=False):
+def clock_source(edges, input_edges, last_fall=None, dense=False, chain=False):
     """CLK from the node's clock tree: high for the first half of each cycle
     whose rising edge (in ns) is listed. input_edges lists the rising edges
     after which the node inputs switch, INPUT_DELAY_NS later."""
@@ -244,7 +244,8 @@ def clock_source(edges, input_edges, last_fall=None, dense=False):
     # apart give the same longest step as 0.5 ns, in fewer steps
     # (doc/failures.rst, note 22). The power and read path decks keep the
     # 0.5 ns points (dense): the power figure is VDDH's charge around the
-    # edges (note 18), and the read path is the model's reference.
+    # edges (note 18), and the read path is the model's reference. Only they
+    # and the crossing deck keep the points over the delay chain (chain).
     along = (0.5, 1, 1.5) if dense else (1,)
     after = (0.5, 1, 1.5, 2, 3, 4) if dense else (1, 2, 3, 4)
     at_inputs = (0, 0.5, 1, 1.5, 2, 2.5, 3, 3.5, 4, 5, 6, 8) if dense else (0, 1, 2, 3, 4, 5, 6, 8)
@@ -256,11 +257,11 @@ def clock_source(edges, input_edges, last_fall=None, dense=False):
             points += [f"{start + step}n {{{frac(low, high, step / 2)}}}" for step in along]
             points.append(f"{start + 2}n {high}")
             points += [f"{start + 2 + step}n {high}" for step in after]
-            if low == "0":
+            if low == "0" and (chain or dense):
                 # then every 2 ns to 30 ns after the rising edge, while the
                 # phase generator's delay chain switches: with longer steps
                 # there the solver flipped the closed address latches at the
-                # sf_cold crossing (doc/failures.rst, note 18)
+                # sf_cold crossing (doc/failures.rst, notes 18 and 25)
                 points += [f"{start + 6 + step}n {high}" for step in range(2, 26, 2)]
             if low == "0" and edge in input_edges:
                 # and where the node inputs switch, INPUT_DELAY_NS after the
@@ -375,10 +376,12 @@ def row_drivers(rows):
     return lines
 
 
-def reduced_core(rows, idle_rows, codes_from):
+def reduced_core(rows, idle_rows, codes_from, qcal_shifters=True):
     """The macro with only `rows` as real wordline drivers and cells; column 0
     also holds `idle_rows` more cells on one driver that is held off.
-    codes_from: 'pins' (CODE_A/B nets driven by the bench)."""
+    codes_from: 'pins' (CODE_A/B nets driven by the bench). Without
+    qcal_shifters the QCAL level shifters are left out, for decks in which
+    CAL stays low and QCAL stays still."""
     lines = clock_and_control()
     lines.append("")
     lines += row_drivers(rows)
@@ -405,7 +408,8 @@ def reduced_core(rows, idle_rows, codes_from):
     for column in range(COLUMNS):
         vgnd = "VGNDA" if column < GROUP else "VGNDB"
         lines.append(rbuf(column, vgnd, f"DOUT{column}", f"QCAL{column}"))
-        lines.append(f"XLSQ{column} QCAL{column} QCAL_H{column} VDD VDDH VSS etaram_ls")
+        if qcal_shifters:
+            lines.append(f"XLSQ{column} QCAL{column} QCAL_H{column} VDD VDDH VSS etaram_ls")
         lines.append(wdrv(column, f"D{column}"))
     return lines
 
@@ -508,7 +512,7 @@ def array_bench(name="array.sp", exercised=16, hold_check=True):
     lines += supplies()
     lines.append("")
     source_lines, expectations, edges, input_edges = schedule_sources(cycles)
-    lines += clock_source(edges, input_edges)
+    lines += clock_source(edges, input_edges, chain=name == "crossing.sp")
     lines.append("")
     lines += source_lines
     lines.append("")
@@ -522,9 +526,11 @@ def array_bench(name="array.sp", exercised=16, hold_check=True):
             level = f"{{vddh * (floor(code / {2 ** bit}) - 2 * floor(code / {2 ** (bit + 1)}))}}"
             lines += static_source(f"CODE_{group}{bit}", f"CODE_{group}{bit}", level)
     lines.append("")
-    lines += reduced_core(rows, idle, "pins")
+    # CAL stays low, so QCAL stays still and its level shifters and their
+    # receivers are left out, as in the read path deck
+    lines += reduced_core(rows, idle, "pins", qcal_shifters=False)
     lines.append("")
-    lines += dout_loads(receivers=True)
+    lines += dout_loads(receivers=False)
     lines.append("")
     lines.append("* start: rails up, cells cleared, the idle rows in a checkerboard")
     lines.append(".ic v(vdd)={vdd} v(vddh)={vddh} v(vddp)={vdd}")

@@ -52,7 +52,7 @@ DRAWN_CORE_BENCHES = {"array", "function", "margin", "wake", "leakage", "power",
 # Rows whose figure comes from the model, the RTL or the routed logic, which
 # signoff's netlist label does not tell
 ROW_SOURCES = {
-    "model_access_agreement": "model against schematic, drawn core extracted",
+    "model_access_agreement": "model against schematic, drawn cell and core extracted",
     "model_march": "model",
     "model_windows": "model",
     "logic_bench": "model and RTL",
@@ -69,7 +69,7 @@ def source(status, bench=None, netlist=None, row=None):
     if netlist == "layout" or "extract" in status:
         return "extracted"
     if "schematic" in status or netlist == "schematic":
-        return "schematic, drawn core extracted" if bench in DRAWN_CORE_BENCHES else "schematic"
+        return "schematic, drawn cell and core extracted" if bench in DRAWN_CORE_BENCHES else "schematic"
     if "model" in status:
         return "model"
     return "not measured"

@@ -217,7 +217,7 @@ note 19). The benches are listed below.
 
 | Bench | Circuit and sequence | Figures |
 |---|---|---|
-| array | Rows 0 to 15 of all 16 columns and the replica row, column 0 with its 112 idle rows on one row driver held off, the real predecoders, level shifters, phase generator, precharge, both generators, read buffers and write drivers; codes on pins. Checkerboard and complement written and read back, adjacent rows back to back with inputs changing 100 ns after each edge, then read, idle, write, read, then 0xFEFE, 0x0101, 0xFFFF and 0x0000 | errors, access_ns, VGND peak in each read |
+| array | Rows 0 to 15 of all 16 columns and the replica row, column 0 with its 112 idle rows on one row driver held off, the real predecoders, input level shifters, phase generator, precharge, both generators, read buffers and write drivers (QCAL, which stays still with CAL low, drives no level shifter here); codes on pins. Checkerboard and complement written and read back, adjacent rows back to back with inputs changing 100 ns after each edge, then read, idle, write, read, then 0xFEFE, 0x0101, 0xFFFF and 0x0000 | errors, access_ns, VGND peak in each read |
 | function | The trim search (benches/search.sp), then the same block at the chosen code without the read, idle, write, read check | code, errors, access_ns |
 | margin | Two columns of 129 cells with opposite data, their generator with six more read buffers reading 1 on three clones of column 1's bitline, inputs through the level shifters; codes 0 to 7 read in turn, then a triangular ramp on each bitline at each code for the static trip points | margin_mv, margin_uncal_mv, code, cal_gain_mv, per-code VGND, trip and pass |
 | snm | One cell at the retention rail, butterfly curves with the write bitlines at VDD and at ground | hold_snm_mv, hold_snm_wbl_low_mv |
@@ -237,11 +237,13 @@ runs at most five simulations at once. Every bench starts its transient with
 `uic` from rails and cells set by `.ic` and runs at reltol 2e-3; the array,
 function, margin, search and wake decks use device bypass, and the clock
 sources force time points every nanosecond for 6 ns after each edge
-(doc/failures.rst, notes 4, 7, 8 and 22), every 2 ns from 8 to 30 ns after
-each rising edge while the phase generator's delay chain switches (note
-18), and for 8 ns where the node inputs switch, 100 ns after a rising edge,
-only in the cycles where some input does switch (note 16). The power and
-read path decks keep the points every 0.5 ns of the earlier runs. The wake deck keeps trtol at 7 although it holds XSPICE
+(doc/failures.rst, notes 4, 7, 8 and 22) and for 8 ns where the node inputs
+switch, 100 ns after a rising edge, only in the cycles where some input
+does switch (note 16). The crossing deck also forces a point every 2 ns from
+8 to 30 ns after each rising edge while the phase generator's delay chain
+switches (note 18), which the CI decks leave out (note 25). The power and
+read path decks keep the points of the earlier runs, every 0.5 ns and over
+the delay chain. The wake deck keeps trtol at 7 although it holds XSPICE
 devices (note 10). `tools/gen_netlists.py` writes the array netlists and the
 array benches, and `tools/gen_wake.py` the wake bench (the generated files
 say so). The Python under `measure/` measures every figure and has its own
