@@ -68,7 +68,7 @@ SIGNOFF_OUT ?= build/signoff
 plots: deps
 	$(PYTHON) tools/datasheet_plots.py $(SIGNOFF_OUT)/etaram --retention build/retention_50 build/retention_70
 	$(PYTHON) tools/datasheet_table.py --run "$(RUN)" $(SIGNOFF_OUT)/etaram $(SIGNOFF_OUT)/etaram_precharge \
-	    $(SIGNOFF_OUT)/etaram_rbuf $(SIGNOFF_OUT)/etaram_vgnd
+	    $(SIGNOFF_OUT)/etaram_cell $(SIGNOFF_OUT)/etaram_rbuf $(SIGNOFF_OUT)/etaram_vgnd
 
 # CI: unit tests, every sign-off configuration, the pending list. The drawn
 # blocks' configurations need under 1 GB and a few minutes, so they run one

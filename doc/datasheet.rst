@@ -15,7 +15,7 @@ Every figure below names its source: the schematic (decoder and control
 as hand-written SPICE), the extracted layout (the drawn bit cell,
 precharge, read buffers and VGND generators, simulated from their
 extraction wherever a bench holds them), the real-number model, or the routed logic. Unless a
-line names another run, the figures come from the CI run of 0c16e22 on a clean clone (2026-12-23).
+line names another run, the figures come from the CI run of 63ee3d4 on a clean clone (2026-12-24).
 
 1. Pins and supply domains
 ==========================
@@ -143,33 +143,34 @@ two words.
      - Model (ns)
      - Model against the path
    * - tt
-     - 20.82
-     - 21.55
-     - 21.39
-     - -0.74%
+     - 23.62
+     - 24.03
+     - 23.84
+     - -0.80%
    * - ss_cold
-     - 97.39
-     - 97.86
-     - 100.16
-     - +2.35%
+     - 108.44
+     - 111.34
+     - 113.39
+     - +1.85%
    * - ff_hot
-     - 11.02
-     - 10.98
-     - 11.11
-     - +1.16%
+     - 12.02
+     - 11.85
+     - 11.99
+     - +1.13%
    * - fs_cold
-     - 62.49
-     - 60.20
-     - 65.20
-     - +8.30%
+     - 74.64
+     - 69.53
+     - 76.02
+     - +9.32%
    * - sf_hot
-     - 28.26
-     - 29.14
-     - 28.80
-     - -1.17%
+     - 31.32
+     - 31.96
+     - 31.43
+     - -1.66%
 
-Every figure is on the schematic with the drawn core extracted. The
-specification's limit is 350 ns at every corner, against 97.4 ns at ss_cold.
+Every figure is on the schematic with the drawn cell and core extracted.
+The specification's limit is 350 ns at every corner, against 108.4 ns at
+ss_cold.
 The function bench at reltol 2e-3 reads within about 5% of the same bench
 at reltol 1e-4 at the slow corners (doc/failures.rst, note 18).
 
@@ -210,7 +211,7 @@ shows it.
    * - Retention (VDDP off)
      - Driven low by a clamp nfet on each output, whose gate (ISO) is high
        while PWR_ON_WEAK is low: in the wake bench its highest level up to
-       the edge that takes WAKE was 0.0027 mV at tt and 0.030 mV at fs_cold
+       the edge that takes WAKE was 0.0038 mV at tt and 0.030 mV at fs_cold
        (dout_retention_mv)
      - Wake bench; logic bench (the model drives DOUT low)
 
@@ -222,7 +223,8 @@ between the edge that takes WAKE and the first read after READY rises.
 ======================
 
 Active power at 1 MHz, 0.60 V and 27 C with reads and writes alternating is
-3.37 uW on the schematic with the drawn core extracted (specification 5 uW).
+3.61 uW on the schematic with the drawn cell and core extracted
+(specification 5 uW).
 The power bench at reltol 2e-3 reads about 2.5% below the same decks at
 reltol 1e-4 (doc/failures.rst, note 18).
 
@@ -253,15 +255,15 @@ is given beside it for comparison and is not counted.
      - Limit (pA)
      - State machine, Liberty (pA)
    * - tt, 27 C
-     - 1.60
+     - 1.58
      - 1.32
-     - 2.92
+     - 2.90
      - 50
      - 1.16 (tt_025C_1v80)
    * - ff_hot, 70 C
-     - 111.4
+     - 110.6
      - 23.1
-     - 134.4
+     - 133.7
      - 500 (stretch)
      - 3308.8 (ff_100C_1v95)
 
@@ -276,10 +278,11 @@ that the retention figure simulates, a difference of 0.6 pA a bit at that
 Liberty. A clock left running in retention is gated inside the macro but
 draws 19.6 nA from VDDH at tt (43 pA a bit), so the node must hold CLK
 low. The plot gives the retention current at tt against temperature: 27 C
-from the CI run, 50 and 70 C from ``make retention`` (signoff sim of
-0c16e22). It predates the transistor figure for the state machine and shows
-its share from the Liberty nearest each temperature (25 C up to 62.5 C,
-100 C above), which makes that curve step.
+from the CI run and 50 C from ``make retention`` (signoff sim of 63ee3d4,
+7.53 pA a bit, 1.56 pA of it the state machine's), split into the state
+machine's share and the rest, both on transistors, with the figures at
+ff_hot (70 C) beside them. The run at tt and 70 C did not finish within
+its 40 minutes (doc/failures.rst, note 26), so the plot has no point there.
 
 .. image:: plot_retention.png
 
@@ -308,32 +311,32 @@ the storage nodes of every cell and reads two rows back.
      - 25
      - 0
      - 400.00
-     - 608.63
-     - 855.5
+     - 604.15
+     - 867.8
    * - ss_cold
      - 25
      - 0
      - 400.00
-     - 561.07
-     - 575.5
+     - 554.24
+     - 515.3
    * - ff_hot
      - 25
      - 0
      - 400.00
-     - 660.30
-     - 1244.5
+     - 653.08
+     - 1230.3
    * - fs_cold
      - 25
      - 0
-     - 400.00
-     - 558.55
-     - 1342.3
+     - 399.98
+     - 553.50
+     - 1219.5
    * - sf_hot
      - 25
      - 0
      - 400.00
-     - 560.40
-     - 632.6
+     - 553.81
+     - 609.0
 
 The specification allows 32 cycles. CAL_ERR stayed low and both codes were
 3, the code of the transistor trim search at each corner. With 20 pF of
@@ -352,8 +355,8 @@ The sensing margin is the smaller of the high bitline less the read
 inverter's trip point and the trip point less the low bitline, at the
 strobe, with worst-case data in the idle cells and the other six buffers of
 the generator reading 1. It is set by where the read inverter trips, 265 to
-459 mV over the corners, against bitlines that stand within about 20 mV of
-VDDP and VSS at the strobe (the high bitline up to 19 mV above VDDP, lifted
+460 mV over the corners, against bitlines that stand within about 20 mV of
+VDDP and VSS at the strobe (the high bitline up to 16 mV above VDDP, lifted
 by the wordline's rise).
 
 .. list-table::
@@ -366,52 +369,55 @@ by the wordline's rise).
      - VGND span over codes (mV)
      - Margin at 0.50 V (mV)
    * - tt
-     - 242.48
-     - 233.84
-     - +0.47
-     - 0.01
-     - 198.13
+     - 241.04
+     - 234.85
+     - +0.43
+     - 0.03
+     - 196.25
    * - ss_cold
-     - 261.10
-     - 252.23
-     - +0.84
-     - 0.01
-     - 246.40
+     - 260.94
+     - 254.63
+     - +0.80
+     - 0.03
+     - 246.11
    * - ff_hot
-     - 210.45
-     - 200.93
-     - +1.51
-     - 0.30
-     - 155.13
+     - 207.74
+     - 200.51
+     - +1.52
+     - 0.33
+     - 153.11
    * - fs_cold
-     - 137.25
-     - 127.67
-     - +1.22
-     - 0.18
-     - 107.08
+     - 134.47
+     - 127.49
+     - +1.21
+     - 0.14
+     - 104.08
    * - sf_hot
-     - 264.74
-     - 265.31
-     - -0.57
-     - 0.23
-     - 236.51
+     - 264.71
+     - 265.65
+     - -0.94
+     - 0.25
+     - 235.14
 
-In 20 fixed-seed mismatch samples at tt the margin is at least 232.85 mV
+In 20 fixed-seed mismatch samples at tt the margin is at least 229.73 mV
 (specification 30 mV). The trim gain is the chosen code's margin less the
 reset code's, both taken at the bitline levels of the chosen code's read.
-At most corners the margin at the reset code is another 8 to 10 mV lower,
+At four corners the margin at the reset code is another 6 mV or so lower,
 only because it is the first read of the sequence, whose high bitline stands
-about 8 mV lower (margin_change_mv). At 0.55 to 0.65 V the calibration
-therefore buys -0.6 to +1.5 mV, and at 0.50 V -0.01 to +8.65 mV (ff_hot).
-The replica holds VGND within 1.6 mV of ground at the strobe at every code
-(1.53 mV at ff_hot), because the stacks sink the leakers' and buffers'
+lower (margin_change_mv). At 0.55 to 0.65 V the calibration therefore buys
+-0.9 to +1.5 mV, and at 0.50 V -1.1 to +8.8 mV (ff_hot). The replica holds
+VGND within 1.5 mV of ground at the strobe at every code (-1.50 mV at
+ff_hot), because the stacks sink the leakers' and buffers'
 current at a few millivolts, and the trim search passes every code and
-returns code 3 at every corner. The model's VGND balance follows the drawn
-generator with its eight buffers within 3 uV at 0.55 to 0.65 V and within
-14 mV at 0.20 V, where the grid of its tables is coarse. At code 0 with 128
-leakers and every bitline high, VGND first exceeds 10 mV at 0.45 V (fs_cold),
-0.40 V (ff_hot) and 0.25 V (tt, sf_hot), and never at ss_cold, so the
-replica matters only well under the specified supply.
+returns code 3 at every corner. In the model bench's sweep of the CI run of
+0c16e22, the model's VGND balance followed the drawn generator with its
+eight buffers within 3 uV at 0.55 to 0.65 V and within 14 mV at 0.20 V,
+where the grid of its tables is coarse; in the run of 63ee3d4 the sweep's
+largest difference, at any supply, is 14.0 mV (ff_hot). In that sweep of
+0c16e22, at code 0 with 128 leakers and every bitline high, VGND first
+exceeded 10 mV at 0.45 V (fs_cold), 0.40 V (ff_hot) and 0.25 V (tt,
+sf_hot), and never at ss_cold, so the replica matters only well under the
+specified supply.
 
 Each generator's code is chosen from the replica reads at codes 0 to 7. A
 code passes when the generator's eight columns read back both patterns
@@ -438,8 +444,8 @@ the trim search and the model all follow this rule.
 The hold static noise margin at 0.40 V is the side of the largest square in
 the smaller lobe of the butterfly, with the write bitlines at VDD as the
 write drivers hold them in retention. It is 129.52 mV at sf_hot, the worst
-corner, and at least 98.74 mV in 30 fixed-seed mismatch samples at each
-corner (specification 40 mV), on the schematic. The plot is the butterfly at
+corner, and at least 103.25 mV in 30 fixed-seed mismatch samples at each
+corner (specification 40 mV), on the extracted cell. The plot is the butterfly at
 sf_hot.
 
 .. image:: plot_butterfly.png
@@ -458,8 +464,8 @@ and low. A read integrates C dV/dt = 128 I_idle(V) - I_read(V) from VDDP,
 solves VGND from 128 I_leak + n_high I_buf,high + n_low I_buf,low =
 (1 + code) I_stack + (7 - code) I_stack,off, and reads a bit as 1 where the
 bitline crosses the trip point before the strobe. The bitline capacitance is
-an effective one fitted to the column's fall (41 to 61 fF against about
-82 fF of load), because the wordline's rise lifts the cell's stored node
+an effective one fitted to the column's fall (54 to 85 fF against about
+104 fF of load), because the wordline's rise lifts the cell's stored node
 and the read current during the fall exceeds the DC table's
 (doc/failures.rst, note 20). The model leaves out the lift of VGND in the
 first nanoseconds of a read (20 to 60 mV, settled by the strobe).
@@ -468,7 +474,7 @@ At every corner the model bench ran a March C- over the 128 words with 0
 failures and the calibration over all 37 passing windows of each generator
 (read-inverter offsets placing each window on the model's own trip points)
 with 0 failures, and its access time agreed with the transistor read path
-within 8.3% (fs_cold; specification 15%). The logic bench runs the state
+within 9.32% (fs_cold; specification 15%). The logic bench runs the state
 machine against the model at the typical corner's parameters
 (``tests/cases/model_params_tt.txt``) with 61 checks and 0 failures.
 
@@ -480,7 +486,7 @@ own configurations at each corner.
 
 .. corner table: generated by tools/datasheet_table.py; do not edit
 
-Figures of the CI run of 0c16e22 (clean clone, 2026-12-23). A dash marks a corner at which the row does not run.
+Figures of the CI of 63ee3d4 (clean clone, 2026-12-24). A dash marks a corner at which the row does not run.
 
 .. list-table::
    :header-rows: 1
@@ -502,7 +508,7 @@ Figures of the CI run of 0c16e22 (clean clone, 2026-12-23). A dash marks a corne
      - -
      - -
      - -
-     - schematic, drawn core extracted
+     - schematic, drawn cell and core extracted
    * - Checkerboard and complement read back after calibration
      - <= 0
      - bits
@@ -511,16 +517,16 @@ Figures of the CI run of 0c16e22 (clean clone, 2026-12-23). A dash marks a corne
      - 0
      - 0
      - 0
-     - schematic, drawn core extracted
+     - schematic, drawn cell and core extracted
    * - Read access, clock edge to valid output
      - <= 350
      - ns
-     - 20.82
-     - 97.39
-     - 11.02
-     - 62.49
-     - 28.26
-     - schematic, drawn core extracted
+     - 23.62
+     - 108.4
+     - 12.02
+     - 74.64
+     - 31.32
+     - schematic, drawn cell and core extracted
    * - Rail step 0.40 to 0.60 V to ready, calibration done
      - <= 32
      - cycles
@@ -529,7 +535,7 @@ Figures of the CI run of 0c16e22 (clean clone, 2026-12-23). A dash marks a corne
      - 25
      - 25
      - 25
-     - schematic, drawn core extracted
+     - schematic, drawn cell and core extracted
    * - Stored bits changed across the wake-up
      - <= 0
      - bits
@@ -538,16 +544,16 @@ Figures of the CI run of 0c16e22 (clean clone, 2026-12-23). A dash marks a corne
      - 0
      - 0
      - 0
-     - schematic, drawn core extracted
+     - schematic, drawn cell and core extracted
    * - Model access time against the transistors
      - <= 15
      - %
-     - 0.74
-     - 2.35
-     - 1.16
-     - 8.3
-     - 1.17
-     - model against schematic, drawn core extracted
+     - 0.8
+     - 1.85
+     - 1.13
+     - 9.32
+     - 1.66
+     - model against schematic, drawn cell and core extracted
    * - Routing and design-rule violations of the logic
      - <= 0
      - 
@@ -578,48 +584,48 @@ Figures of the CI run of 0c16e22 (clean clone, 2026-12-23). A dash marks a corne
    * - Power at 1 MHz, alternating read and write
      - <= 5
      - uW
-     - 3.369
+     - 3.614
      - -
      - -
      - -
      - -
-     - schematic, drawn core extracted
+     - schematic, drawn cell and core extracted
    * - Sensing margin after calibration, worst-case data
      - >= 50
      - mV
-     - 242.5
-     - 261.1
-     - 210.4
-     - 137.2
+     - 241
+     - 260.9
+     - 207.7
+     - 134.5
      - 264.7
-     - schematic, drawn core extracted
+     - schematic, drawn cell and core extracted
    * - Sensing margin after calibration, fixed-seed mismatch, worst of 20 samples
      - >= 30
      - mV
-     - 232.8
+     - 229.7
      - -
      - -
      - -
      - -
-     - schematic, drawn core extracted
+     - schematic, drawn cell and core extracted
    * - Sensing margin at the reset code, reported only
      - reported
      - mV
-     - 233.8
-     - 252.2
-     - 200.9
-     - 127.7
-     - 265.3
-     - schematic, drawn core extracted
+     - 234.8
+     - 254.6
+     - 200.5
+     - 127.5
+     - 265.6
+     - schematic, drawn cell and core extracted
    * - Sensing margin after calibration at 0.50 V (vdd=0.5)
      - >= 50 (stretch)
      - mV
-     - 198.1
-     - 246.4
-     - 155.1
-     - 107.1
-     - 236.5
-     - schematic, drawn core extracted
+     - 196.2
+     - 246.1
+     - 153.1
+     - 104.1
+     - 235.1
+     - schematic, drawn cell and core extracted
    * - Hold static noise margin at 0.40 V
      - >= 40
      - mV
@@ -628,34 +634,34 @@ Figures of the CI run of 0c16e22 (clean clone, 2026-12-23). A dash marks a corne
      - 156.9
      - 137.7
      - 129.5
-     - schematic
+     - extracted
    * - Hold static noise margin at 0.40 V, fixed-seed mismatch at every corner, worst of 30 samples
      - >= 40
      - mV
-     - 146.6
-     - 98.74
-     - 142.6
-     - 119.6
-     - 100.9
-     - schematic
+     - 142
+     - 103.5
+     - 139.1
+     - 111.4
+     - 103.2
+     - extracted
    * - Whole-macro current at 0.40 V divided by 2048
      - <= 50
      - pA
-     - 2.76
+     - 2.901
      - -
      - -
      - -
      - -
-     - schematic, drawn core extracted
+     - schematic, drawn cell and core extracted
    * - Whole-macro current at 0.40 V divided by 2048, fast and hot
      - <= 500 (stretch)
      - pA
      - -
      - -
-     - 3420
+     - 133.7
      - -
      - -
-     - schematic, drawn core extracted
+     - schematic, drawn cell and core extracted
    * - Calibration logic bench failures
      - <= 0
      - 
@@ -692,32 +698,59 @@ Figures of the CI run of 0c16e22 (clean clone, 2026-12-23). A dash marks a corne
      - 0
      - 0
      - model
+   * - Highest DOUT of any column in retention, clamped, up to the edge that takes WAKE
+     - <= 10
+     - mV
+     - 0.003847
+     - 0.001176
+     - 0.008443
+     - 0.03004
+     - 0.01642
+     - schematic, drawn cell and core extracted
+   * - Highest QCAL of any column in retention, clamped, up to the edge that takes WAKE
+     - <= 10
+     - mV
+     - 0.006141
+     - 0.004393
+     - 0.01515
+     - 0.01821
+     - 0.0299
+     - schematic, drawn cell and core extracted
    * - PRE_B falling through VDDH/2 to a fully discharged RBL within 10 mV of VDDP, 129 idle cells and wire; low phase of the 1 MHz clock less D2
      - <= 480
      - ns
-     - 15.01
-     - 65.2
-     - 7.442
-     - 12.1
-     - 31
+     - 20.23
+     - 87.38
+     - 10.21
+     - 16.07
+     - 42.63
+     - extracted
+   * - Hold static noise margin at 0.40 V of the extracted cell, write bitlines at the retention level and at ground
+     - >= 40
+     - mV
+     - 163.2
+     - 137.2
+     - 156.9
+     - 137.7
+     - 129.5
      - extracted
    * - read inverter output X through VDDP/2 (bitline at the trip point) to DOUT through VDDP/2, bitline falling over 300 ns, output latch open; plan budget 'Buffer and latch to DOUT'
      - <= 80
      - ns
-     - 22.99
-     - 48.04
-     - 9.312
-     - 39.06
-     - 23.91
+     - 23.16
+     - 48.64
+     - 9.502
+     - 39.67
+     - 24.22
      - extracted
    * - size of VGND at the strobe less VGND before the read, code 3, seven of eight buffers switching and one holding a high bitline; plan budget 'Disturbance of VGND at the strobe'
      - <= 10
      - mV
-     - 0.006205
-     - 0.002474
+     - 0.006223
+     - 0.002805
      - 0.419
-     - 0.4446
-     - 0.0009732
+     - 0.4421
+     - 0.0009742
      - extracted
 
 .. end of corner table

@@ -509,7 +509,11 @@ Figures without a run named come from the CI run named in README section 2.
        in CI; the drawn blocks' configurations run beside the models
        configuration; the forced clock points are 1 ns apart (note 22),
        and the CI decks leave out those over the delay chain and the QCAL
-       level shifters where QCAL stays still (note 25).
+       level shifters where QCAL stays still (note 25). Still open: the
+       clean-clone run of 63ee3d4 took 88.7 minutes and 431.2
+       CPU-minutes, and the landing run of the same commit 67.3 minutes,
+       against 62.5 and 300 with a sixth in hand; the row ci_time of
+       ``signoff/pending`` lists it.
      - README section 5.
    * - DR-25
      - The first text of this work could not be done with its runs in the

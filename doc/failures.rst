@@ -488,3 +488,28 @@ input stays still with CAL low, as the read path deck does. Dropping the
 tile's coupling capacitors under 50 aF saved 7% of an iteration and 8% of
 the tile's capacitance, and turning every coupling capacitor into two
 grounded ones cost 12% more; neither is used.
+
+Result: the clean-clone run of 63ee3d4 read every bit and passed every row
+in 1 h 28 min 40 s and 431.2 CPU-minutes; its first five array-size decks
+took 30.7 to 33.4 minutes each. The landing run of the same commit took
+67.3 minutes. Both are over the 62.5 minutes and 300 CPU-minutes that a
+sixth in hand of CI's 75 and 360 leaves, so the budget stays open in
+``signoff/pending`` (README section 5).
+
+26. Retention run at tt and 70 C does not finish
+================================================
+
+``make retention`` of 63ee3d4 gave the leakage bench at tt and 50 C
+(7.53 pA a bit) but its run at 70 C had not finished after the bench's 40
+minutes, still in the first of the core deck's two 10 ms windows; the
+core deck at 50 C took about 4 minutes, and at ff_hot, also 70 C, 2.2
+minutes in CI. Copies of the 70 C core deck cut short, run alone with
+signoff's ngspice settings, reached 30 us and 50 us in under 600 Newton
+iterations each (about 53 s, the model cards' loading included), with
+steps growing to 14 us, but did not reach 80 us in 15 minutes: the step collapses
+somewhere between 50 and 80 us. Where, and on which node, was not found in
+this work. The rows of the specification are not touched: CI runs the
+leakage bench at tt (27 C) and ff_hot, and both settle.
+
+Fix: none yet. The datasheet's retention plot has no point at tt and 70 C,
+and ``signoff/pending`` lists it (retention_70c).

@@ -115,3 +115,17 @@ def test_rows_are_named_from_their_own_configuration(tmp_path):
     assert "| schematic, drawn cell and core extracted | run |" in line
     with pytest.raises(results_table.TableError, match="no configuration"):
         results_table.render([folder_with(tmp_path / "x", text, name="nokit")], "run")
+
+
+def test_bench_whose_every_block_is_drawn_reads_extracted(tmp_path):
+    # signoff labels such a bench of a models configuration "configured"
+    table = TABLE.replace("| 172.6 | mV | fs_cold | 172.6 | 172.6 | met on the schematic |",
+                          "| 172.6 | mV | fs_cold | 172.6 | 172.6 | met |")
+    folder = folder_with(tmp_path, table)
+    (folder / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\n"
+        "read_access,fs_cold,188.8,ns,schematic\n"
+        "sensing_margin,fs_cold,172.6,mV,configured\n")
+    figures = {"read_access": "function.access_ns", "sensing_margin": "snm.hold_snm_mv"}
+    lines = results_table.render([folder], "run", figures).splitlines()
+    assert lines[3].endswith("| met | extracted | run |")

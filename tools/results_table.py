@@ -66,7 +66,9 @@ ROW_SOURCES = {
 def source(status, bench=None, netlist=None, row=None):
     if row in ROW_SOURCES and not status.startswith("not measured"):
         return ROW_SOURCES[row]
-    if netlist == "layout" or "extract" in status:
+    # signoff writes "configured" for a models configuration's bench whose
+    # every block has its layout key, so that all of it ran extracted
+    if netlist in ("layout", "configured") or "extract" in status:
         return "extracted"
     if "schematic" in status or netlist == "schematic":
         return "schematic, drawn cell and core extracted" if bench in DRAWN_CORE_BENCHES else "schematic"
