@@ -409,15 +409,13 @@ lower (margin_change_mv). At 0.55 to 0.65 V the calibration therefore buys
 VGND within 1.5 mV of ground at the strobe at every code (-1.50 mV at
 ff_hot), because the stacks sink the leakers' and buffers'
 current at a few millivolts, and the trim search passes every code and
-returns code 3 at every corner. In the model bench's sweep of the CI run of
-0c16e22, the model's VGND balance followed the drawn generator with its
-eight buffers within 3 uV at 0.55 to 0.65 V and within 14 mV at 0.20 V,
-where the grid of its tables is coarse; in the run of 63ee3d4 the sweep's
-largest difference, at any supply, is 14.0 mV (ff_hot). In that sweep of
-0c16e22, at code 0 with 128 leakers and every bitline high, VGND first
-exceeded 10 mV at 0.45 V (fs_cold), 0.40 V (ff_hot) and 0.25 V (tt,
-sf_hot), and never at ss_cold, so the replica matters only well under the
-specified supply.
+returns code 3 at every corner. In the model bench's sweep of the drawn
+generator with its eight buffers, the model's VGND follows the transistors'
+within 3 uV at 0.55 to 0.65 V and within 14.0 mV below that, the largest
+difference at 0.20 V (ff_hot), where the grid of its tables is coarse. At code 0 with 128 leakers and every
+bitline high, in the same sweep VGND first exceeds 10 mV at 0.45 V
+(fs_cold), 0.40 V (ff_hot) and 0.25 V (tt, sf_hot), and never at ss_cold,
+so the replica matters only well under the specified supply.
 
 Each generator's code is chosen from the replica reads at codes 0 to 7. A
 code passes when the generator's eight columns read back both patterns
