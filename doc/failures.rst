@@ -506,9 +506,10 @@ core deck at 50 C took about 4 minutes, and at ff_hot, also 70 C, 2.2
 minutes in CI. Copies of the 70 C core deck cut short, run alone with
 signoff's ngspice settings, reached 30 us and 50 us in under 600 Newton
 iterations each (about 53 s, the model cards' loading included), with
-steps growing to 14 us, but did not reach 80 us in 15 minutes: the step collapses
-somewhere between 50 and 80 us. Where, and on which node, was not found in
-this work. The rows of the specification are not touched: CI runs the
+steps growing to 14 us, but did not reach 80 us in 15 minutes: the run
+stalls somewhere between 50 and 80 us. The step sizes there were not
+recorded, and where, and on which node, it stalls was not found in this
+work. The rows of the specification are not touched: CI runs the
 leakage bench at tt (27 C) and ff_hot, and both settle.
 
 Fix: none yet. The datasheet's retention plot has no point at tt and 70 C,

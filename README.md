@@ -96,7 +96,8 @@ line; six moved by more than 5%.
 - Active power went from 3.3688 to 3.6135 uW (+7%), 3.01 uW of it from
   VDDH. Every wordline and write bitline that a cycle swings carries the
   extracted tiles' load, which is higher than the estimates on each of them
-  (WWL 48.7 against 25.6 fF, WBL 106.8 against 72.2 fF).
+  (WWL 48.7 against 25.6 fF, WBL 106.8 against 72.2 fF); no run has split
+  the increase by line, so this is the likely cause, not a measured one.
 - Retention leakage at tt went from 2.76 to 2.901 pA a bit (+5%): the
   state machine's share is now its transistor figure, 1.318 pA, where it
   was the Liberty's 1.160 pA; the macro's own share went from 1.60 to
@@ -108,7 +109,7 @@ line; six moved by more than 5%.
 - The precharge row went from 65.201 to 87.377 ns at ss_cold (+34%): its
   bench's bitline now carries 129 extracted tiles, 103.8 fF against the
   72.2 fF estimate, so there is more charge to restore through the same
-  pfet.
+  pfet (the likely cause; the bench was not rerun with the estimate).
 
 The hold SNM rows now run on the extracted cell; the worst corner is
 unchanged at 129.52 mV and the mismatch worst moved from 98.74 to 103.25 mV
@@ -308,7 +309,7 @@ before gives the CI run of 0c16e22 (schematic cells, another machine).
 | flow | 1 | 4.0 | 2.5 | the OpenROAD flow of the state machine, two threads |
 | snm | 155 | 2.5 | 1.4 | five corners and 30 mismatch samples at each, the cell extracted |
 | logic | 1 | 0.01 | 0.01 | the logic bench and the reset test in Icarus |
-| etaram_cell, precharge, rbuf, vgnd | 20 | 0.07 printed | not printed | the drawn blocks alone at the five corners with their faults, and the cell's DRC, LVS and extraction of the cell, the 4 x 4 block and the whole array; the four configurations took about 3 minutes of wall time beside the models configuration |
+| etaram_cell, precharge, rbuf, vgnd | 20 | 0.07 printed | not printed | the drawn blocks alone at the five corners with their faults, and DRC, LVS and extraction of the cell, the 4 x 4 block and the whole array; the four configurations took about 3 minutes of wall time beside the models configuration |
 
 Five decks run at once, since an array-size deck holds about 3.7 GB, and
 signoff starts the runs in the order of the lock's rows. The table gives
