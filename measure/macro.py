@@ -5,9 +5,9 @@
 
 A deck of the whole macro needs about 16 GB in ngspice with the kit's
 per-instance device models, so three decks that hold every device once are
-run one after another: the periphery with rows 0 to 15, the replica row and
-column 0 (leakage_core.sp or power_core.sp), the 111 idle row drivers
-(idle_rows.sp), and one of the seven equal slices of idle cells
+run one after another: the periphery with sixteen rows, the replica row and
+column 0 (leakage_core.sp, power_core.sp or power_toggle.sp), the 111
+idle row drivers (idle_rows.sp), and one of the seven equal slices of idle cells
 (idle_cells.sp), counted seven times. Every rail counts as its power; for
 leakage that power is divided by the retention voltage and by 2048 bits.
 
@@ -23,6 +23,13 @@ taken once two windows agree. logic_liberty_pa_per_bit, printed beside
 it and not added, is OpenSTA's figure for the same netlist at the Liberty
 nearest the corner's temperature (tt_025C_1v80 at tt, ff_100C_1v95 at
 ff_hot, which is 30 C hotter than that corner).
+
+Active power is taken for two patterns of alternating writes and reads,
+each in its own core deck with the idle rows and cells added: rows 5 and 6
+(power_core.sp) and rows 0 and 127, which changes every address bit in
+every cycle (power_toggle.sp). The state machine's power in ACTIVE at
+1 MHz is added to each, from a transient of its synthesised netlist on the
+kit's cells, and power_uw is the worse pattern.
 
     python3 -m measure.macro leakage
     python3 -m measure.macro power
@@ -57,6 +64,21 @@ LOGIC_MAX_STEP = 1e-6
 LOGIC_METER = 1e-12
 RAIL_SHARE = 0.10
 SLEEP_LOW = ("PWR_ON_WEAK", "PWR_ON", "READY")
+
+# State machine in ACTIVE at 1 MHz, seconds. With Q_CAL held low every code
+# fails, so the wake-up ends in ACTIVE with code 3 and CAL_ERR after 25
+# cycles. Its clock then stops, and its leakage settles as in SLEEP, so the
+# two windows of five cycles each start 34 cycles later. The clock edges get
+# forced points up to ACTIVE_SETTLED only.
+ACTIVE_PERIOD = 1e-6
+ACTIVE_SETTLED = 28e-6
+ACTIVE_HOLD = (60.25e-6, 65.25e-6, 70.25e-6)
+ACTIVE_MAX_STEP = 20e-9
+ACTIVE_HIGH = ("PWR_ON_WEAK", "PWR_ON", "READY", "CAL_ERR")
+ACTIVE_LOW = ("CAL", "CAL_WE")
+
+# Power decks of the macro: the deck of each pattern and its label
+POWER_DECKS = (("power_core.sp", "rows56"), ("power_toggle.sp", "toggle"))
 
 
 # ------------------------------------------------------------------------------
@@ -337,6 +359,44 @@ def sleep_levels(netlist):
     return levels
 
 
+def active_levels(netlist):
+    """{net: 0 or 1} that ACTIVE after a failed calibration must show."""
+    code, width = state_code("ACTIVE")
+    levels = {f"state[{bit}]": (code >> bit) & 1 for bit in range(width)}
+    missing = [net for net in levels if net not in netlist.stored]
+    if missing:
+        raise MeasureError(f"no flop of the netlist drives {missing[0]}, so ACTIVE can't be checked")
+    for ports, level in ((ACTIVE_HIGH, 1), (ACTIVE_LOW, 0)):
+        for port in ports:
+            if port not in netlist.nodes:
+                raise MeasureError(f"the netlist has no output {port}")
+            levels[port] = level
+    return levels
+
+
+# Points forced along and after each clock edge, ns from its start. With
+# the solver's own steps of 0.8 ns at the edge, the counter's flops raced
+# (count[1] took the new count[0]) and the deck never left POWER.
+CLOCK_POINTS_NS = (0.25, 0.5, 0.75, 1, 1.25, 1.5, 1.75, 2, 2.5, 3, 4, 6)
+
+
+def clock_points(period, stop, dense_until, edge=LOGIC_EDGE):
+    """PWL points of a clock at VDDH, high for the first half of each period;
+    edges before dense_until get the forced points."""
+    points = ["0 0"]
+    start = period
+    while start <= stop:
+        for begin, rising in ((start, True), (start + period / 2, False)):
+            points.append(f"{begin * 1e9:g}n {'0' if rising else '{vddh}'}")
+            steps = CLOCK_POINTS_NS if begin < dense_until else (edge * 1e9,)
+            for step in steps:
+                share = min(step * 1e-9 / edge, 1.0)
+                share = share if rising else 1 - share
+                points.append(f"{(begin * 1e9 + step):g}n {{vddh * {share:g}}}")
+        start += period
+    return f"pwl({' '.join(points)})"
+
+
 def logic_vector(netlist, net):
     """The ngspice vector of a net of the state machine in the deck."""
     node = netlist.nodes[net]
@@ -345,16 +405,23 @@ def logic_vector(netlist, net):
     return node.lower() if node in netlist.ports else f"xdut.{node}".lower()
 
 
-def logic_deck(folder, header, cells, module, netlist):
-    """Write the deck of the state machine held in SLEEP; returns it and
-    the vectors of the flop outputs and primary outputs."""
+def logic_deck(folder, header, cells, module, netlist, active=False):
+    """Write the deck of the state machine held in SLEEP, or clocked at
+    1 MHz with WAKE high into ACTIVE; returns it and the vectors of the flop
+    outputs and primary outputs."""
     bits = [(direction, net, node) for (direction, net), node in zip(gate_spice.port_bits(module), netlist.ports)]
-    if ("input", "RST_N", "RST_N") not in bits:
-        raise MeasureError("the netlist has no input RST_N")
+    for net in ("RST_N",) + (("CLK", "WAKE") if active else ()):
+        if ("input", net, net) not in bits:
+            raise MeasureError(f"the netlist has no input {net}")
     fall, rise = (f"{time * 1e9:g}n" for time in LOGIC_RESET)
     after = [f"{(time + LOGIC_EDGE) * 1e9:g}n" for time in LOGIC_RESET]
+    stop = ACTIVE_HOLD[-1] if active else LOGIC_HOLD[-1]
+    levels = {"RST_N": f"pwl(0 {{vddh}} {fall} {{vddh}} {after[0]} 0 {rise} 0 {after[1]} {{vddh}})"}
+    if active:
+        levels.update(CLK=clock_points(ACTIVE_PERIOD, stop, ACTIVE_SETTLED), WAKE="{vddh}")
+    title = "clocked into ACTIVE" if active else "held in SLEEP"
     lines = [
-        "* etaram_cal held in SLEEP on the kit's cells",
+        f"* etaram_cal {title} on the kit's cells",
         f".include {header}",
         f".include {cells}",
         "",
@@ -366,14 +433,12 @@ def logic_deck(folder, header, cells, module, netlist):
         "CVDDH VDDH   0 100p",
         "VVSS  VSS    0 0",
         "",
-        "* reset pulse, then every other input held low",
+        "* reset pulse" + (", clock at 1 MHz and WAKE high; " if active else ", then ") + "every other input held low",
     ]
     for direction, net, node in bits:
         if direction != "input":
             continue
-        level = (f"pwl(0 {{vddh}} {fall} {{vddh}} {after[0]} 0 {rise} 0 {after[1]} {{vddh}})"
-                 if net == "RST_N" else "0")
-        lines += [f"V{node} {node}_S 0 {level}", f"R{node} {node}_S {node} 1k"]
+        lines += [f"V{node} {node}_S 0 {levels.get(net, '0')}", f"R{node} {node}_S {node} 1k"]
     lines += [
         "",
         f"XDUT {' '.join(netlist.ports)} VDDH VSS {module.name}",
@@ -387,13 +452,14 @@ def logic_deck(folder, header, cells, module, netlist):
     probed = netlist.stored + [net for direction, net, _ in bits if direction == "output"]
     probes = {net: logic_vector(netlist, net) for net in probed}
     vectors = " ".join(f"v({vector})" for vector in dict.fromkeys(["qvddh", "vddh", *probes.values()]))
+    max_step = ACTIVE_MAX_STEP if active else LOGIC_MAX_STEP
     lines += [
         "",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         f"save {vectors}",
-        f"tran 1n {LOGIC_HOLD[-1] * 1e6:g}u 0 {LOGIC_MAX_STEP * 1e6:g}u",
+        f"tran 1n {stop * 1e6:g}u 0 {max_step * 1e9:g}n",
         f"wrdata logic.txt {vectors}",
         "rusage everything",
         ".endc",
@@ -404,7 +470,7 @@ def logic_deck(folder, header, cells, module, netlist):
     return deck, probes
 
 
-def check_logic_state(signals, probes, levels, start):
+def check_logic_state(signals, probes, levels, start, state="SLEEP"):
     """Every probed net stays within RAIL_SHARE of a rail from start to the
     end, and the nets of levels at their level."""
     time = signals["time"]
@@ -424,7 +490,7 @@ def check_logic_state(signals, probes, levels, start):
             raise MeasureError(f"state machine: {net} stands at {volts[stray][0]:.3f} V at {moment * 1e6:.2f} us, "
                                f"not within {RAIL_SHARE:.0%} of a rail")
         if net in levels and not (high if levels[net] else low).all():
-            raise MeasureError(f"state machine is not in SLEEP with its outputs low: {net} is not "
+            raise MeasureError(f"state machine is not in {state} with its outputs as expected: {net} is not "
                                f"{'high' if levels[net] else 'low'} after the reset")
     unprobed = [net for net in levels if net not in probes]
     if unprobed:
@@ -459,6 +525,38 @@ def logic_leakage(header, folder, vret, vddh):
         f"logic_pa_per_bit = {current / BITS * 1e12:.3f}",
     ]
     return lines, current
+
+
+def logic_active(header, folder, vddh):
+    """Report lines of the state machine's power in ACTIVE at 1 MHz, and
+    that power in watts, from a transient of its synthesised netlist."""
+    run = Path(folder) / "logic_active"
+    run.mkdir(parents=True, exist_ok=True)
+    typical = logic_power.liberty(logic_power.TYPICAL)
+    verilog = logic_power.synthesise(run, typical)
+    cells = run / "etaram_cal.spice"
+    module, netlist = gate_spice.write_spice(verilog, cells, typical)
+    deck, probes = logic_deck(run, header, cells, module, netlist, active=True)
+    levels = active_levels(netlist)
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    simulate.run(deck, ["logic.txt"])
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
+    signals = read_signals(run / "logic.txt")
+    check_logic_state(signals, probes, levels, ACTIVE_HOLD[0], "ACTIVE")
+    first, second = window_currents(signals, ["vddh"], ACTIVE_HOLD, LOGIC_METER)["vddh"]
+    _, change = settled_total({"state machine VDDH": (vddh, first, second)})
+    watts = vddh * second
+    lines = [
+        f"* logic_active: transient of the Yosys netlist of etaram_cal on the kit's cells, "
+        f"{len(module.instances)} cells, clocked at 1 MHz in ACTIVE, {seconds:.1f} CPU seconds in ngspice",
+        f"logic_active_vddh_na = {second * 1e9:.4f}",
+        f"logic_active_settle_pct = {100 * change:.3f}",
+        f"logic_active_uw = {watts * 1e6:.4f}",
+    ]
+    return lines, watts
 
 
 # ------------------------------------------------------------------------------
@@ -499,25 +597,42 @@ def leakage(header, netlist, folder, vret, vddh):
     return logic_lines + leakage_report(core, rows, cells, vret, vddh, logic)
 
 
+def pattern_power(deck, folder, header, netlist, vdd, vddh, idle):
+    """Power lines of one pattern's deck, without the state machine, and
+    its total in watts."""
+    core, _ = run_deck(deck, folder, header, netlist, ["q_vdd", "q_vddh"])
+    window = deck_window(BENCHES / deck)
+    p_vdd = vdd * core["q_vdd"] / window
+    p_vddh = vddh * core["q_vddh"] / window
+    return (p_vdd, p_vddh), p_vdd + p_vddh + idle
+
+
 def power(header, netlist, folder, vdd, vddh):
-    core, _ = run_deck("power_core.sp", folder, header, netlist, ["q_vdd", "q_vddh"])
-    window = deck_window(BENCHES / "power_core.sp")
+    """Macro power of each pattern with the idle rows and cells added, and
+    power_uw, the worse pattern with the state machine in ACTIVE."""
+    logic_lines, logic = logic_active(header, folder, vddh)
     rows = held_deck("idle_rows.sp", folder, header, netlist, ["vddh"])
     cells = held_deck("idle_cells.sp", folder, header, netlist, CELL_SOURCES,
                       replace={SLICE_BIAS: slice_bias(*["{vdd}"] * 4, "vdd")})
-    p_vdd = vdd * core["q_vdd"] / window
-    p_vddh = vddh * core["q_vddh"] / window
     idle, _ = settled_total({
         "idle rows VDDH": (vddh, *windows(rows, "i_low", ["vddh"])),
         "idle cells VDD": (vdd * SLICES, *windows(cells, "i_low", CELL_SOURCES)),
     })
-    total = p_vdd + p_vddh + idle
-    return [
-        f"power_vdd_uw = {p_vdd * 1e6:.4f}",
-        f"power_vddh_uw = {p_vddh * 1e6:.4f}",
-        f"power_idle_uw = {idle * 1e6:.4f}",
-        f"power_uw = {total * 1e6:.4f}",
-    ]
+    lines = logic_lines + [f"power_idle_uw = {idle * 1e6:.4f}"]
+    totals = {}
+    for deck, label in POWER_DECKS:
+        (p_vdd, p_vddh), total = pattern_power(deck, folder, header, netlist, vdd, vddh, idle)
+        totals[label] = total + logic
+        lines += [
+            f"power_{label}_vdd_uw = {p_vdd * 1e6:.4f}",
+            f"power_{label}_vddh_uw = {p_vddh * 1e6:.4f}",
+            f"power_{label}_macro_uw = {total * 1e6:.4f}",
+            f"power_{label}_uw = {totals[label] * 1e6:.4f}",
+        ]
+    worst = max(totals, key=totals.get)
+    lines += [f"power_worst_toggle = {int(worst == 'toggle')}",
+              f"power_uw = {totals[worst] * 1e6:.4f}"]
+    return lines
 
 
 def main(argv=None):

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -180,7 +181,28 @@ def test_liberty_outputs_and_storage(tmp_path):
 
 def test_sleep_is_state_zero():
     assert macro.state_code("SLEEP") == (0, 3)
+    assert macro.state_code("ACTIVE") == (6, 3)
     assert macro.state_code("DRAIN") == (7, 3)
+
+
+def test_active_state_check():
+    probes = {"state[0]": "xdut.state_0", "PWR_ON": "pwr_on"}
+    levels = {"state[0]": 0, "PWR_ON": 1}
+    macro.check_logic_state(signals(0.0, 1.79), probes, levels, 40e-6, "ACTIVE")
+    with pytest.raises(MeasureError, match="not in ACTIVE with its outputs as expected: PWR_ON is not high"):
+        macro.check_logic_state(signals(0.0, 0.05), probes, levels, 40e-6, "ACTIVE")
+
+
+def test_clock_points_edges():
+    text = macro.clock_points(1e-6, 2.5e-6, 1.6e-6).removeprefix("pwl(").removesuffix(")")
+    pairs = re.findall(r"(\S+) (\{[^}]*\}|\S+)", text)
+    assert pairs[0] == ("0", "0")
+    times = [float(time.removesuffix("n")) for time, _ in pairs[1:]]
+    assert times == sorted(times) and len(set(times)) == len(times)
+    # dense edges at 1 and 1.5 us, plain ones at 2 and 2.5 us
+    assert ("1000n", "0") in pairs and ("1001n", "{vddh * 0.5}") in pairs and ("1002n", "{vddh * 1}") in pairs
+    assert ("1501n", "{vddh * 0.5}") in pairs and ("1502n", "{vddh * 0}") in pairs
+    assert pairs[-4:] == [("2000n", "0"), ("2002n", "{vddh * 1}"), ("2500n", "{vddh}"), ("2502n", "{vddh * 0}")]
 
 
 def signals(state, pwr_on):
@@ -195,7 +217,7 @@ def test_retention_state_check():
     macro.check_logic_state(signals(0.1, 0.0), probes, levels, 40e-6)
     with pytest.raises(MeasureError, match="state\\[0\\] stands at 0.900 V"):
         macro.check_logic_state(signals(0.9, 0.0), probes, levels, 40e-6)
-    with pytest.raises(MeasureError, match="not in SLEEP with its outputs low: PWR_ON is not low"):
+    with pytest.raises(MeasureError, match="not in SLEEP with its outputs as expected: PWR_ON is not low"):
         macro.check_logic_state(signals(0.0, 1.75), probes, levels, 40e-6)
     with pytest.raises(MeasureError, match="no waveform of PWR_ON"):
         macro.check_logic_state(signals(0.0, 0.0), {**probes, "PWR_ON": "missing"}, levels, 40e-6)

@@ -162,6 +162,10 @@ def test_synthesised_netlist_on_the_kit(tmp_path):
     assert len(module.instances) > 100
     assert len(spice.stored) >= 35
     assert set(macro.sleep_levels(spice)) == {"state[0]", "state[1]", "state[2]", *macro.SLEEP_LOW}
+    active = macro.active_levels(spice)
+    assert [active[f"state[{bit}]"] for bit in range(3)] == [0, 1, 1]
+    assert all(active[port] == 1 for port in macro.ACTIVE_HIGH)
+    assert all(active[port] == 0 for port in macro.ACTIVE_LOW)
 
 
 # ------------------------------------------------------------------------------

@@ -930,22 +930,56 @@ def code_pins(code):
     return lines
 
 
-def power_core_bench():
-    rows = list(range(16))
-    cycles = [("write", 5, 0x5A5A), ("read", 5, 0x5A5A), ("write", 6, 0xA5A5),
-              ("read", 6, 0xA5A5), ("write", 5, 0xA5A5), ("read", 5, 0xA5A5)]
-    lines = banner("power_core.sp", "active power: exercised rows and all periphery")
+# The two power patterns. The rows deck stands in for the drivers that a
+# power deck leaves out and the cells deck for its absent cells, so each
+# deck holds sixteen rows besides the replica, as the rows and cells decks
+# assume.
+POWER_PATTERNS = {
+    "power_core.sp": {
+        "rows": list(range(16)),
+        "cycles": [("write", 5, 0x5A5A), ("read", 5, 0x5A5A), ("write", 6, 0xA5A5),
+                   ("read", 6, 0xA5A5), ("write", 5, 0xA5A5), ("read", 5, 0xA5A5)],
+        "window": (2, 6),
+        "about": [
+            "* The reduced macro at 1 MHz, a write and a read alternating on rows 5",
+            "* and 6 with data that flips half the bits, so A0 and A1 change once",
+            "* every second cycle.",
+        ],
+    },
+    "power_toggle.sp": {
+        "rows": list(range(15)) + [127],
+        "cycles": [("write", 0, 0x5A5A), ("read", 127, 0x5555), ("write", 0, 0xA5A5),
+                   ("read", 127, 0x5555), ("write", 0, 0x5A5A), ("read", 127, 0x5555),
+                   ("write", 0, 0xA5A5)],
+        "window": (2, 6),
+        "about": [
+            "* The reduced macro at 1 MHz, a write of row 0 and a read of row 127",
+            "* alternating, so every address bit changes in every cycle, with data",
+            "* that flips half the bits at each write.",
+        ],
+    },
+}
+
+
+def power_core_bench(name):
+    pattern = POWER_PATTERNS[name]
+    rows, cycles = pattern["rows"], pattern["cycles"]
+    first, last = pattern["window"]
+    lines = banner(name, "active power: exercised rows and all periphery")
+    lines += pattern["about"]
     lines += [
-        "* The reduced macro at 1 MHz, a write and a read alternating on rows 5",
-        "* and 6 with data that flips half the bits. The rows left out load their",
-        "* lines as capacitance. Power is taken from the VDD and VDDH sources over",
-        "* the last four cycles; the command adds the idle rows and cells.",
+        "* The rows left out load their lines as capacitance. Power is taken",
+        f"* from the VDD and VDDH sources over cycles {first} to {last - 1}; the command adds",
+        "* the idle rows and cells. The node's clock buffer has a rail of its own.",
         "",
     ]
     lines += supplies()
+    lines.append("VVDDC VDDC 0 {vddh}")
     lines.append("")
     source_lines, expectations, edges, input_edges = schedule_sources(cycles)
-    lines += clock_source(edges, input_edges, dense=True)
+    clock = clock_source(edges, input_edges, dense=True)
+    clock[-1] = clock[-1].replace("VDDH VDDH CLK", "VDDC VDDC CLK")
+    lines += clock
     lines.append("")
     lines += source_lines
     lines.append("")
@@ -967,7 +1001,7 @@ def power_core_bench():
     for index in range(ROWS - len(rows)):
         lines.append(cell_ic(f"XCI{index}_0", index % 2))
     lines.append("")
-    start, stop = edges[2], edges[-1] + CYCLE_NS
+    start, stop = edges[first], edges[last - 1] + CYCLE_NS
     lines += [
         f".meas tran q_vdd integ i(vvdd) from={start}n to={stop}n",
         f".meas tran q_vddh integ i(vvddh) from={start}n to={stop}n",
@@ -1298,7 +1332,8 @@ def outputs():
         "benches/crossing.sp": array_bench("crossing.sp", exercised=6),
         "benches/read_path.sp": read_path_bench(),
         "benches/leakage_core.sp": leakage_core_bench(),
-        "benches/power_core.sp": power_core_bench(),
+        "benches/power_core.sp": power_core_bench("power_core.sp"),
+        "benches/power_toggle.sp": power_core_bench("power_toggle.sp"),
         "benches/idle_rows.sp": rows_bench(),
         "benches/idle_cells.sp": cells_bench(),
     }
