@@ -514,3 +514,26 @@ leakage bench at tt (27 C) and ff_hot, and both settle.
 
 Fix: none yet. The datasheet's retention plot has no point at tt and 70 C,
 and ``signoff/pending`` lists it (retention_70c).
+
+27. Active power over 5 uW with every address bit changing
+==========================================================
+
+Writing row 0 and reading row 127 in turn changes every address bit in
+every cycle. With the state machine clocked in ACTIVE counted, signoff sim
+of the power bench at tt gave 6.3155 uW (5.7016 uW on the macro's pins,
+0.6138 uW of the state machine) against 5 uW; rows 5 and 6 give 4.2282 uW.
+A copy of the deck with VDDH split by block gave the predecoders and their
+lines 1.05 uW, the wordline enable drivers 0.90, the delay chain 0.74, the
+input level shifters 0.66 and the input latches 0.48.
+
+Attempt 1 (branch power-fix, 5a95dca, not on main): a gated state-machine
+clock (sky130_fd_sc_hd__dlclkp_1), row-driver select pfets, predecoder
+devices and delay-chain pfets at 0.42 um, and measured row-driver input
+loads with the lines' wire in the reduced decks gave 4.7542 uW in signoff
+sim at tt, and its clean-clone CI passed 21 of 22 rows of the models
+configuration and every drawn configuration. The leakage bench's core deck
+at tt then did not finish within 40 minutes: copies of it stopped at 5 us
+with any one of the new control block, the new predecoders or the new line
+loads, and ran in 37 s with all three old. The cause is not found yet.
+
+Fix: none on main yet; signoff/pending lists active_power and power_toggle.

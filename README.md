@@ -78,7 +78,12 @@ RTL in Icarus and the flow rows from the routed state machine.
 | etaram_vgnd | size of VGND at the strobe less VGND before the read, code 3, seven of eight buffers switching and one holding a high bitline; plan budget 'Disturbance of VGND at the strobe' | at most 10 | 0.44211 mV (fs_cold), range 0.00097425 to 0.44211 | met | extracted | CI of 63ee3d4 (2026-12-24) |
 <!-- end of results table -->
 
-Every binding row is met, and so are both stretch rows. The figures below
+Every binding row in the table is met, and so are both stretch rows, but
+the power bench now also writes row 0 and reads row 127 in turn, which
+changes every address bit in every cycle, and counts the state machine in
+ACTIVE: 6.3155 uW at tt against 5 uW (signoff sim of 06da54c), so
+active_power and power_toggle stand in `signoff/pending` (doc/failures.rst,
+note 27). The figures below
 are compared with the CI run of 9bcea12, which reproduced the table of
 0c16e22, with the bit cells as schematics and wire estimates on every
 line; six moved by more than 5%.
