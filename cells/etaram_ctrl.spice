@@ -16,32 +16,32 @@
 XG0  CLK PWR_ON_WEAK VSS VSS VDDH VDDH CLKG sky130_fd_sc_hd__and2_1  $ one load, the delay line
 
 * D1, four long inverters
-XA1P A1 CLKG VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.84 L=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long, about 1.5 ns a stage
+XA1P A1 CLKG VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, about 1.5 ns a stage; minimum width, which halves the slow edges' crowbar current
 XA1N A1 CLKG VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, about 1.5 ns a stage
-XA2P A2 A1   VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.84 L=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XA1P
+XA2P A2 A1   VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XA1P
 XA2N A2 A1   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XA1N
-XA3P A3 A2   VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.84 L=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XA1P
+XA3P A3 A2   VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XA1P
 XA3N A3 A2   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XA1N
-XA4P A4 A3   VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.84 L=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XA1P
+XA4P A4 A3   VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XA1P
 XA4N A4 A3   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XA1N
 XA5  A4 VSS VSS VDDH VDDH D1 sky130_fd_sc_hd__buf_2  $ squares the slow edge, drives six gates
 
 * D2, eight more long inverters
-XB1P B1 D1 VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.84 L=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XA1P
+XB1P B1 D1 VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XA1P
 XB1N B1 D1 VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XA1N
-XB2P B2 B1 VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.84 L=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XA1P
+XB2P B2 B1 VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XA1P
 XB2N B2 B1 VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XA1N
-XB3P B3 B2 VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.84 L=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XA1P
+XB3P B3 B2 VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XA1P
 XB3N B3 B2 VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XA1N
-XB4P B4 B3 VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.84 L=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XA1P
+XB4P B4 B3 VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XA1P
 XB4N B4 B3 VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XA1N
-XB5P B5 B4 VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.84 L=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XA1P
+XB5P B5 B4 VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XA1P
 XB5N B5 B4 VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XA1N
-XB6P B6 B5 VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.84 L=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XA1P
+XB6P B6 B5 VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XA1P
 XB6N B6 B5 VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XA1N
-XB7P B7 B6 VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.84 L=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XA1P
+XB7P B7 B6 VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XA1P
 XB7N B7 B6 VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XA1N
-XB8P B8 B7 VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.84 L=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XA1P
+XB8P B8 B7 VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XA1P
 XB8N B8 B7 VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XA1N
 XB9  B8 VSS VSS VDDH VDDH D2 sky130_fd_sc_hd__buf_1  $ squares the slow edge
 

@@ -35,33 +35,33 @@ XPREDECC A4 A5 A6 pc0 pc1 pc2 pc3 pc4 pc5 pc6 pc7 VDDH VSS etaram_predec3
 * Enable buffers
 XPRB1 read_en_b RWLEN VDDH VDDH sky130_fd_pr__pfet_01v8 W=2 L=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the second stage in 0.2 ns at ss_cold
 XNRB1 read_en_b RWLEN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the second stage in 0.2 ns at ss_cold
-XPRB2 read_en read_en_b VDDH VDDH sky130_fd_pr__pfet_01v8 W=8 L=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 128 NAND2 gates and 50 fF of wire in 1 ns at ss_cold
-XNRB2 read_en read_en_b VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 128 NAND2 gates and 50 fF of wire in 1 ns at ss_cold
+XPRB2 read_en read_en_b VDDH VDDH sky130_fd_pr__pfet_01v8 W=8 L=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 128 NAND2 gates and 33 fF of wire in 1 ns at ss_cold
+XNRB2 read_en read_en_b VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 128 NAND2 gates and 33 fF of wire in 1 ns at ss_cold
 XPWB1 write_en_b WWLEN VDDH VDDH sky130_fd_pr__pfet_01v8 W=2 L=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the second stage in 0.2 ns at ss_cold
 XNWB1 write_en_b WWLEN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the second stage in 0.2 ns at ss_cold
-XPWB2 write_en write_en_b VDDH VDDH sky130_fd_pr__pfet_01v8 W=8 L=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 128 NAND2 gates and 50 fF of wire in 1 ns at ss_cold
-XNWB2 write_en write_en_b VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 128 NAND2 gates and 50 fF of wire in 1 ns at ss_cold
+XPWB2 write_en write_en_b VDDH VDDH sky130_fd_pr__pfet_01v8 W=8 L=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 128 NAND2 gates and 33 fF of wire in 1 ns at ss_cold
+XNWB2 write_en write_en_b VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 128 NAND2 gates and 33 fF of wire in 1 ns at ss_cold
 
-* Line wire. These values are an estimate until the core is drawn: each
-* line runs about 320 um of metal 2 past 129 rows, 50 fF at 0.15 fF/um.
-CW_pa0 pa0 VSS 50f
-CW_pa1 pa1 VSS 50f
-CW_pa2 pa2 VSS 50f
-CW_pa3 pa3 VSS 50f
-CW_pb0 pb0 VSS 50f
-CW_pb1 pb1 VSS 50f
-CW_pb2 pb2 VSS 50f
-CW_pb3 pb3 VSS 50f
-CW_pc0 pc0 VSS 50f
-CW_pc1 pc1 VSS 50f
-CW_pc2 pc2 VSS 50f
-CW_pc3 pc3 VSS 50f
-CW_pc4 pc4 VSS 50f
-CW_pc5 pc5 VSS 50f
-CW_pc6 pc6 VSS 50f
-CW_pc7 pc7 VSS 50f
-CW_read_en read_en VSS 50f
-CW_write_en write_en VSS 50f
+* Line wire: each line runs about 222 um of metal 2 past 129 rows at the
+* drawn tile's 1.72 um pitch, 33 fF at 0.15 fF/um.
+CW_pa0 pa0 VSS 33f
+CW_pa1 pa1 VSS 33f
+CW_pa2 pa2 VSS 33f
+CW_pa3 pa3 VSS 33f
+CW_pb0 pb0 VSS 33f
+CW_pb1 pb1 VSS 33f
+CW_pb2 pb2 VSS 33f
+CW_pb3 pb3 VSS 33f
+CW_pc0 pc0 VSS 33f
+CW_pc1 pc1 VSS 33f
+CW_pc2 pc2 VSS 33f
+CW_pc3 pc3 VSS 33f
+CW_pc4 pc4 VSS 33f
+CW_pc5 pc5 VSS 33f
+CW_pc6 pc6 VSS 33f
+CW_pc7 pc7 VSS 33f
+CW_read_en read_en VSS 33f
+CW_write_en write_en VSS 33f
 
 * Rows
 XROW0 pa0 pb0 pc0 read_en write_en RWL0 WWL0 VDDH VSS etaram_rowdrv

@@ -5,9 +5,9 @@
 .subckt etaram_rowdrv PA PB PC RWLEN WWLEN RWL WWL VDDH VSS
 
 * Row select
-XPSA sel_b PA VDDH VDDH sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W=1 L=0.25 bin, off in the selected and replica rows in retention
-XPSB sel_b PB VDDH VDDH sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XPSA
-XPSC sel_b PC VDDH VDDH sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XPSA
+XPSA sel_b PA VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, 128 on each predecoder line, so its gate sets the line's charge; off in the selected and replica rows in retention
+XPSB sel_b PB VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XPSA
+XPSC sel_b PC VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XPSA
 XNSA sel_b PA stack_a VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, settles in a few ns against a 100 ns budget
 XNSB stack_a PB stack_b VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XNSA
 XNSC stack_b PC VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XNSA

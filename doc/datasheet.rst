@@ -222,9 +222,20 @@ between the edge that takes WAKE and the first read after READY rises.
 5. Power and retention
 ======================
 
-Active power at 1 MHz, 0.60 V and 27 C with reads and writes alternating is
-3.61 uW on the schematic with the drawn cell and core extracted
-(specification 5 uW).
+Active power at 1 MHz, 0.60 V and 27 C with reads and writes alternating
+is 4.75 uW on the schematic with the drawn cell and core extracted
+(specification 5 uW), with the state machine counted: 4.74 uW on the
+macro's VDD and VDDH pins and 0.014 uW of the state machine in ACTIVE,
+whose clock is gated there. The pattern is the worse of the power bench's
+two: a write of row 0 and a read of row 127 in turn, so every address bit
+changes in every cycle, writing 0x5A5A and 0xA5A5 in turn and reading
+0xFFFF, so every read bitline discharges. Writes and reads of rows 5 and 6
+give 3.30 uW. The state machine's figure is a transient of its Yosys
+netlist on the kit's sky130_fd_sc_hd transistor netlists, clocked at 1 MHz
+with WAKE high into ACTIVE, over 65.25 to 70.25 us, which must agree with
+the 5 us before within 1%. (signoff sim of the power
+bench at tt; the corner table below is of an earlier run, with the rows 5
+and 6 pattern alone and without the state machine.)
 The power bench at reltol 2e-3 reads about 2.5% below the same decks at
 reltol 1e-4 (doc/failures.rst, note 18).
 

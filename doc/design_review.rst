@@ -543,3 +543,23 @@ Figures without a run named come from the CI run named in README section 2.
        extracted generator and its eight buffers at an ideal VGND node
        until the core is drawn as one block.
      - README section 4.
+
+5. Findings from the benches
+============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F-27
+     - Every address bit changing, state machine clocked in ACTIVE: 6.32 uW
+       at tt.
+     - Blocks active power
+     - Gated state-machine clock; minimum-width select, predecoder and
+       delay-chain devices.
+     - Power bench, power_toggle (doc/failures.rst, note 27).

@@ -521,19 +521,39 @@ and ``signoff/pending`` lists it (retention_70c).
 Writing row 0 and reading row 127 in turn changes every address bit in
 every cycle. With the state machine clocked in ACTIVE counted, signoff sim
 of the power bench at tt gave 6.3155 uW (5.7016 uW on the macro's pins,
-0.6138 uW of the state machine) against 5 uW; rows 5 and 6 give 4.2282 uW.
+0.6138 uW of the state machine) against 5 uW; rows 5 and 6 gave 4.2282 uW.
 A copy of the deck with VDDH split by block gave the predecoders and their
 lines 1.05 uW, the wordline enable drivers 0.90, the delay chain 0.74, the
 input level shifters 0.66 and the input latches 0.48.
 
-Attempt 1 (branch power-fix, 5a95dca, not on main): a gated state-machine
-clock (sky130_fd_sc_hd__dlclkp_1), row-driver select pfets, predecoder
-devices and delay-chain pfets at 0.42 um, and measured row-driver input
-loads with the lines' wire in the reduced decks gave 4.7542 uW in signoff
-sim at tt, and its clean-clone CI passed 21 of 22 rows of the models
-configuration and every drawn configuration. The leakage bench's core deck
-at tt then did not finish within 40 minutes: copies of it stopped at 5 us
-with any one of the new control block, the new predecoders or the new line
-loads, and ran in 37 s with all three old. The cause is not found yet.
+Cause: the state machine's 35 flops took the clock in every cycle of
+ACTIVE, although nothing changes there until WAKE falls; the predecoders
+and the row-select gates that load their lines were sized wider than their
+timing needs (1 um pfets), and the delay chain's long-channel pfets, at
+0.84 um, drew crowbar current on their slow edges. The reduced decks also
+loaded every left-out row-driver input with a guessed 2 fF and left out
+the lines' wire.
 
-Fix: none on main yet; signoff/pending lists active_power and power_toggle.
+Fix: the state machine's clock goes through the kit's clock gate
+(sky130_fd_sc_hd__dlclkp_1), enabled in SLEEP only when WAKE is high and
+in ACTIVE only when WAKE is low; the state is kept binary so that the
+benches find its flops. The row-select pfets, the predecoders' complement
+and NAND devices and the delay chain's pfets are at the minimum width
+0.42 um. The reduced decks load each line with the measured inputs of the
+row drivers left out (0.95 fF a select input, 0.73 fF an enable input,
+tests/cases/row_input.sp) and 33 fF of wire (222 um down the drawn
+tiles' 1.72 um pitch); the toggle pattern reads a row that holds 0xFFFF,
+so every read bitline discharges. signoff sim at tt: 4.7542 uW (4.7398 uW
+on the pins, 0.0144 uW of the state machine); rows 5 and 6 give 3.3018 uW.
+The function bench at ss_cold read 0 bits wrong with 109.31 ns access
+(108.44 ns before), and the routed state machine holds 394.77 ns of setup
+and 0.1801 ns of hold slack.
+
+The same change stalled the leakage bench's core deck at tt in its first
+microseconds. ngspice sizes its first step from the print step, which was
+1 us: a copy run to 10 us took 48 Newton iterations a time point over its
+first 0.35 us, and did not reach 10 us in 400 s. Copies with any one
+of the new control block, predecoders or line loads stalled, and with all
+three old they ran, so the start was marginal before. The retention decks
+now print at 10 ns, and a copy reached 10 us in 15 s. The leakage
+figure at tt with the new decks is in README section 2.

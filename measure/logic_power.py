@@ -137,6 +137,8 @@ def synthesise(folder, typical):
     avoid = " ".join(f"-dont_use {cell}" for cell in DONT_USE)
     script = folder / "logic_synth.ys"
     script.write_text("\n".join([
+        # the kit's cells as black boxes, for the clock gate that the RTL instances
+        f"read_liberty -lib {typical}",
         f"read_slang -D SYNTHESIS -I {RTL.parent} --top {TOP} {RTL}",
         f"synth -top {TOP} -flatten",
         f"dfflibmap {avoid} -liberty {typical}",

@@ -345,33 +345,29 @@ def state_code(name, rtl=logic_power.RTL):
     return states.index(name), int(match[1]) + 1
 
 
-def sleep_levels(netlist):
-    """{net: 0 or 1} that SLEEP with its outputs low must show."""
-    code, width = state_code("SLEEP")
+def state_levels(netlist, state, high=(), low=()):
+    """{net: 0 or 1} that the state's flops and the given outputs must show."""
+    code, width = state_code(state)
     levels = {f"state[{bit}]": (code >> bit) & 1 for bit in range(width)}
     missing = [net for net in levels if net not in netlist.stored]
     if missing:
-        raise MeasureError(f"no flop of the netlist drives {missing[0]}, so SLEEP can't be checked")
-    for port in SLEEP_LOW:
-        if port not in netlist.nodes:
-            raise MeasureError(f"the netlist has no output {port}")
-        levels[port] = 0
-    return levels
-
-
-def active_levels(netlist):
-    """{net: 0 or 1} that ACTIVE after a failed calibration must show."""
-    code, width = state_code("ACTIVE")
-    levels = {f"state[{bit}]": (code >> bit) & 1 for bit in range(width)}
-    missing = [net for net in levels if net not in netlist.stored]
-    if missing:
-        raise MeasureError(f"no flop of the netlist drives {missing[0]}, so ACTIVE can't be checked")
-    for ports, level in ((ACTIVE_HIGH, 1), (ACTIVE_LOW, 0)):
+        raise MeasureError(f"no flop of the netlist drives {missing[0]}, so {state} can't be checked")
+    for ports, level in ((high, 1), (low, 0)):
         for port in ports:
             if port not in netlist.nodes:
                 raise MeasureError(f"the netlist has no output {port}")
             levels[port] = level
     return levels
+
+
+def sleep_levels(netlist):
+    """{net: 0 or 1} that SLEEP with its outputs low must show."""
+    return state_levels(netlist, "SLEEP", low=SLEEP_LOW)
+
+
+def active_levels(netlist):
+    """{net: 0 or 1} that ACTIVE after a failed calibration must show."""
+    return state_levels(netlist, "ACTIVE", high=ACTIVE_HIGH, low=ACTIVE_LOW)
 
 
 # Points forced along and after each clock edge, ns from its start. With
@@ -497,16 +493,14 @@ def check_logic_state(signals, probes, levels, start, state="SLEEP"):
         raise MeasureError(f"state machine: {unprobed[0]} was not probed")
 
 
-def logic_leakage(header, folder, vret, vddh):
-    """Report lines of the state machine's leakage, and its current at vret
-    in amperes from the transistor transient."""
-    lines, _, verilog = logic_power.retention_lines(folder, vret)
-    run = Path(folder) / "logic_leakage"
-    run.mkdir(parents=True, exist_ok=True)
+def logic_transient(header, run, verilog, liberty, active):
+    """Write and run the state machine's deck on a synthesised netlist, and
+    check its state. Returns the cell count, the CPU seconds in ngspice and
+    the VDDH current of both hold windows in amperes."""
     cells = run / "etaram_cal.spice"
-    module, netlist = gate_spice.write_spice(verilog, cells, logic_power.liberty(logic_power.TYPICAL))
-    deck, probes = logic_deck(run, header, cells, module, netlist)
-    levels = sleep_levels(netlist)
+    module, netlist = gate_spice.write_spice(verilog, cells, liberty)
+    deck, probes = logic_deck(run, header, cells, module, netlist, active=active)
+    levels = active_levels(netlist) if active else sleep_levels(netlist)
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     simulate.run(deck, ["logic.txt"])
@@ -514,12 +508,24 @@ def logic_leakage(header, folder, vret, vddh):
     seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
     signals = read_signals(run / "logic.txt")
-    check_logic_state(signals, probes, levels, LOGIC_HOLD[0])
-    first, second = window_currents(signals, ["vddh"], LOGIC_HOLD, LOGIC_METER)["vddh"]
+    hold = ACTIVE_HOLD if active else LOGIC_HOLD
+    check_logic_state(signals, probes, levels, hold[0], "ACTIVE" if active else "SLEEP")
+    first, second = window_currents(signals, ["vddh"], hold, LOGIC_METER)["vddh"]
+    return len(module.instances), len(netlist.stored), seconds, first, second
+
+
+def logic_leakage(header, folder, vret, vddh):
+    """Report lines of the state machine's leakage, and its current at vret
+    in amperes from the transistor transient."""
+    lines, _, verilog = logic_power.retention_lines(folder, vret)
+    run = Path(folder) / "logic_leakage"
+    run.mkdir(parents=True, exist_ok=True)
+    count, flops, seconds, first, second = logic_transient(
+        header, run, verilog, logic_power.liberty(logic_power.TYPICAL), active=False)
     current, change = settled_total({"state machine VDDH": (vddh / vret, first, second)})
     lines += [
-        f"* logic: transient of the same netlist on the kit's cells, {len(module.instances)} cells, "
-        f"{len(netlist.stored)} flops in SLEEP, {seconds:.1f} CPU seconds in ngspice",
+        f"* logic: transient of the same netlist on the kit's cells, {count} cells, "
+        f"{flops} flops in SLEEP, {seconds:.1f} CPU seconds in ngspice",
         f"logic_vddh_na = {second * 1e9:.4f}",
         f"logic_settle_pct = {100 * change:.3f}",
         f"logic_pa_per_bit = {current / BITS * 1e12:.3f}",
@@ -534,24 +540,12 @@ def logic_active(header, folder, vddh):
     run.mkdir(parents=True, exist_ok=True)
     typical = logic_power.liberty(logic_power.TYPICAL)
     verilog = logic_power.synthesise(run, typical)
-    cells = run / "etaram_cal.spice"
-    module, netlist = gate_spice.write_spice(verilog, cells, typical)
-    deck, probes = logic_deck(run, header, cells, module, netlist, active=True)
-    levels = active_levels(netlist)
-
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    simulate.run(deck, ["logic.txt"])
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-
-    signals = read_signals(run / "logic.txt")
-    check_logic_state(signals, probes, levels, ACTIVE_HOLD[0], "ACTIVE")
-    first, second = window_currents(signals, ["vddh"], ACTIVE_HOLD, LOGIC_METER)["vddh"]
+    count, _, seconds, first, second = logic_transient(header, run, verilog, typical, active=True)
     _, change = settled_total({"state machine VDDH": (vddh, first, second)})
     watts = vddh * second
     lines = [
         f"* logic_active: transient of the Yosys netlist of etaram_cal on the kit's cells, "
-        f"{len(module.instances)} cells, clocked at 1 MHz in ACTIVE, {seconds:.1f} CPU seconds in ngspice",
+        f"{count} cells, clocked at 1 MHz in ACTIVE, {seconds:.1f} CPU seconds in ngspice",
         f"logic_active_vddh_na = {second * 1e9:.4f}",
         f"logic_active_settle_pct = {100 * change:.3f}",
         f"logic_active_uw = {watts * 1e6:.4f}",

@@ -45,13 +45,16 @@ module etaram_cal (
   localparam logic [2:0] POWER_CYCLES = 3'd4;
   localparam logic [2:0] DRAIN_CYCLES = 3'd2;
 
-  state_t     state;
+  // Binary as written: the retention and power benches find the state's
+  // flops by name in the synthesised netlist
+  (* fsm_encoding = "none" *) state_t state;
   logic [2:0] count;
   logic [7:0] pass_a;
   logic [7:0] pass_b;
 
   logic        calibrating;
   logic        enable;
+  logic        clk_gated;
   logic [15:0] expected;
   logic        fail_a;
   logic        fail_b;
@@ -61,9 +64,29 @@ module etaram_cal (
   assign calibrating = state == POWER || state == WRITE || state == SETTLE
                     || state == READ  || state == CHOOSE;
 
-  // Registers are enabled only while awake or waking, so the state holds in
-  // retention. Synthesis can map the enable to a clock gate (dlclkp).
-  assign enable = WAKE || state != SLEEP;
+  // The registers are clocked only in a cycle that can change them: in
+  // SLEEP when WAKE rises, in ACTIVE when WAKE falls, in every other state
+  // always. So the state holds in retention and the flops draw no clock
+  // power in use.
+  always_comb begin
+    case (state)
+      SLEEP:   enable = WAKE;
+      ACTIVE:  enable = !WAKE;
+      default: enable = 1'b1;
+    endcase
+  end
+
+  // Clock gate: the enable passes while CLK is low, so the gated clock has
+  // no glitch. Synthesis takes the kit's gate cell; simulation its latch.
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__dlclkp_1 clock_gate (.CLK(CLK), .GATE(enable), .GCLK(clk_gated));
+`else
+  logic enable_latched;
+  always_latch begin
+    if (!CLK) enable_latched = enable;
+  end
+  assign clk_gated = CLK & enable_latched;
+`endif
 
   // ----------------------------------------------------------------------------
   // Replica row check
@@ -82,7 +105,7 @@ module etaram_cal (
   // Sequencer
   // ----------------------------------------------------------------------------
 
-  always_ff @(posedge CLK or negedge RST_N) begin
+  always_ff @(posedge clk_gated or negedge RST_N) begin
     if (!RST_N) begin
       state       <= SLEEP;
       count       <= '0;
@@ -97,7 +120,7 @@ module etaram_cal (
       CODE_B      <= '0;
       READY       <= 1'b0;
       CAL_ERR     <= 1'b0;
-    end else if (enable) begin
+    end else begin
 
       // Sample the read of the cycle that ends here. CODE_A equals CODE_B
       // during the search and names the code that was read.

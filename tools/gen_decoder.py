@@ -8,9 +8,9 @@ import pathlib
 
 ROWS = 128
 
-# Wire estimate for every line that runs the height of the decoder: 129 rows
-# at an assumed 2.5 um pitch, about 320 um of metal 2 at 0.15 fF/um.
-LINE_WIRE_FF = 50
+# Wire of every line that runs the height of the decoder: 129 rows at the
+# drawn tile's 1.72 um pitch, about 222 um of metal 2 at 0.15 fF/um.
+LINE_WIRE_FF = 33
 
 # Enable buffer, first and second stage (W in um)
 BUFFER = {
@@ -37,9 +37,9 @@ def enable_buffer(prefix, pin, node):
         device(f"XN{prefix}1", middle, pin, "VSS", "VSS", "nfet_01v8",
                BUFFER["first_n"], 0.18, "drives the second stage in 0.2 ns at ss_cold"),
         device(f"XP{prefix}2", node, middle, "VDDH", "VDDH", "pfet_01v8",
-               BUFFER["second_p"], 0.25, "128 NAND2 gates and 50 fF of wire in 1 ns at ss_cold"),
+               BUFFER["second_p"], 0.25, f"128 NAND2 gates and {LINE_WIRE_FF} fF of wire in 1 ns at ss_cold"),
         device(f"XN{prefix}2", node, middle, "VSS", "VSS", "nfet_01v8",
-               BUFFER["second_n"], 0.18, "128 NAND2 gates and 50 fF of wire in 1 ns at ss_cold"),
+               BUFFER["second_n"], 0.18, f"128 NAND2 gates and {LINE_WIRE_FF} fF of wire in 1 ns at ss_cold"),
     ]
 
 
@@ -82,8 +82,8 @@ def netlist():
 
     lines += [
         "",
-        "* Line wire. These values are an estimate until the core is drawn: each",
-        f"* line runs about 320 um of metal 2 past 129 rows, {LINE_WIRE_FF} fF at 0.15 fF/um.",
+        "* Line wire: each line runs about 222 um of metal 2 past 129 rows at the",
+        f"* drawn tile's 1.72 um pitch, {LINE_WIRE_FF} fF at 0.15 fF/um.",
     ]
     nets = [f"pa{k}" for k in range(4)] + [f"pb{k}" for k in range(4)]
     nets += [f"pc{k}" for k in range(8)] + ["read_en", "write_en"]

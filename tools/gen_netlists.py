@@ -19,6 +19,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import gen_decoder  # noqa: E402
 
 ROWS = 128
 COLUMNS = 16
@@ -197,9 +199,19 @@ def macro_netlist():
 # ------------------------------------------------------------------------------
 # Bench pieces
 # ------------------------------------------------------------------------------
-# Row-driver input and enable loads of the rows that a reduced deck leaves
-# out, taken as 2 fF a gate input.
-ROW_INPUT_FF = 2.0
+# Inputs of the row drivers that a reduced deck leaves out, measured at tt
+# by tests/cases/row_input.sp: a select input (PA, PB or PC) and an enable
+# input (RWLEN or WWLEN) of etaram_rowdrv. Every predecoder and enable line
+# also carries its wire down the 129 rows, as the decoder netlist has it.
+SELECT_INPUT_FF = 0.95
+ENABLE_INPUT_FF = 0.73
+LINE_WIRE_FF = gen_decoder.LINE_WIRE_FF
+
+
+def line_load(missing, input_ff):
+    """fF on a line from `missing` left-out row-driver inputs and its wire."""
+    return round(missing * input_ff + LINE_WIRE_FF, 2)
+
 CYCLE_NS = 1000
 INPUT_DELAY_NS = 100
 RAMP_NS = 700
@@ -368,11 +380,10 @@ def row_drivers(rows):
     for key, (count, per_line) in loads.items():
         for index in range(count):
             missing = per_line - used[key].get(f"{key}{index}", 0)
-            if missing > 0:
-                lines.append(f"CL{key}{index} {key}{index} VSS {round(missing * ROW_INPUT_FF, 1)}f")
+            lines.append(f"CL{key}{index} {key}{index} VSS {line_load(missing, SELECT_INPUT_FF)}f")
     missing_rows = ROWS - len(rows) - 1
     for enable in ("RWLEN", "WWLEN"):
-        lines.append(f"CL{enable} {enable} VSS {round(missing_rows * ROW_INPUT_FF, 1)}f")
+        lines.append(f"CL{enable} {enable} VSS {line_load(missing_rows, ENABLE_INPUT_FF)}f")
     return lines
 
 
@@ -630,7 +641,7 @@ def margin_bench(search=False):
     lines.append("XROW0 PA0 VDDH VDDH RWLEN WWLEN RWL0 WWL0 VDDH VSS etaram_rowdrv")
     lines.append("XIDLE PA3 VSS VSS RWLEN WWLEN RWLI WWLI VDDH VSS etaram_rowdrv")
     for key in ("PA0", "PA3"):
-        lines.append(f"CL{key} {key} VSS {round(31 * ROW_INPUT_FF, 1)}f")
+        lines.append(f"CL{key} {key} VSS {line_load(31, SELECT_INPUT_FF)}f")
     lines.append(f"* the other {COLUMNS - 2 - CLONES} tiles of row 0")
     lines.append(f"CGR0 RWL0 VSS {absent_load('RWL', COLUMNS - 2 - CLONES)}f")
     lines.append(f"CGW0 WWL0 VSS {absent_load('WWL', COLUMNS - 2 - CLONES)}f")
@@ -948,14 +959,16 @@ POWER_PATTERNS = {
     },
     "power_toggle.sp": {
         "rows": list(range(15)) + [127],
-        "cycles": [("write", 0, 0x5A5A), ("read", 127, 0x5555), ("write", 0, 0xA5A5),
-                   ("read", 127, 0x5555), ("write", 0, 0x5A5A), ("read", 127, 0x5555),
+        "cycles": [("write", 0, 0x5A5A), ("read", 127, 0xFFFF), ("write", 0, 0xA5A5),
+                   ("read", 127, 0xFFFF), ("write", 0, 0x5A5A), ("read", 127, 0xFFFF),
                    ("write", 0, 0xA5A5)],
         "window": (2, 6),
+        "stored": {127: 0xFFFF},
         "about": [
             "* The reduced macro at 1 MHz, a write of row 0 and a read of row 127",
             "* alternating, so every address bit changes in every cycle, with data",
-            "* that flips half the bits at each write.",
+            "* that flips half the bits at each write. Row 127 holds 0xFFFF, so",
+            "* every read discharges all sixteen read bitlines.",
         ],
     },
 }
@@ -995,9 +1008,14 @@ def power_core_bench(name):
     lines += dout_loads(receivers=True)
     lines.append("")
     lines.append(".ic v(vdd)={vdd} v(vddh)={vddh} v(vddp)={vdd}")
+    stored = pattern.get("stored", {})
     for row in rows + ["R"]:
         for column in range(COLUMNS):
-            lines.append(cell_ic(f"XC{row}_{column}", (column + (0 if row == "R" else row)) % 2))
+            if row in stored:
+                bit = (stored[row] >> column) & 1
+            else:
+                bit = (column + (0 if row == "R" else row)) % 2
+            lines.append(cell_ic(f"XC{row}_{column}", bit))
     for index in range(ROWS - len(rows)):
         lines.append(cell_ic(f"XCI{index}_0", index % 2))
     lines.append("")
@@ -1036,6 +1054,12 @@ def power_core_bench(name):
 NODE_INPUTS = [f"A{i}" for i in range(7)] + [f"D{i}" for i in range(COLUMNS)] + ["WE", "EN"]
 HOLD_US = (10000, 15000, 20000)
 RETENTION_TMAX = "1m"
+
+# ngspice sizes the first steps of a start from the initial conditions from
+# the print step. With 1 us, a copy of the core deck at tt run to 10 us took
+# 48 Newton iterations a time point and did not reach 10 us in 400 s; with
+# 10 ns it reached 10 us in 15 s (doc/failures.rst, note 27).
+RETENTION_TSTEP = "10n"
 RETENTION_CYCLES = 3
 CLOCK_START_US = HOLD_US[-1] + 1
 CLOCK_EDGES_US = tuple(CLOCK_START_US + cycle for cycle in range(1, RETENTION_CYCLES + 1))
@@ -1111,7 +1135,7 @@ def retention_control(meters, saved, latches, runs, clock=False):
               "save " + " ".join(signals)]
     for state, stop_us, before, measures in runs:
         lines += before
-        lines.append(f"tran 1u {stop_us}u 0 {RETENTION_TMAX} uic")
+        lines.append(f"tran {RETENTION_TSTEP} {stop_us}u 0 {RETENTION_TMAX} uic")
         lines += measures
         lines.append(f"wrdata charge_{state}.txt " + " ".join(charges))
         if latches:

@@ -78,12 +78,18 @@ RTL in Icarus and the flow rows from the routed state machine.
 | etaram_vgnd | size of VGND at the strobe less VGND before the read, code 3, seven of eight buffers switching and one holding a high bitline; plan budget 'Disturbance of VGND at the strobe' | at most 10 | 0.44211 mV (fs_cold), range 0.00097425 to 0.44211 | met | extracted | CI of 63ee3d4 (2026-12-24) |
 <!-- end of results table -->
 
-Every binding row in the table is met, and so are both stretch rows, but
-the power bench now also writes row 0 and reads row 127 in turn, which
-changes every address bit in every cycle, and counts the state machine in
-ACTIVE: 6.3155 uW at tt against 5 uW (signoff sim of 06da54c), so
-active_power and power_toggle stand in `signoff/pending` (doc/failures.rst,
-note 27). The figures below
+Every binding row in the table is met, and so are both stretch rows.
+Since that run the power bench has a second pattern, a write of row 0 and
+a read of row 127 (holding 0xFFFF) in turn, which changes every address
+bit in every cycle, and counts the state machine clocked at 1 MHz in
+ACTIVE, whose clock is gated there. signoff sim of the power bench at
+tt on this commit's circuits gave 4.7542 uW against 5 uW on the schematic
+with the drawn cell and core extracted: 4.7398 uW on the macro's VDD and
+VDDH pins with that pattern, and 0.0144 uW of the state machine; rows 5
+and 6 give 3.3018 uW with the state machine. The same change moved the
+retention figure at tt to 3.067 pA a bit (1.338 pA of it the state
+machine's) and the access at ss_cold to 109.31 ns (signoff sim of the
+leakage and function benches; doc/failures.rst, note 27). The figures below
 are compared with the CI run of 9bcea12, which reproduced the table of
 0c16e22, with the bit cells as schematics and wire estimates on every
 line; six moved by more than 5%.
@@ -260,7 +266,7 @@ note 19). The benches are listed below.
 | margin | Two columns of 129 cells with opposite data, their generator with six more read buffers reading 1 on three clones of column 1's bitline, inputs through the level shifters; codes 0 to 7 read in turn, then a triangular ramp on each bitline at each code for the static trip points | margin_mv, margin_uncal_mv, code, cal_gain_mv, per-code VGND, trip and pass |
 | snm | One cell at the retention rail, butterfly curves with the write bitlines at VDD and at ground | hold_snm_mv, hold_snm_wbl_low_mv |
 | leakage | The whole macro in retention as three decks that hold each device once, settled for 10 ms and taken over two 5 ms windows that must agree within 1%, inputs all low and all high, every latch checked; then a running clock; the synthesised state machine on the kit's sky130_fd_sc_hd SPICE cells held in SLEEP after a reset, every flop and output checked at a rail | leak_pa_per_bit (the worse state) and its parts, logic_pa_per_bit beside logic_liberty_pa_per_bit, retention_clock_na |
-| power | The whole macro at 1 MHz, write and read alternating, as three decks | power_uw and its parts |
+| power | The whole macro at 1 MHz, write and read alternating, in two patterns: rows 5 and 6 (benches/power_core.sp), and row 0 written and row 127, holding 0xFFFF, read in turn so that every address bit changes in every cycle (benches/power_toggle.sp); the idle rows and cells as two more decks; the synthesised state machine on the kit's sky130_fd_sc_hd SPICE cells clocked at 1 MHz into ACTIVE | power_uw (the worse pattern, state machine counted) and each pattern's VDD and VDDH parts, logic_active_uw |
 | wake | The trim search, then rows 0 to 3 of the block with column 0 full, started in a checkerboard at 0.40 V, the rail step through 100 ohm and 100 pF, the state machine in d_cosim behind sky130_fd_sc_hd cells; storage nodes of every cell checked, two rows read back and the read that enters retention; the highest DOUT and QCAL from the settling time to the edge that takes WAKE | cycles, errors, vdd_min_mv, vddp_max_mv, vddh_peak_ua, last_read_errors, dout_retention_mv, qcal_retention_mv |
 | model | Block simulations for the model's parameters (control block and decoder path, cell currents, the column's own bitline fall, the read buffer's trip point and delays driven by that bitline, the VGND currents of leaker, stack and buffer); the model in Icarus with the state machine (wake-up, March C- over the 128 words, the calibration over all 37 passing windows); the transistor read path from the CLK pin through the whole control block to DOUT, column 0 full and one generator with eight buffers reading 0xFEFE and 0x0101 at reltol 1e-4; the drawn generator with eight buffers against supply with 128, 512 and 1,024 leakers | access_error_pct, march_failures, window_failures, model and path figures, VGND sweep |
 | logic | The state machine against the model at the typical corner's parameters (`tests/cases/model_params_tt.txt`): wake-up, passing windows from `tests/cases/logic_windows.txt`, WAKE and reset in mid-calibration, DOUT in each mode; the reset test of the state machine alone from unknown inputs | failures, unknown_outputs |
@@ -310,7 +316,7 @@ before gives the CI run of 0c16e22 (schematic cells, another machine).
 | array | 1 | 33.4 | 27.3 | tt |
 | model | 5 | 20.4 | 11.5 | block simulations, Icarus records, read path and VGND sweep at the five corners |
 | leakage | 8 | 7.9 | 3.3 | tt and ff_hot, three decks each, the synthesis of the state machine and its transistor netlist held in SLEEP (two runs print no time and are not counted) |
-| power | 3 | 7.8 | 3.4 | tt, three decks |
+| power | 3 | 7.8 | 3.4 | tt, three decks; with the second pattern's deck and the state machine's run in ACTIVE, signoff sim of this commit's power bench at tt took 12.3 minutes of ngspice (3.8 and 3.9 for the two patterns, 4.3 for the state machine, 0.3 for the idle decks) |
 | flow | 1 | 4.0 | 2.5 | the OpenROAD flow of the state machine, two threads |
 | snm | 155 | 2.5 | 1.4 | five corners and 30 mismatch samples at each, the cell extracted |
 | logic | 1 | 0.01 | 0.01 | the logic bench and the reset test in Icarus |
