@@ -555,5 +555,7 @@ microseconds. ngspice sizes its first step from the print step, which was
 first 0.35 us, and did not reach 10 us in 400 s. Copies with any one
 of the new control block, predecoders or line loads stalled, and with all
 three old they ran, so the start was marginal before. The retention decks
-now print at 10 ns, and a copy reached 10 us in 15 s. The leakage
-figure at tt with the new decks is in README section 2.
+now print at 10 ns, and a copy reached 10 us in 15 s. In the clean-clone
+CI run of d764cfc the leakage core decks at tt and ff_hot took 2.3 and 2.4
+minutes, and the retention figure at tt is 3.067 pA a bit (2.901 before
+the fix). The CI run gave the same power figures as signoff sim.
