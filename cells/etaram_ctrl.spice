@@ -16,7 +16,7 @@
 XG0  CLK PWR_ON_WEAK VSS VSS VDDH VDDH CLKG sky130_fd_sc_hd__and2_1  $ one load, the delay line
 
 * D1, four long inverters
-XA1P A1 CLKG VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, about 1.5 ns a stage; minimum width, which halves the slow edges' crowbar current
+XA1P A1 CLKG VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, about 1.5 ns a stage; minimum width, for less crowbar current on its slow edges (not split by a run)
 XA1N A1 CLKG VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, about 1.5 ns a stage
 XA2P A2 A1   VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XA1P
 XA2N A2 A1   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XA1N

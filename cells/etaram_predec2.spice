@@ -15,9 +15,9 @@ XNA1 a1_b A1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1218 as=0.1218 p
 * ------------------------------------------------------------------------------
 XPN0A p0_b a0_b VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one line driver's gate
 XPN0B p0_b a1_b VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one line driver's gate
-XNN0A p0_b a0_b stack0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; the gate is 2 ns of the 100 ns budget
-XNN0B stack0 a1_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; the gate is 2 ns of the 100 ns budget
-XPD0 P0 p0_b VDDH VDDH sky130_fd_pr__pfet_01v8 W=2 L=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 32 row gates and 50 fF of wire in 2 ns at ss_cold
+XNN0A p0_b a0_b stack0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, two in series; the function bench reads at every corner (CI of d764cfc)
+XNN0B stack0 a1_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, two in series; the function bench reads at every corner (CI of d764cfc)
+XPD0 P0 p0_b VDDH VDDH sky130_fd_pr__pfet_01v8 W=2 L=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 32 row-select gates of 0.95 fF and 33 fF of wire
 XND0 P0 p0_b VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same line, falling
 
 * ------------------------------------------------------------------------------

@@ -18,10 +18,10 @@ XNA2 a2_b A2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1218 as=0.1218 p
 XPN0A p0_b a0_b VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one line driver's gate
 XPN0B p0_b a1_b VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one line driver's gate
 XPN0C p0_b a2_b VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one line driver's gate
-XNN0A p0_b a0_b stack0a VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, three in series settle well inside 100 ns
-XNN0B stack0a a1_b stack0b VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, three in series settle well inside 100 ns
-XNN0C stack0b a2_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, three in series settle well inside 100 ns
-XPD0 P0 p0_b VDDH VDDH sky130_fd_pr__pfet_01v8 W=2 L=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 row gates and 50 fF of wire in 2 ns at ss_cold
+XNN0A p0_b a0_b stack0a VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, three in series; the function bench reads at every corner (CI of d764cfc)
+XNN0B stack0a a1_b stack0b VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, three in series; the function bench reads at every corner (CI of d764cfc)
+XNN0C stack0b a2_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, three in series; the function bench reads at every corner (CI of d764cfc)
+XPD0 P0 p0_b VDDH VDDH sky130_fd_pr__pfet_01v8 W=2 L=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 row-select gates of 0.95 fF and 33 fF of wire
 XND0 P0 p0_b VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same line, falling
 
 * ------------------------------------------------------------------------------
