@@ -116,12 +116,13 @@ def vgnd_lines(peaks):
     return lines + [f"vgnd_peak_mv = {worst * 1e3:.2f}"]
 
 
-def measure(folder, deck, vdd, vddh):
-    """Errors, access time, failures and the VGND peak lines of an array run."""
+def measure(folder, deck, vdd, vddh, waves="array_tran.txt"):
+    """Errors, access time, failures and the VGND peak lines of a run whose
+    waves file holds CLK, DOUT0 to DOUT15, VGNDA and VGNDB in that order."""
     folder = Path(folder)
     cycles = deck_cycles(deck)
     names = ["clk"] + [f"dout{column}" for column in range(COLUMNS)] + ["vgnda", "vgndb"]
-    table = read_table(folder / "array_tran.txt", names)
+    table = read_table(folder / waves, names)
     errors, access, failures = analyse(table, cycles, vdd, vddh)
     return errors, access, failures, vgnd_lines(vgnd_peaks(table, cycles, vddh))
 

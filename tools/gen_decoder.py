@@ -55,12 +55,18 @@ def wrapped(words, first):
     return lines
 
 
+def ports():
+    """Ports of etaram_decoder, in order."""
+    names = [f"A{bit}" for bit in range(7)]
+    names += ["RWLEN", "WWLEN", "RWLEN_R", "WWLEN_R"]
+    names += [f"RWL{row}" for row in range(ROWS)]
+    names += [f"WWL{row}" for row in range(ROWS)]
+    names += ["RWLR", "WWLR", "VDDH", "VSS"]
+    return names
+
+
 def netlist():
-    ports = [f"A{bit}" for bit in range(7)]
-    ports += ["RWLEN", "WWLEN", "RWLEN_R", "WWLEN_R"]
-    ports += [f"RWL{row}" for row in range(ROWS)]
-    ports += [f"WWL{row}" for row in range(ROWS)]
-    ports += ["RWLR", "WWLR", "VDDH", "VSS"]
+    ports_ = ports()
 
     rule = "* " + "=" * 78
     lines = [
@@ -70,7 +76,7 @@ def netlist():
         "* Written by tools/gen_decoder.py. Edit the script, not this file.",
         "",
     ]
-    lines += wrapped(ports, ".subckt etaram_decoder")
+    lines += wrapped(ports_, ".subckt etaram_decoder")
     lines += ["", "* Predecoders"]
     lines.append("XPREDECA A0 A1 pa0 pa1 pa2 pa3 VDDH VSS etaram_predec2")
     lines.append("XPREDECB A2 A3 pb0 pb1 pb2 pb3 VDDH VSS etaram_predec2")

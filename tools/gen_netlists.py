@@ -117,13 +117,20 @@ def row_lines(row):
 TILE_BLOCK = 4
 
 
+def array_ports(rows=ROWS, columns=COLUMNS, replica=True):
+    """Ports of the array or of a block of tiles, in order. The macro
+    connects each to the net of the same name."""
+    names = list(range(rows)) + (["R"] if replica else [])
+    return ([f"RWL{row}" for row in names] + [f"WWL{row}" for row in names]
+            + [f"WBL{c}" for c in range(columns)]
+            + [f"WBLB{c}" for c in range(columns)]
+            + [f"RBL{c}" for c in range(columns)] + ["VDD", "VDDP", "VSS"])
+
+
 def array_netlist(name="etaram_array", rows=ROWS, columns=COLUMNS, replica=True):
     """The array, or a block of tiles without the replica row."""
     names = list(range(rows)) + (["R"] if replica else [])
-    ports = ([f"RWL{row}" for row in names] + [f"WWL{row}" for row in names]
-             + [f"WBL{c}" for c in range(columns)]
-             + [f"WBLB{c}" for c in range(columns)]
-             + [f"RBL{c}" for c in range(columns)] + ["VDD", "VDDP", "VSS"])
+    ports = array_ports(rows, columns, replica)
     if replica:
         lines = banner(f"{name}.spice", "129 x 16 cells, replica row last")
     else:
@@ -140,6 +147,13 @@ def array_netlist(name="etaram_array", rows=ROWS, columns=COLUMNS, replica=True)
     # and each extracted tile carries its own wiring.
     lines += ["", f".ends {name}", ""]
     return "\n".join(lines)
+
+
+def decoder_nets():
+    """The macro's nets on the decoder's ports: the latched address AL on
+    its address inputs, the net of the port's own name on the others."""
+    return [f"AL{port[1:]}" if port[:1] == "A" and port[1:].isdigit() else port
+            for port in gen_decoder.ports()]
 
 
 def macro_netlist():
@@ -168,16 +182,9 @@ def macro_netlist():
     lines.append("")
     lines.append(ctrl_line())
     lines.append("")
-    decoder_ports = (" ".join(f"AL{i}" for i in range(7)) + " RWLEN WWLEN RWLEN_R WWLEN_R "
-                     + " ".join(f"RWL{row}" for row in range(ROWS)) + " "
-                     + " ".join(f"WWL{row}" for row in range(ROWS)) + " RWLR WWLR VDDH VSS")
-    lines.append("XDEC " + decoder_ports + " etaram_decoder")
+    lines.append("XDEC " + " ".join(decoder_nets()) + " etaram_decoder")
     lines.append("")
-    array_ports = (" ".join(f"RWL{row}" for row in range(ROWS)) + " RWLR "
-                   + " ".join(f"WWL{row}" for row in range(ROWS)) + " WWLR "
-                   + bus("WBL", COLUMNS) + " " + bus("WBLB", COLUMNS) + " "
-                   + bus("RBL", COLUMNS) + " VDD VDDP VSS")
-    lines.append("XARR " + array_ports + " etaram_array")
+    lines.append("XARR " + " ".join(array_ports()) + " etaram_array")
     lines.append("")
     lines.append("XPRE PRE_B " + bus("RBL", COLUMNS) + " VDDP VSS etaram_precharge")
     lines.append("XVGA VGNDA CODE_A0 CODE_A1 CODE_A2 VDDP VDDH VSS etaram_vgnd")
@@ -1341,6 +1348,103 @@ def cells_bench():
 
 
 # ------------------------------------------------------------------------------
+# Top-level bench
+# ------------------------------------------------------------------------------
+# The one bench that instances cells/etaram.spice as delivered, with the
+# delivered decoder. A deck of the whole array needs about 16 GB, so the
+# array is a stand-in with the delivered array's ports in their order:
+# the rows that the bench writes and reads and the replica row hold drawn
+# cells, and every other row loads its wordlines, the bitlines and the
+# rails as its extracted tiles do.
+
+TOP_ROWS = (0, ROWS - 1)
+TOP_CYCLES = [("write", 0, 0x5A5A), ("write", ROWS - 1, 0xA5A5),
+              ("read", 0, 0x5A5A), ("read", ROWS - 1, 0xA5A5)]
+
+
+def top_array(rows=TOP_ROWS):
+    """etaram_array's stand-in: drawn cells in `rows` and the replica row."""
+    lines = ["* etaram_array stand-in: the delivered ports, in the delivered order",
+             ".subckt etaram_array"]
+    ports = array_ports()
+    for start in range(0, len(ports), 12):
+        lines.append("+ " + " ".join(ports[start:start + 12]))
+    for row in list(rows) + ["R"]:
+        for column in range(COLUMNS):
+            lines.append(cell(f"XC{row}_{column}", f"WWL{row}", f"RWL{row}", column))
+    absent = [row for row in range(ROWS) if row not in rows]
+    lines.append("* wordlines of the rows left out: each carries its sixteen tiles")
+    for row in absent:
+        lines.append(f"CRWL{row} RWL{row} VSS {absent_load('RWL', COLUMNS)}f")
+        lines.append(f"CWWL{row} WWL{row} VSS {absent_load('WWL', COLUMNS)}f")
+    lines.append("* bitlines and rails: the tiles of the rows left out")
+    for column in range(COLUMNS):
+        for line in ("RBL", "WBL", "WBLB"):
+            lines.append(f"C{line}{column} {line}{column} VSS {absent_load(line, len(absent))}f")
+    lines.append(f"CRAILP VDDP VSS {absent_load('VDDP', len(absent) * COLUMNS)}f")
+    lines.append(f"CRAILV VDD VSS {absent_load('VDD', len(absent) * COLUMNS)}f")
+    lines.append(".ends etaram_array")
+    return lines
+
+
+def top_bench():
+    rows = list(TOP_ROWS)
+    lines = banner("top.sp", "the delivered top level, one word a row")
+    lines += [
+        "* cells/etaram.spice as delivered, instanced once, with the delivered",
+        "* decoder and the corner's parameters. Row 0 takes 0x5A5A and row 127",
+        "* 0xA5A5, each starting from the complement, and both are read back,",
+        "* so every address bit, every data bit and every DOUT changes. The",
+        "* array is a stand-in with the delivered ports (tools/gen_netlists.py,",
+        "* top_array): rows 0 and 127 and the replica row hold drawn cells, the",
+        "* other rows load the wordlines, bitlines and rails as capacitance.",
+        "* Trim code 3 on both generators, the code of the trim search at every",
+        "* corner.",
+        "",
+        ".include $ROOT/cells/etaram.spice",
+        "",
+    ]
+    lines += top_array(rows)
+    lines.append("")
+    lines += bypass()
+    lines += supplies()
+    lines.append("")
+    source_lines, expectations, edges, input_edges = schedule_sources(TOP_CYCLES)
+    lines += clock_source(edges, input_edges)
+    lines.append("")
+    lines += source_lines
+    lines.append("")
+    lines.append("* power and calibration pins: powered, not in calibration, code 3")
+    for pin in ("PWR_ON_WEAK", "PWR_ON"):
+        lines += static_source(pin, pin, "{vddh}")
+    for pin in ("CAL", "CAL_WE", "CAL_D"):
+        lines += static_source(pin, pin, "0")
+    lines += code_pins(3)
+    lines.append("")
+    lines += macro_instance()
+    lines.append("")
+    lines += dout_loads(receivers=True)
+    lines.append("")
+    lines.append("* start: rails up, each exercised row holding the complement of its")
+    lines.append("* word, the replica row in a checkerboard")
+    lines.append(".ic v(vdd)={vdd} v(vddh)={vddh} v(xmac.vddp)={vdd}")
+    words = {row: data for kind, row, data in TOP_CYCLES if kind == "write"}
+    for row in rows + ["R"]:
+        for column in range(COLUMNS):
+            bit = column % 2 if row == "R" else 1 - ((words[row] >> column) & 1)
+            lines.append(cell_ic(f"XMAC.XARR.XC{row}_{column}", bit))
+    lines.append("")
+    lines += expectation_lines(expectations)
+    lines.append("")
+    stop = edges[-1] + CYCLE_NS
+    signals = (["v(clk)"] + [f"v(dout{c})" for c in range(COLUMNS)]
+               + ["v(xmac.vgnda)", "v(xmac.vgndb)"])
+    lines += tran_control(stop, "top_tran.txt", signals, tmax_ns=50)
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
 # Entry
 # ------------------------------------------------------------------------------
 
@@ -1360,6 +1464,7 @@ def outputs():
         "benches/power_toggle.sp": power_core_bench("power_toggle.sp"),
         "benches/idle_rows.sp": rows_bench(),
         "benches/idle_cells.sp": cells_bench(),
+        "benches/top.sp": top_bench(),
     }
 
 
