@@ -563,3 +563,10 @@ Figures without a run named come from the CI run named in README section 2.
      - Gated state-machine clock; minimum-width select, predecoder and
        delay-chain devices.
      - Power bench, power_toggle (doc/failures.rst, note 27).
+   * - F-28
+     - cells/etaram.spice: ngspice cut VDDH and VDD, nodes past the 99th, from
+       their nets; no read.
+     - Top level fails
+     - Rails first in the decoder's and array's ports; the generator refuses
+       late rails.
+     - Top bench, top_errors; tests/test_long_instance.py (note 28).

@@ -559,3 +559,36 @@ now print at 10 ns, and a copy reached 10 us in 15 s. In the clean-clone
 CI run of d764cfc the leakage core decks at tt and ff_hot took 2.3 and 2.4
 minutes, and the retention figure at tt is 3.067 pA a bit (2.901 before
 the fix). The CI run gave the same power figures as signoff sim.
+
+28. The delivered top level loses the decoder's VDDH and the array's VDD
+=========================================================================
+
+``cells/etaram.spice`` instanced the decoder on a line of 271 nodes that
+ended in VDDH VSS, and the array on one of 309 that ended in VDD VDDP VSS.
+No bench instanced the top level; the benches build the macro from its
+blocks. The top bench (``benches/top.sp``), which includes the file as
+delivered with the delivered decoder, a stand-in array with the delivered
+array's ports and the corner's parameters from signoff, wrote rows 0 and
+127 and read them back: signoff sim at tt gave no read that changed DOUT,
+so its row had no value.
+
+Cause: ngspice 45 takes a node from the 100th on of a subcircuit instance
+line as a parameter when a ``.param`` has its name, and so cuts it from
+its net without an error or a warning; the expanded listing shows the
+node as ``{vdd}``. Every corner sets ``.param vdd``, ``vddh`` and
+``vret``, so the decoder had no supply and the array's VDD was a net of
+its own. ``tests/cases/long_instance.sp`` shows the limit: a rail named
+vdd reaches its load through node 99 and not through node 100. Continuation
+lines do not help, since ngspice joins them first; the same rail name
+anywhere on the ``.subckt`` line is read correctly.
+
+Fix: the rails come first in the ports of ``etaram_decoder`` (VDDH VSS)
+and ``etaram_array`` (VDD VDDP VSS), and so on the macro's instance lines;
+the pins, the blocks and their devices are unchanged, and LVS of the drawn
+array against its netlist passes (signoff run of
+``signoff/etaram_cell.toml``). ``tools/gen_netlists.py`` refuses to write
+an instance line that carries a rail or a corner parameter's name from
+node 100 on, and ``tests/test_long_instance.py`` checks every netlist and
+deck of the project the same way. The top bench at tt then read back both
+words with 0 bits wrong and 22.73 ns of access (signoff sim). The other
+benches build the macro from its blocks and do not instance these lines.

@@ -127,6 +127,14 @@ def measure(folder, deck, vdd, vddh, waves="array_tran.txt"):
     return errors, access, failures, vgnd_lines(vgnd_peaks(table, cycles, vddh))
 
 
+def report(errors, access, failures, vgnd):
+    """The lines that a bench prints: the first failures, the VGND peaks,
+    errors and the access time."""
+    lines = [f"* {kind} at {edge:.0f} ns: DOUT 0x{got:04x}, expected 0x{want:04x}"
+             for edge, kind, got, want in failures[:8]]
+    return lines + vgnd + [f"errors = {errors}", f"access_ns = {access:.2f}"]
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     try:
@@ -138,11 +146,7 @@ def main(argv=None):
     except MeasureError as error:
         print(f"access: {error}", file=sys.stderr)
         return 1
-    for edge, kind, got, want in failures[:8]:
-        print(f"* {kind} at {edge:.0f} ns: DOUT 0x{got:04x}, expected 0x{want:04x}")
-    print("\n".join(vgnd))
-    print(f"errors = {errors}")
-    print(f"access_ns = {access:.2f}")
+    print("\n".join(report(errors, access, failures, vgnd)))
     return 0
 
 

@@ -33,11 +33,7 @@ def main():
     for line in lines:
         if line.startswith(("passing_set =", "code =", "cal_err =")):
             print(line)
-    for edge, kind, got, want in failures[:8]:
-        print(f"* {kind} at {edge:.0f} ns: DOUT 0x{got:04x}, expected 0x{want:04x}")
-    print("\n".join(vgnd))
-    print(f"errors = {errors}")
-    print(f"access_ns = {delay:.2f}")
+    print("\n".join(access.report(errors, delay, failures, vgnd)))
     return 0
 
 

@@ -28,11 +28,7 @@ def main():
     except MeasureError as error:
         print(f"top: {error}", file=sys.stderr)
         return 1
-    for edge, kind, got, want in failures[:8]:
-        print(f"* {kind} at {edge:.0f} ns: DOUT 0x{got:04x}, expected 0x{want:04x}")
-    print("\n".join(vgnd))
-    print(f"errors = {errors}")
-    print(f"access_ns = {delay:.2f}")
+    print("\n".join(access.report(errors, delay, failures, vgnd)))
     return 0
 
 

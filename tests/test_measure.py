@@ -147,6 +147,21 @@ def test_access_without_a_changing_read_fails():
         access.analyse(table, cycles, 0.6, 1.8)
 
 
+def test_access_report_prints_failures_peaks_and_figures():
+    failures = [(2000.0, "read", 0xAAAA, 0xAAAB)]
+    lines = access.report(1, 22.734, failures, ["vgnd_peak_mv = 30.00"])
+    assert lines == ["* read at 2000 ns: DOUT 0xaaaa, expected 0xaaab",
+                     "vgnd_peak_mv = 30.00", "errors = 1", "access_ns = 22.73"]
+
+
+def test_top_bench_outside_signoff_fails_and_says_why(monkeypatch, capsys):
+    from measure import top
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert top.main() == 1
+    assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err
+
+
 def test_vgnd_peak_is_taken_in_each_read_high_phase():
     words = [0x5555, 0xAAAA]
     table = dout_table(words, [100, 100])

@@ -56,12 +56,16 @@ def wrapped(words, first):
 
 
 def ports():
-    """Ports of etaram_decoder, in order."""
-    names = [f"A{bit}" for bit in range(7)]
+    """Ports of etaram_decoder, in order: the rails first, because ngspice
+    takes a node from the 100th on of an instance line as the corner's
+    .param of the same name (vddh) and so cuts it from its net
+    (doc/failures.rst, note 28)."""
+    names = ["VDDH", "VSS"]
+    names += [f"A{bit}" for bit in range(7)]
     names += ["RWLEN", "WWLEN", "RWLEN_R", "WWLEN_R"]
     names += [f"RWL{row}" for row in range(ROWS)]
     names += [f"WWL{row}" for row in range(ROWS)]
-    names += ["RWLR", "WWLR", "VDDH", "VSS"]
+    names += ["RWLR", "WWLR"]
     return names
 
 

@@ -16,6 +16,7 @@ driver that is held off.
 import argparse
 import json
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -111,6 +112,60 @@ def row_lines(row):
 
 
 # ------------------------------------------------------------------------------
+# Long instance lines
+# ------------------------------------------------------------------------------
+# ngspice takes a node from the 100th on of a subcircuit instance line as a
+# parameter when a .param has its name, and so cuts it from its net without
+# a word (doc/failures.rst, note 28; tests/cases/long_instance.sp). Every
+# corner sets .param vdd, vddh and vret, so no instance line written here
+# may carry a rail or a corner parameter's name from that node on.
+NODE_LIMIT = 99
+LIMITS_FILE = ROOT / "signoff" / "etaram.limits.toml"
+RAILS = ("VDD", "VDDH", "VDDP", "VSS")
+
+
+def corner_params(path=LIMITS_FILE):
+    """Names of the .params that signoff sets at the corners, lower case."""
+    try:
+        corners = tomllib.loads(Path(path).read_text())["corner"]
+        names = {"vdd"}
+        for corner in corners:
+            names |= {name.lower() for name in corner.get("params", {})}
+    except FileNotFoundError:
+        raise SystemExit(f"{path}: no such file") from None
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, AttributeError) as error:
+        raise SystemExit(f"{path}: garbled corners ({error})") from None
+    return names
+
+
+def instance_lines(text):
+    """(line number, fields) of each subcircuit instance, continuations joined."""
+    found = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("+") and found and found[-1][2]:
+            found[-1][1].extend(line[1:].split())
+            continue
+        fields = line.split()
+        instance = bool(fields) and fields[0][:1] in "xX"
+        found.append((number, fields, instance))
+    return [(number, fields) for number, fields, instance in found if instance]
+
+
+def late_rails(text, names):
+    """(line, instance, position, node) of every node from the (NODE_LIMIT
+    + 1)th on of an instance line whose name is in `names` (any case)."""
+    names = {name.lower() for name in names}
+    hits = []
+    for number, fields in instance_lines(text):
+        words = [field for field in fields if "=" not in field and field.lower() != "params:"]
+        nodes = words[1:-1]
+        for position, node in enumerate(nodes[NODE_LIMIT:], NODE_LIMIT + 1):
+            if node.lower() in names:
+                hits.append((number, fields[0], position, node))
+    return hits
+
+
+# ------------------------------------------------------------------------------
 # Whole array and macro
 # ------------------------------------------------------------------------------
 
@@ -118,13 +173,14 @@ TILE_BLOCK = 4
 
 
 def array_ports(rows=ROWS, columns=COLUMNS, replica=True):
-    """Ports of the array or of a block of tiles, in order. The macro
-    connects each to the net of the same name."""
+    """Ports of the array or of a block of tiles, in order, the rails first
+    (see NODE_LIMIT). The macro connects each to the net of the same name."""
     names = list(range(rows)) + (["R"] if replica else [])
-    return ([f"RWL{row}" for row in names] + [f"WWL{row}" for row in names]
+    return (["VDD", "VDDP", "VSS"]
+            + [f"RWL{row}" for row in names] + [f"WWL{row}" for row in names]
             + [f"WBL{c}" for c in range(columns)]
             + [f"WBLB{c}" for c in range(columns)]
-            + [f"RBL{c}" for c in range(columns)] + ["VDD", "VDDP", "VSS"])
+            + [f"RBL{c}" for c in range(columns)])
 
 
 def array_netlist(name="etaram_array", rows=ROWS, columns=COLUMNS, replica=True):
@@ -948,6 +1004,16 @@ def code_pins(code):
     return lines
 
 
+def powered_pins(code):
+    """Power switch on, not in calibration, `code` on both generators."""
+    lines = []
+    for pin in ("PWR_ON_WEAK", "PWR_ON"):
+        lines += static_source(pin, pin, "{vddh}")
+    for pin in ("CAL", "CAL_WE", "CAL_D"):
+        lines += static_source(pin, pin, "0")
+    return lines + code_pins(code)
+
+
 # The two power patterns. The rows deck stands in for the drivers that a
 # power deck leaves out and the cells deck for its absent cells, so each
 # deck holds sixteen rows besides the replica, as the rows and cells decks
@@ -1004,11 +1070,7 @@ def power_core_bench(name):
     lines += source_lines
     lines.append("")
     lines.append("* powered, not in calibration, code 3 on both generators")
-    for pin in ("PWR_ON_WEAK", "PWR_ON"):
-        lines += static_source(pin, pin, "{vddh}")
-    for pin in ("CAL", "CAL_WE", "CAL_D"):
-        lines += static_source(pin, pin, "0")
-    lines += code_pins(3)
+    lines += powered_pins(3)
     lines.append("")
     lines += reduced_core(rows, ROWS - len(rows), "pins")
     lines.append("")
@@ -1415,11 +1477,7 @@ def top_bench():
     lines += source_lines
     lines.append("")
     lines.append("* power and calibration pins: powered, not in calibration, code 3")
-    for pin in ("PWR_ON_WEAK", "PWR_ON"):
-        lines += static_source(pin, pin, "{vddh}")
-    for pin in ("CAL", "CAL_WE", "CAL_D"):
-        lines += static_source(pin, pin, "0")
-    lines += code_pins(3)
+    lines += powered_pins(3)
     lines.append("")
     lines += macro_instance()
     lines.append("")
@@ -1474,7 +1532,12 @@ def main(argv=None):
                         help="fail if a committed file differs from a fresh one")
     args = parser.parse_args(argv)
     stale = []
+    names = corner_params() | set(RAILS)
     for relative, text in outputs().items():
+        for number, instance, position, node in late_rails(text, names):
+            raise SystemExit(f"{relative}:{number}: {instance} carries {node} as node "
+                             f"{position}; ngspice cuts a node from the {NODE_LIMIT + 1}th "
+                             f"on whose name is a rail or a corner parameter")
         path = ROOT / relative
         if args.check:
             if not path.is_file() or path.read_text() != text:

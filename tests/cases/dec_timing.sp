@@ -138,7 +138,7 @@ VWWLEN_R wwlen_r_source 0 PWL(0n 0 5510n 0 5511n {vddh} 5990n {vddh} 5991n 0 600
 RWWLEN_R wwlen_r_source wwlen_r 1k
 
 * Decoder
-XDEC a0 a1 a2 a3 a4 a5 a6 rwlen wwlen rwlen_r wwlen_r rwl0 rwl1 rwl2 rwl3 rwl4
+XDEC vddh_rail 0 a0 a1 a2 a3 a4 a5 a6 rwlen wwlen rwlen_r wwlen_r rwl0 rwl1 rwl2 rwl3 rwl4
 + rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 rwl16 rwl17
 + rwl18 rwl19 rwl20 rwl21 rwl22 rwl23 rwl24 rwl25 rwl26 rwl27 rwl28 rwl29
 + rwl30 rwl31 rwl32 rwl33 rwl34 rwl35 rwl36 rwl37 rwl38 rwl39 rwl40 rwl41
@@ -160,7 +160,7 @@ XDEC a0 a1 a2 a3 a4 a5 a6 rwlen wwlen rwlen_r wwlen_r rwl0 rwl1 rwl2 rwl3 rwl4
 + wwl94 wwl95 wwl96 wwl97 wwl98 wwl99 wwl100 wwl101 wwl102 wwl103 wwl104
 + wwl105 wwl106 wwl107 wwl108 wwl109 wwl110 wwl111 wwl112 wwl113 wwl114 wwl115
 + wwl116 wwl117 wwl118 wwl119 wwl120 wwl121 wwl122 wwl123 wwl124 wwl125 wwl126
-+ wwl127 rwlr wwlr vddh_rail 0 etaram_decoder
++ wwl127 rwlr wwlr etaram_decoder
 
 * Wordline loads: cell gates on the exercised rows, capacitance elsewhere
 XLOADR0 rwl0 vdd_rail 0 bench_rwl_load

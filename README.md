@@ -240,8 +240,8 @@ schematic (caught by cell_hold_snm; 0 mV at fs_cold in one signoff sim).
 ## 5. Verification and CPU time
 
 The benches are plain ngspice decks under `benches/`, except the function,
-wake, leakage, power, model and logic benches, which are commands in
-`measure/` that run several decks or Icarus benches, and the flow bench,
+wake, leakage, power, top, model and logic benches, which are commands in
+`measure/` that run decks or Icarus benches, and the flow bench,
 `flow/flow.py`. A command bench lists the leaf blocks that its decks
 instantiate, so that the drawn blocks arrive extracted (doc/failures.rst,
 note 19). The benches are listed below.
@@ -255,6 +255,7 @@ note 19). The benches are listed below.
 | leakage | The whole macro in retention as three decks that hold each device once, settled for 10 ms and taken over two 5 ms windows that must agree within 1%, inputs all low and all high, every latch checked; then a running clock; the synthesised state machine on the kit's sky130_fd_sc_hd SPICE cells held in SLEEP after a reset, every flop and output checked at a rail | leak_pa_per_bit (the worse state) and its parts, logic_pa_per_bit beside logic_liberty_pa_per_bit, retention_clock_na |
 | power | The whole macro at 1 MHz, write and read alternating, in two patterns: rows 5 and 6 (benches/power_core.sp), and row 0 written and row 127, holding 0xFFFF, read in turn so that every address bit changes in every cycle (benches/power_toggle.sp); the idle rows and cells as two more decks; the synthesised state machine on the kit's sky130_fd_sc_hd SPICE cells clocked at 1 MHz into ACTIVE | power_uw (the worse pattern, state machine counted) and each pattern's VDD and VDDH parts, logic_active_uw |
 | wake | The trim search, then rows 0 to 3 of the block with column 0 full, started in a checkerboard at 0.40 V, the rail step through 100 ohm and 100 pF, the state machine in d_cosim behind sky130_fd_sc_hd cells; storage nodes of every cell checked, two rows read back and the read that enters retention; the highest DOUT and QCAL from the settling time to the edge that takes WAKE | cycles, errors, vdd_min_mv, vddp_max_mv, vddh_peak_ua, last_read_errors, dout_retention_mv, qcal_retention_mv |
+| top | `cells/etaram.spice` as delivered, with the delivered decoder (its two-stage enable buffers included) and a stand-in for the array with the delivered array's ports in their order: rows 0 and 127 and the replica row of drawn cells, the other rows as the capacitance of their extracted tiles on wordlines, bitlines and rails; code 3 on pins. 0x5A5A written to row 0 and 0xA5A5 to row 127, each over its complement, and both read back, so every address, data and DOUT bit changes | errors, access_ns, VGND peak in each read |
 | model | Block simulations for the model's parameters (control block and decoder path, cell currents, the column's own bitline fall, the read buffer's trip point and delays driven by that bitline, the VGND currents of leaker, stack and buffer); the model in Icarus with the state machine (wake-up, March C- over the 128 words, the calibration over all 37 passing windows); the transistor read path from the CLK pin through the whole control block to DOUT, column 0 full and one generator with eight buffers reading 0xFEFE and 0x0101 at reltol 1e-4; the drawn generator with eight buffers against supply with 128, 512 and 1,024 leakers | access_error_pct, march_failures, window_failures, model and path figures, VGND sweep |
 | logic | The state machine against the model at the typical corner's parameters (`tests/cases/model_params_tt.txt`): wake-up, passing windows from `tests/cases/logic_windows.txt`, WAKE and reset in mid-calibration, DOUT in each mode; the reset test of the state machine alone from unknown inputs | failures, unknown_outputs |
 | flow | `rtl/etaram_cal.sv` through Yosys, OpenROAD and OpenSTA onto sky130_fd_sc_hd, timed at ss_100C_1v60 and ff_n40C_1v95 with a 5% derate | violations, setup_slack_ns, hold_slack_ns, leakage_nw |
