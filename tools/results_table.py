@@ -47,7 +47,7 @@ def read_table(path):
 # Benches of the models configuration whose circuits hold the drawn blocks,
 # which signoff simulates extracted while it labels the row's netlist by the
 # rest of the bench (schematic)
-DRAWN_CORE_BENCHES = {"array", "function", "margin", "wake", "leakage", "power", "crossing"}
+DRAWN_CORE_BENCHES = {"array", "function", "margin", "wake", "leakage", "power", "top", "crossing"}
 
 # Rows whose figure comes from the model, the RTL or the routed logic, which
 # signoff's netlist label does not tell
