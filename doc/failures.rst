@@ -588,7 +588,9 @@ the pins, the blocks and their devices are unchanged, and LVS of the drawn
 array against its netlist passes (signoff run of
 ``signoff/etaram_cell.toml``). ``tools/gen_netlists.py`` refuses to write
 an instance line that carries a rail or a corner parameter's name from
-node 100 on, and ``tests/test_long_instance.py`` checks every netlist and
-deck of the project the same way. The top bench at tt then read back both
-words with 0 bits wrong and 22.73 ns of access (signoff sim). The other
-benches build the macro from its blocks and do not instance these lines.
+node 100 on, and ``tests/test_long_instance.py`` checks every file under
+``cells/``, ``benches/`` and ``tests/cases/`` the same way. The top bench at
+tt then read back both words with 0 bits wrong and 22.73 ns of access
+(signoff sim), and in the clean-clone CI run of 17b1377 with 0 bits wrong
+at all five corners. The other benches build the macro from its blocks and
+do not instance these lines.
