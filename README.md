@@ -307,7 +307,12 @@ gives each bench's minutes from the same run, summed by
 `tools/cpu_minutes.py`: from the elapsed time that each ngspice run prints
 at its end, or, for the model, logic and flow commands, from the CPU time
 of the tools that the command ran, which it prints. They add up to 312.6
-minutes. The column before gives the clean-clone run of d764cfc.
+minutes. The column before gives the clean-clone run of d764cfc. A second
+clean-clone run, of b9beeb7 (only a comment of the top bench changed),
+gave every figure again and took 71 min 7 s and 353.6 CPU-minutes; its
+benches' minutes add up to 346.8 (function 149.6, margin 66.0, wake 52.5,
+array 28.5, model 16.5, power 15.3, top 6.9, leakage 6.4, flow 3.3, snm
+1.8), so the same run varies by a tenth from one run to the next.
 
 | Bench | Runs in CI | Minutes | d764cfc | What the runs are |
 |---|---|---|---|---|
