@@ -49,7 +49,8 @@ The macro's pins are listed below. CAL to QCAL_H connect the state machine
    * - A[6:0], D[15:0], WE, EN
      - VDD
      - in
-     - Address, write data, write enable, access enable
+     - Address, write data, write enable, access enable; section 3 gives
+       their timing and drive, section 5 their state in retention
    * - DOUT[15:0]
      - VDD
      - out
@@ -121,14 +122,28 @@ V, 27 C, VDDH 1.80 V), ss_cold (0.55 V, 0 C, VDDH 1.62 V), ff_hot (0.65 V,
 3. Timing
 =========
 
-The node's inputs (A, D, WE and EN) must be set up before the rising edge
-of CLK and held 20 ns after it. The input latches are transparent while the
-precharge runs and close at the rising edge, and the data latches likewise.
+The node's inputs (A, D, WE and EN) are taken at the rising edge of CLK.
+The input latches are transparent while the precharge runs and close at the
+rising edge, and the data latches likewise. The benches change these inputs
+100 ns after each rising edge, so every figure in this datasheet holds for
+inputs set up 900 ns before the edge that takes them and held 100 ns after
+it. No bench has tried a shorter setup or hold, such as the 200 and 20 ns of
+Etaram architecture, section 2.
 CAL, CAL_WE, CAL_D and the codes are used as they arrive from the state
 machine's flops just after the edge that starts their cycle. A read starts at
 the rising edge; the wordline enable and the output latch follow the edge
 through the clock gate and the delay chain (D1, about 6 ns), and the output
 latch closes at the falling edge.
+
+Each of A, WE and EN drives one level shifter (etaram_ls), whose input
+holds the gates of a 14 by 0.6 um pfet_01v8_lvt, 8 by 0.5 and 2.5 by 0.5 um
+nfet_01v8_lvt devices and a 0.42 by 4 um pfet_01v8_hvt. Each D bit drives
+the diffusion of a 0.42 by 0.15 um nfet pass gate into its write driver's
+data latch. The benches drive A, D, WE and EN from sources through 1 kohm
+with 2 ns edges, and the node must drive them about as fast, for example
+from lvt devices on VDD. The kit's standard cells, whose pull-ups are
+pfet_01v8_hvt devices, are too slow for these inputs on VDD at 0.55 to
+0.65 V, and no bench drives the inputs from them.
 
 Read access runs from the clock's rise through VDDH/2 to DOUT's last
 crossing of VDD/2. The table gives it at each corner from the function
@@ -174,6 +189,14 @@ two words.
 Every figure is on the schematic with the drawn cell and core extracted.
 The specification's limit is 350 ns at every corner, against 108.4 ns at
 ss_cold.
+The function bench reads each word four or more cycles after writing it,
+and the read path and the model read words that the cells hold from the
+start. At the slow corners a read in the cycle right after a write to the
+same word is slower, because the written 1 is still rising in the cell.
+The array bench at tt and the crossing bench (doc/crossings.rst, a run made
+before the cell was drawn) each time one such read within their worst
+access. In the wake bench the calibration's first replica read follows its
+write at every corner, untimed.
 The function bench at reltol 2e-3 reads within about 5% of the same bench
 at reltol 1e-4 at the slow corners (doc/failures.rst, note 18).
 
@@ -252,6 +275,16 @@ held in SLEEP after a reset pulse, with CLK, WAKE and QCAL_H low through
 which must agree within 1%. Every flop output and every output must stand
 within 10% of a rail, with the state at SLEEP and PWR_ON_WEAK, PWR_ON and
 READY low.
+
+The node holds A, WE and EN steady while VDD is at 0.40 V, and wakes the
+macro once after power-up before the retention figure applies. Their level
+shifters (etaram_ls) are sized to switch with VDD down to 0.50 V. At 0.40 V
+a shifter may fail to follow a change of its input, and one left against its
+input draws current from VDDH until the next wake-up. After a first power-up
+in which VDD rises straight to 0.40 V a shifter can start against its input
+in the same way. The leakage bench holds the inputs steady at 0.40 V, high
+in one run and low in the other, and checks that every shifter's output
+agrees with its input.
 
 The table below gives the retention current per bit (2048 bits). OpenSTA's
 leakage of the same netlist at the Liberty nearest the corner's temperature

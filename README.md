@@ -90,8 +90,9 @@ row, was 22.73 ns at tt, 124.94 at ss_cold, 11.17 at ff_hot, 65.44 at
 fs_cold and 30.81 at sf_hot, against the function bench's 23.26, 109.31,
 11.47, 68.37 and 31.77 ns in the same run: the top bench has the delivered
 decoder with its two-stage enable buffers, which the function bench's decks
-leave out, and reads rows 0 and 127 where the function bench reads rows 0
-to 15. No run has split which of these makes the 15.63 ns at ss_cold.
+leave out, and reads rows 0 and 127 two cycles after writing them, where the
+function bench reads rows 0 to 15 four or more cycles after the write. No
+run has split which of these makes the 15.63 ns at ss_cold.
 
 Active power is the worse of two patterns at tt, 0.60 V and 27 C, with
 the state machine counted: 4.7542 uW, from a write of row 0 and a read of
@@ -144,8 +145,12 @@ The decks run at reltol 2e-3, and two figures carry its error
 (doc/failures.rst, note 18). The read access time is the slowest of 36
 reads, good to about 5% at the slow corners: the transistor read path of
 the model bench, at reltol 1e-4, gives 111.33 ns at ss_cold against the
-function bench's 109.31 ns. The power figure reads about 2.5% below the
-same decks at reltol 1e-4 (note 18, before the cell was drawn).
+function bench's 109.31 ns. Each of the 36 reads is of a word written
+four or more cycles earlier. At the slow corners a read in the cycle
+right after a write to the same word is slower, because the written 1 is
+still rising in the cell (datasheet, section 3). The power figure reads
+about 2.5% below the same decks at reltol 1e-4 (note 18, before the cell
+was drawn).
 
 ## 3. Set-up and use
 
@@ -412,7 +417,7 @@ which sits outside `cells/etaram.spice`.
 | VDD, VSS | | supply | Array rail, 0.55 to 0.65 V active, 0.40 V in retention |
 | VDDH | | supply | Always-on 1.62 to 1.98 V rail |
 | CLK | VDDH | in | 1 MHz clock; access while high, precharge while low. Held low in retention: a running clock is gated inside the macro but draws 19.6 nA from VDDH at tt (43 pA a bit), almost the whole retention budget |
-| A[6:0], D[15:0], WE, EN | VDD | in | Address, data, write enable, access enable; set up before the rising edge and held 20 ns after it |
+| A[6:0], D[15:0], WE, EN | VDD | in | Address, data, write enable, access enable. Set up 900 ns before the rising edge and held 100 ns after it, as in the benches, which drive them through 1 kohm with 2 ns edges (datasheet, section 3). A, WE and EN are held steady while VDD is at 0.40 V, and the macro is woken once after power-up before the retention figure applies, because an input level shifter may not follow its input at 0.40 V and then draws current from VDDH until the next wake-up |
 | DOUT[15:0] | VDD | out | Read data, valid at most 350 ns after the rising edge and held through write and idle cycles; it follows the replica reads in calibration, holds the last read through the two drain cycles, and is driven low by the output clamps in retention (datasheet, section 4) |
 | PWR_ON_WEAK, PWR_ON | VDDH | in | Narrow and wide power switch, from the state machine |
 | CAL, CAL_WE, CAL_D | VDDH | in | Calibration mode, write, data (column j stores CAL_D xor j odd) |
