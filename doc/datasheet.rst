@@ -125,10 +125,10 @@ V, 27 C, VDDH 1.80 V), ss_cold (0.55 V, 0 C, VDDH 1.62 V), ff_hot (0.65 V,
 The node's inputs (A, D, WE and EN) are taken at the rising edge of CLK.
 The input latches are transparent while the precharge runs and close at the
 rising edge, and the data latches likewise. The benches change these inputs
-100 ns after each rising edge, so every figure in this datasheet holds for
-inputs set up 900 ns before the edge that takes them and held 100 ns after
-it. No bench has tried a shorter setup or hold, such as the 200 and 20 ns of
-Etaram architecture, section 2.
+with 2 ns edges that start 100 ns after each rising edge, so every figure in
+this datasheet holds for inputs set up 898 ns before the edge that takes
+them and held 100 ns after it. No bench has tried a shorter setup or hold,
+such as the 200 and 20 ns of Etaram architecture, section 2.
 CAL, CAL_WE, CAL_D and the codes are used as they arrive from the state
 machine's flops just after the edge that starts their cycle. A read starts at
 the rising edge; the wordline enable and the output latch follow the edge

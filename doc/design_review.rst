@@ -51,7 +51,7 @@ starts with ``etaram:`` or has no colon is a row of ``signoff/pending``.
      - Wordline enables fall with CLK, the write window ends about 6 ns later
        (D1), and precharge and input latches start at D2, about 20 ns after
        the falling edge. The datasheet (section 3) gives the benches' setup
-       and hold, 900 and 100 ns. No bench tries shorter ones.
+       and hold, 898 and 100 ns. No bench tries shorter ones.
      - Array bench: complementary data to adjacent rows back to back,
        inputs changing 100 ns after each rising edge.
    * - DR-5

@@ -317,7 +317,11 @@ clean-clone run, of b9beeb7 (only a comment of the top bench changed),
 gave every figure again and took 71 min 7 s and 353.6 CPU-minutes; its
 benches' minutes add up to 346.8 (function 149.6, margin 66.0, wake 52.5,
 array 28.5, model 16.5, power 15.3, top 6.9, leakage 6.4, flow 3.3, snm
-1.8), so the same run varies by a tenth from one run to the next.
+1.8), so the same run varies by a tenth from one run to the next. A third,
+of e4a8279 (documents only), gave every figure again in 67 min 24 s and
+334.9 CPU-minutes; its benches' minutes add up to 327.7 (function 140.7,
+margin 67.5, wake 45.9, array 26.4, power 15.0, model 14.5, top 6.7,
+leakage 6.0, flow 3.2, snm 1.9).
 
 | Bench | Runs in CI | Minutes | d764cfc | What the runs are |
 |---|---|---|---|---|
@@ -417,7 +421,7 @@ which sits outside `cells/etaram.spice`.
 | VDD, VSS | | supply | Array rail, 0.55 to 0.65 V active, 0.40 V in retention |
 | VDDH | | supply | Always-on 1.62 to 1.98 V rail |
 | CLK | VDDH | in | 1 MHz clock; access while high, precharge while low. Held low in retention: a running clock is gated inside the macro but draws 19.6 nA from VDDH at tt (43 pA a bit), almost the whole retention budget |
-| A[6:0], D[15:0], WE, EN | VDD | in | Address, data, write enable, access enable. Set up 900 ns before the rising edge and held 100 ns after it, as in the benches, which drive them through 1 kohm with 2 ns edges (datasheet, section 3). A, WE and EN are held steady while VDD is at 0.40 V, and the macro is woken once after power-up before the retention figure applies, because an input level shifter may not follow its input at 0.40 V and then draws current from VDDH until the next wake-up |
+| A[6:0], D[15:0], WE, EN | VDD | in | Address, data, write enable, access enable. Set up 898 ns before the rising edge and held 100 ns after it, as in the benches, which drive them through 1 kohm with 2 ns edges that start 100 ns after each rising edge (datasheet, section 3). A, WE and EN are held steady while VDD is at 0.40 V, and the macro is woken once after power-up before the retention figure applies, because an input level shifter may not follow its input at 0.40 V and then draws current from VDDH until the next wake-up |
 | DOUT[15:0] | VDD | out | Read data, valid at most 350 ns after the rising edge and held through write and idle cycles; it follows the replica reads in calibration, holds the last read through the two drain cycles, and is driven low by the output clamps in retention (datasheet, section 4) |
 | PWR_ON_WEAK, PWR_ON | VDDH | in | Narrow and wide power switch, from the state machine |
 | CAL, CAL_WE, CAL_D | VDDH | in | Calibration mode, write, data (column j stores CAL_D xor j odd) |
