@@ -16,7 +16,7 @@ as hand-written SPICE), the extracted layout (the drawn bit cell,
 precharge, read buffers and VGND generators, simulated from their
 extraction wherever a bench holds them), the real-number model, or the routed logic. Unless a
 line names another run, the figures come from the CI run of 63ee3d4 on a clean clone (2026-12-24);
-the power figures of section 5 come from the CI run of d764cfc on a clean clone (2026-12-25), and
+the retention figures of section 5 come from the CI run of d764cfc on a clean clone (2026-12-25) and its active power figures name their run, and
 the corner table at the end from that of 17b1377 (2026-12-25), which gave the same figures in
 every row that both runs had.
 
@@ -249,19 +249,25 @@ between the edge that takes WAKE and the first read after READY rises.
 ======================
 
 Active power at 1 MHz, 0.60 V and 27 C with reads and writes alternating
-is 4.75 uW on the schematic with the drawn cell and core extracted
-(specification 5 uW), with the state machine counted: 4.74 uW on the
-macro's VDD and VDDH pins and 0.014 uW of the state machine in ACTIVE,
-whose clock is gated there. The pattern is the worse of the power bench's
-two: a write of row 0 and a read of row 127 in turn, so every address bit
-changes in every cycle, writing 0x5A5A and 0xA5A5 in turn and reading
-0xFFFF, so every read bitline discharges. Writes and reads of rows 5 and 6
-give 3.30 uW. The state machine's figure is a transient of its Yosys
+is 4.47 uW on ``cells/etaram.spice`` as delivered, with its decoder, control
+block, shifters and clock buffer whole, the drawn cell and core extracted
+(specification 5 uW), with the state machine counted: 4.45 uW on the
+macro's VDD and VDDH pins (0.82 and 3.63 uW), 0.0005 uW of the cells that
+the deck's stand-in array holds as capacitance, and 0.014 uW of the state
+machine in ACTIVE, whose clock is gated there. The pattern is a write of
+row 0 and a read of row 127 in turn, so every address bit changes in every
+cycle, writing 0x5A5A and 0xA5A5 in turn and reading 0xFFFF, so every read
+bitline discharges. That deck runs at reltol 1e-4, which agrees with 5e-5
+within 0.1%; at 2e-3 it reads 8% high (doc/failures.rst, note 29). The
+power bench also runs the macro built from its blocks at reltol 2e-3: the
+same pattern gives 4.75 uW, and writes and reads of rows 5 and 6 give
+3.30 uW. The specification's row judges the worst of the three, 4.75 uW;
+the corner table gives each. These figures are from ``signoff sim`` of the
+power bench at tt. The state machine's figure is a transient of its Yosys
 netlist on the kit's sky130_fd_sc_hd transistor netlists, clocked at 1 MHz
 with WAKE high into ACTIVE, over 65.25 to 70.25 us, which must agree with
-the 5 us before within 1%.
-The power bench at reltol 2e-3 reads about 2.5% below the same decks at
-reltol 1e-4 (doc/failures.rst, note 18).
+the 5 us before within 1%. The reduced decks at reltol 2e-3 read about
+2.5% below the same decks at reltol 1e-4 (doc/failures.rst, note 18).
 
 In retention VDD is held at 0.40 V, the power switch is open, every
 wordline is held low, the write drivers keep the write bitlines at VDD and

@@ -571,3 +571,9 @@ Figures without a run named come from the CI run named in README section 2.
      - Rails first in the decoder's and array's ports; the generator refuses
        late rails.
      - Top bench, top_errors; tests/test_long_instance.py (note 28).
+   * - F-29
+     - No bench measured the delivered macro's power; its decoder buffered the
+       enable lines again.
+     - Delivered power unmeasured
+     - Decoder enable buffers removed.
+     - Power bench, power_top and active_power (note 29).

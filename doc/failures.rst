@@ -594,3 +594,68 @@ tt then read back both words with 0 bits wrong and 22.73 ns of access
 (signoff sim), and in the clean-clone CI run of 17b1377 with 0 bits wrong
 at all five corners. The other benches build the macro from its blocks and
 do not instance these lines.
+
+29. Active power of the macro as delivered had no bench
+=======================================================
+
+The power decks build the decoder again from its predecoders and 18 row
+drivers, drive every row's enable gates straight from the control block's
+sky130_fd_sc_hd__buf_8 cells, and load the rows left out as capacitance.
+The delivered decoder, ``cells/etaram_decoder.spice``, put a two-stage
+buffer of its own (2/1 um, then 8/4 um) behind each of those buf_8 cells,
+and no bench measured the power of ``cells/etaram.spice`` as delivered. A
+fault report gave 5.08 uW on the delivered macro's pins at tt and reltol
+1e-4 (5.10 uW with the state machine).
+
+``benches/power_top.sp`` now runs the power bench's toggle pattern (row 0
+written with 0x5A5A and 0xA5A5 in turn, row 127 holding 0xFFFF read
+between) on ``cells/etaram.spice`` with the top bench's stand-in array, and
+the power bench adds the idle cells deck for the stand-in's 2,016 cells and
+the state machine in ACTIVE, checks the three reads, and judges the figure
+in ``active_power`` and in its own row, ``power_top``. Copies of the deck
+run at tt by hand, on the header and netlist of ``signoff sim``, gave on the
+macro's VDD and VDDH pins, over cycles 2 to 5:
+
+- with the old decoder: 5.0285 uW at reltol 2e-3 and 4.5718 uW at 1e-4;
+- with the old decoder and the report's node conditions (each input from
+  two lvt inverters on the node's rail, the last pfet_01v8_lvt 1/0.35 um and
+  nfet_01v8_lvt 0.65/0.15 um, changing 20 ns after each rising edge; each
+  DOUT into such an inverter and 20 fF; VDD through 100 ohm, VDDH through
+  10 ohm; CLK from sky130_fd_sc_hd__clkbuf_4 on its own rail): 4.5772 uW at
+  1e-4;
+- with the fixed decoder: 4.8087 uW at 2e-3, 4.4524 uW at 1e-4 and
+  4.4481 uW at 5e-5 (4.4483 uW with the report's node conditions at 1e-4).
+
+So at a settled tolerance the delivered macro met the 5 uW row before the
+fix, and the deck reads over 5 uW only at the benches' usual reltol 2e-3,
+where it reads 8 to 10% high; the report's 5.08 uW at 1e-4 was not found
+again here. The deck runs at 1e-4, which agrees with 5e-5 within 0.1%.
+
+A copy with the VDDH of each group of devices fed through its own 0 V
+source (old decoder, 1e-4, charge from the saved currents, which add up to
+the source's within 0.01%) split the 3.753 uW on VDDH: control block
+1.698 uW (delay chain 0.525, input latches 0.302, precharge driver 0.269,
+write phase 0.140, wordline enables 0.132, data latch clocks 0.128, read
+latches 0.083, cycle decode 0.065, clock gate 0.055), decoder 1.562 uW
+(predecoders and their lines 0.768, the two enable buffers 0.547, row
+drivers 0.246), input level shifters 0.456 uW and the clock buffer
+0.037 uW.
+
+Cause: the decoder's enable buffers repeated the control block's buf_8
+drivers, which then drove one 3 um inverter input each, so both paid for
+every enable pulse; the benches that build the decoder from its blocks had
+left the buffers out.
+
+Fix: the decoder has no enable buffers. RWLEN and WWLEN run from the
+control block's buf_8 cells to the 128 rows' enable gates and their 33 fF
+of wire, as every bench that builds the decoder from its blocks drove them.
+In the split the wordline enables then draw 0.560 uW and VDDH falls by
+0.119 uW. The top bench, the only other bench that holds the delivered
+decoder, read both words with 0 bits wrong at all five corners (signoff
+sim), with access 22.69 ns at tt, 121.05 at ss_cold (124.94 in the CI run of 17b1377), 10.94
+at ff_hot, 65.75 at fs_cold and 30.86 at sf_hot. ``signoff sim`` of the
+power bench at tt gave power_top 4.4666 uW: 4.4523 uW on the pins (0.8172
+on VDD, 3.6346 on VDDH), 0.0005 uW of the idle cells and 0.0144 uW of the
+state machine, with the three reads right. The reduced decks, which hold no
+delivered decoder, gave 4.7542 and 3.3018 uW again, so active_power, the
+worst of the three decks, stays 4.7542 uW.

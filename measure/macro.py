@@ -27,9 +27,13 @@ ff_hot, which is 30 C hotter than that corner).
 Active power is taken for two patterns of alternating writes and reads,
 each in its own core deck with the idle rows and cells added: rows 5 and 6
 (power_core.sp) and rows 0 and 127, which changes every address bit in
-every cycle (power_toggle.sp). The state machine's power in ACTIVE at
-1 MHz is added to each, from a transient of its synthesised netlist on the
-kit's cells, and power_uw is the worse pattern.
+every cycle (power_toggle.sp). The second pattern runs again on the
+delivered top level, cells/etaram.spice with its decoder as delivered
+(power_top.sp, at reltol 1e-4), with the idle cells deck added for the
+cells that its stand-in array holds as capacitance; its reads are checked
+bit by bit. The state machine's power in ACTIVE at 1 MHz is added to each,
+from a transient of its synthesised netlist on the kit's cells, and
+power_uw is the worst of the three.
 
     python3 -m measure.macro leakage
     python3 -m measure.macro power
@@ -42,8 +46,8 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import gate_spice, logic_power, simulate
-from measure.wave import MeasureError, env_float
+from measure import access, gate_spice, logic_power, simulate
+from measure.wave import MeasureError, env_float, read_table
 
 BENCHES = simulate.ROOT / "benches"
 SLICES = 7
@@ -77,8 +81,12 @@ ACTIVE_MAX_STEP = 20e-9
 ACTIVE_HIGH = ("PWR_ON_WEAK", "PWR_ON", "READY", "CAL_ERR")
 ACTIVE_LOW = ("CAL", "CAL_WE")
 
-# Power decks of the macro: the deck of each pattern and its label
+# Power decks of the macro: the deck of each pattern and its label. The
+# reduced decks take the idle rows and cells decks; the top level's deck
+# holds every row driver and takes the idle cells deck for its absent cells.
 POWER_DECKS = (("power_core.sp", "rows56"), ("power_toggle.sp", "toggle"))
+POWER_TOP = ("power_top.sp", "top")
+POWER_TOP_WAVES = "power_top_tran.txt"
 
 
 # ------------------------------------------------------------------------------
@@ -592,18 +600,44 @@ def leakage(header, netlist, folder, vret, vddh):
 
 
 def pattern_power(deck, folder, header, netlist, vdd, vddh, idle):
-    """Power lines of one pattern's deck, without the state machine, and
-    its total in watts."""
-    core, _ = run_deck(deck, folder, header, netlist, ["q_vdd", "q_vddh"])
+    """Power of one pattern's deck on its VDD and VDDH sources, and its
+    total with idle (watts) added, without the state machine; and the
+    deck's run folder."""
+    core, run = run_deck(deck, folder, header, netlist, ["q_vdd", "q_vddh"])
     window = deck_window(BENCHES / deck)
     p_vdd = vdd * core["q_vdd"] / window
     p_vddh = vddh * core["q_vddh"] / window
-    return (p_vdd, p_vddh), p_vdd + p_vddh + idle
+    return (p_vdd, p_vddh), p_vdd + p_vddh + idle, run
+
+
+def slice_cells(deck=BENCHES / "idle_cells.sp"):
+    """Cells of the idle cells deck, from its instance lines."""
+    count = sum(1 for line in Path(deck).read_text().splitlines()
+                if line.split()[-1:] == ["etaram_cell"] and line.startswith("X"))
+    if not count:
+        raise MeasureError(f"{deck}: no etaram_cell instance")
+    return count
+
+
+def read_errors(folder, deck, vdd, waves):
+    """Wrong bits of the words read in the deck's read cycles ('*@ cycle'
+    lines), each sampled as measure.access samples it, and the number of
+    reads."""
+    reads = [(edge, want) for edge, kind, want in access.deck_cycles(deck) if kind == "read"]
+    if not reads:
+        raise MeasureError(f"{deck}: no read cycle")
+    names = ["clk"] + [f"dout{column}" for column in range(access.COLUMNS)] + ["vgnda", "vgndb"]
+    table = read_table(Path(folder) / waves, names)
+    errors = 0
+    for edge, want in reads:
+        got = access.word_at(table, edge + access.SAMPLE_NS, vdd / 2)
+        errors += bin(got ^ want).count("1")
+    return errors, len(reads)
 
 
 def power(header, netlist, folder, vdd, vddh):
-    """Macro power of each pattern with the idle rows and cells added, and
-    power_uw, the worse pattern with the state machine in ACTIVE."""
+    """Macro power of each pattern with the idle rows or cells added, and
+    power_uw, the worst of the three with the state machine in ACTIVE."""
     logic_lines, logic = logic_active(header, folder, vddh)
     rows = held_deck("idle_rows.sp", folder, header, netlist, ["vddh"])
     cells = held_deck("idle_cells.sp", folder, header, netlist, CELL_SOURCES,
@@ -612,10 +646,20 @@ def power(header, netlist, folder, vdd, vddh):
         "idle rows VDDH": (vddh, *windows(rows, "i_low", ["vddh"])),
         "idle cells VDD": (vdd * SLICES, *windows(cells, "i_low", CELL_SOURCES)),
     })
-    lines = logic_lines + [f"power_idle_uw = {idle * 1e6:.4f}"]
+    absent = deck_marks(BENCHES / POWER_TOP[0], "absent_cells", 1)[0]
+    absent_idle, _ = settled_total({
+        "idle cells VDD": (vdd * absent / slice_cells(), *windows(cells, "i_low", CELL_SOURCES)),
+    })
+    lines = logic_lines + [f"power_idle_uw = {idle * 1e6:.4f}",
+                           f"power_top_idle_cells_uw = {absent_idle * 1e6:.4f}"]
     totals = {}
-    for deck, label in POWER_DECKS:
-        (p_vdd, p_vddh), total = pattern_power(deck, folder, header, netlist, vdd, vddh, idle)
+    for (deck, label), extra in [(pair, idle) for pair in POWER_DECKS] + [(POWER_TOP, absent_idle)]:
+        (p_vdd, p_vddh), total, run = pattern_power(deck, folder, header, netlist, vdd, vddh, extra)
+        if (deck, label) == POWER_TOP:
+            errors, reads = read_errors(run, BENCHES / deck, vdd, POWER_TOP_WAVES)
+            if errors:
+                raise MeasureError(f"{deck}: its {reads} reads returned {errors} wrong bits")
+            lines.append(f"* power_top: {reads} reads, each of the word expected")
         totals[label] = total + logic
         lines += [
             f"power_{label}_vdd_uw = {p_vdd * 1e6:.4f}",
@@ -625,6 +669,7 @@ def power(header, netlist, folder, vdd, vddh):
         ]
     worst = max(totals, key=totals.get)
     lines += [f"power_worst_toggle = {int(worst == 'toggle')}",
+              f"power_worst_top = {int(worst == 'top')}",
               f"power_uw = {totals[worst] * 1e6:.4f}"]
     return lines
 

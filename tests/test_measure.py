@@ -398,6 +398,40 @@ def test_compose_replaces_exact_lines_and_refuses_missing(tmp_path):
         simulate.compose(bench, tmp_path / "run", "h", "n", replace={".param x=1": ""})
 
 
+def write_waves(path, table):
+    """A wrdata file of a dout_table: time in seconds, then CLK, DOUT0 to
+    DOUT15, VGNDA and VGNDB."""
+    names = ["clk"] + [f"dout{column}" for column in range(16)]
+    columns = [table["time"] * 1e-9] + [table[name] for name in names]
+    columns += [np.zeros_like(table["time"])] * 2
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_power_deck_reads_are_checked_bit_by_bit(tmp_path):
+    write_waves(tmp_path / "waves.txt", dout_table([0x5A5A, 0xFFFF, 0xFFFF], [100, 100, 100]))
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* t\n*@ cycle 1000 write none\n*@ cycle 2000 read 0xffff\n"
+                    "*@ cycle 3000 read 0xffff\n")
+    assert macro.read_errors(tmp_path, deck, 0.6, "waves.txt") == (0, 2)
+    deck.write_text("* t\n*@ cycle 1000 read 0x5a5b\n*@ cycle 2000 read 0xffff\n")
+    assert macro.read_errors(tmp_path, deck, 0.6, "waves.txt") == (1, 2)
+    deck.write_text("* t\n*@ cycle 1000 write none\n")
+    with pytest.raises(MeasureError, match="no read cycle"):
+        macro.read_errors(tmp_path, deck, 0.6, "waves.txt")
+    deck.write_text("* t\n*@ cycle 3500 read 0xffff\n")
+    with pytest.raises(MeasureError, match="outside the run"):
+        macro.read_errors(tmp_path, deck, 0.6, "waves.txt")
+
+
+def test_idle_cells_deck_count_and_power_top_mark():
+    cells = macro.slice_cells()
+    assert cells == 16 * 15
+    absent = macro.deck_marks(macro.BENCHES / macro.POWER_TOP[0], "absent_cells", 1)[0]
+    assert absent == 126 * 16
+    text = (macro.BENCHES / macro.POWER_TOP[0]).read_text()
+    assert ".include $ROOT/cells/etaram.spice" in text and "\nXMAC\n" in text
+
+
 def test_power_window_is_read_from_the_deck(tmp_path):
     deck = tmp_path / "deck.sp"
     deck.write_text("* t\n*@ window 4000\n")

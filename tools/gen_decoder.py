@@ -12,36 +12,6 @@ ROWS = 128
 # drawn tile's 1.72 um pitch, about 222 um of metal 2 at 0.15 fF/um.
 LINE_WIRE_FF = 33
 
-# Enable buffer, first and second stage (W in um)
-BUFFER = {
-    "first_p": 2.0,
-    "first_n": 1.0,
-    "second_p": 8.0,
-    "second_n": 4.0,
-}
-
-
-def device(name, drain, gate, source, body, model, width, length, reason):
-    area = round(width * 0.29, 4)
-    perimeter = round(2 * (width + 0.29), 4)
-    return (f"{name} {drain} {gate} {source} {body} sky130_fd_pr__{model} "
-            f"W={width:g} L={length:g} ad={area:g} as={area:g} "
-            f"pd={perimeter:g} ps={perimeter:g} $ {reason}")
-
-
-def enable_buffer(prefix, pin, node):
-    middle = f"{node}_b"
-    return [
-        device(f"XP{prefix}1", middle, pin, "VDDH", "VDDH", "pfet_01v8",
-               BUFFER["first_p"], 0.25, "drives the second stage in 0.2 ns at ss_cold"),
-        device(f"XN{prefix}1", middle, pin, "VSS", "VSS", "nfet_01v8",
-               BUFFER["first_n"], 0.18, "drives the second stage in 0.2 ns at ss_cold"),
-        device(f"XP{prefix}2", node, middle, "VDDH", "VDDH", "pfet_01v8",
-               BUFFER["second_p"], 0.25, f"128 NAND2 gates and {LINE_WIRE_FF} fF of wire in 1 ns at ss_cold"),
-        device(f"XN{prefix}2", node, middle, "VSS", "VSS", "nfet_01v8",
-               BUFFER["second_n"], 0.18, f"128 NAND2 gates and {LINE_WIRE_FF} fF of wire in 1 ns at ss_cold"),
-    ]
-
 
 def wrapped(words, first):
     lines = []
@@ -86,17 +56,15 @@ def netlist():
     lines.append("XPREDECB A2 A3 pb0 pb1 pb2 pb3 VDDH VSS etaram_predec2")
     lines.append("XPREDECC A4 A5 A6 pc0 pc1 pc2 pc3 pc4 pc5 pc6 pc7 VDDH VSS etaram_predec3")
 
-    lines += ["", "* Enable buffers"]
-    lines += enable_buffer("RB", "RWLEN", "read_en")
-    lines += enable_buffer("WB", "WWLEN", "write_en")
-
     lines += [
         "",
         "* Line wire: each line runs about 222 um of metal 2 past 129 rows at the",
-        f"* drawn tile's 1.72 um pitch, {LINE_WIRE_FF} fF at 0.15 fF/um.",
+        f"* drawn tile's 1.72 um pitch, {LINE_WIRE_FF} fF at 0.15 fF/um. RWLEN and WWLEN",
+        "* come from the control block's sky130_fd_sc_hd__buf_8 and run to the",
+        "* rows' enable gates with no buffer of their own here.",
     ]
     nets = [f"pa{k}" for k in range(4)] + [f"pb{k}" for k in range(4)]
-    nets += [f"pc{k}" for k in range(8)] + ["read_en", "write_en"]
+    nets += [f"pc{k}" for k in range(8)] + ["RWLEN", "WWLEN"]
     for net in nets:
         lines.append(f"CW_{net} {net} VSS {LINE_WIRE_FF}f")
 
@@ -105,7 +73,7 @@ def netlist():
         line_a = f"pa{row % 4}"
         line_b = f"pb{(row >> 2) % 4}"
         line_c = f"pc{row >> 4}"
-        lines.append(f"XROW{row} {line_a} {line_b} {line_c} read_en write_en "
+        lines.append(f"XROW{row} {line_a} {line_b} {line_c} RWLEN WWLEN "
                      f"RWL{row} WWL{row} VDDH VSS etaram_rowdrv")
 
     lines += ["", "* Replica row, always selected"]

@@ -986,6 +986,11 @@ def macro_instance():
     return lines
 
 
+def macro_with_loads():
+    """The macro's instance and the loads on its outputs."""
+    return macro_instance() + [""] + dout_loads(receivers=True) + [""]
+
+
 def macro_cell_ics(pattern):
     """pattern(row, column) -> bit, for every cell of the macro."""
     lines = []
@@ -1047,6 +1052,49 @@ POWER_PATTERNS = {
 }
 
 
+def power_stimulus(cycles, pins_title):
+    """Rails, the clock from the node's buffer on a rail of its own, the node
+    inputs of the cycles and the powered pins of a power deck; returns the
+    lines, the expectations and the rising edges."""
+    lines = supplies()
+    lines.append("VVDDC VDDC 0 {vddh}")
+    lines.append("")
+    source_lines, expectations, edges, input_edges = schedule_sources(cycles)
+    clock = clock_source(edges, input_edges, dense=True)
+    clock[-1] = clock[-1].replace("VDDH VDDH CLK", "VDDC VDDC CLK")
+    lines += clock
+    lines.append("")
+    lines += source_lines
+    lines.append("")
+    lines.append(pins_title)
+    lines += powered_pins(3)
+    lines.append("")
+    return lines, expectations, edges
+
+
+def power_measures(edges, window, saved, outputs=()):
+    """The charge measures of a power deck over its window of cycles, and
+    its control block; outputs are written to the deck's waves file."""
+    first, last = window
+    start, stop = edges[first], edges[last - 1] + CYCLE_NS
+    lines = [
+        f".meas tran q_vdd integ i(vvdd) from={start}n to={stop}n",
+        f".meas tran q_vddh integ i(vvddh) from={start}n to={stop}n",
+        f"*@ window {stop - start}",
+        "",
+        ".control",
+        "set num_threads=1",
+    ]
+    if outputs:
+        lines.append("set wr_singlescale")
+    lines.append("save " + " ".join(saved + list(outputs)))
+    lines.append(f"tran 1n {stop}n 0 20n uic")
+    if outputs:
+        lines.append("wrdata power_top_tran.txt " + " ".join(outputs))
+    lines += ["rusage everything", ".endc", ".end"]
+    return lines
+
+
 def power_core_bench(name):
     pattern = POWER_PATTERNS[name]
     rows, cycles = pattern["rows"], pattern["cycles"]
@@ -1059,19 +1107,8 @@ def power_core_bench(name):
         "* the idle rows and cells. The node's clock buffer has a rail of its own.",
         "",
     ]
-    lines += supplies()
-    lines.append("VVDDC VDDC 0 {vddh}")
-    lines.append("")
-    source_lines, expectations, edges, input_edges = schedule_sources(cycles)
-    clock = clock_source(edges, input_edges, dense=True)
-    clock[-1] = clock[-1].replace("VDDH VDDH CLK", "VDDC VDDC CLK")
-    lines += clock
-    lines.append("")
-    lines += source_lines
-    lines.append("")
-    lines.append("* powered, not in calibration, code 3 on both generators")
-    lines += powered_pins(3)
-    lines.append("")
+    stimulus, _, edges = power_stimulus(cycles, "* powered, not in calibration, code 3 on both generators")
+    lines += stimulus
     lines += reduced_core(rows, ROWS - len(rows), "pins")
     lines.append("")
     lines += dout_loads(receivers=True)
@@ -1088,20 +1125,7 @@ def power_core_bench(name):
     for index in range(ROWS - len(rows)):
         lines.append(cell_ic(f"XCI{index}_0", index % 2))
     lines.append("")
-    start, stop = edges[first], edges[last - 1] + CYCLE_NS
-    lines += [
-        f".meas tran q_vdd integ i(vvdd) from={start}n to={stop}n",
-        f".meas tran q_vddh integ i(vvddh) from={start}n to={stop}n",
-        f"*@ window {stop - start}",
-        "",
-        ".control",
-        "set num_threads=1",
-        "save v(vdd_s) v(vddh_s) i(vvdd) i(vvddh)",
-        f"tran 1n {stop}n 0 20n uic",
-        "rusage everything",
-        ".endc",
-        ".end",
-    ]
+    lines += power_measures(edges, pattern["window"], ["v(vdd_s)", "v(vddh_s)", "i(vvdd)", "i(vvddh)"])
     return "\n".join(lines) + "\n"
 
 
@@ -1480,10 +1504,7 @@ def top_bench():
     lines.append("* power and calibration pins: powered, not in calibration, code 3")
     lines += powered_pins(3)
     lines.append("")
-    lines += macro_instance()
-    lines.append("")
-    lines += dout_loads(receivers=True)
-    lines.append("")
+    lines += macro_with_loads()
     lines.append("* start: rails up, each exercised row holding the complement of its")
     lines.append("* word, the replica row in a checkerboard")
     lines.append(".ic v(vdd)={vdd} v(vddh)={vddh} v(xmac.vddp)={vdd}")
@@ -1500,6 +1521,66 @@ def top_bench():
                + ["v(xmac.vgnda)", "v(xmac.vgndb)"])
     lines += tran_control(stop, "top_tran.txt", signals, tmax_ns=50)
     lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+# The toggle pattern of power_toggle.sp on the delivered top level: the
+# decoder, control block, shifters and clock buffer exactly as delivered,
+# the array as top.sp's stand-in. The stand-in's absent cells leak nothing,
+# so the command adds the idle cells deck for them.
+POWER_TOP_ROWS = (0, ROWS - 1)
+
+# Tolerance of this deck alone: on the macro's pins it read 8% above the
+# figure at reltol 1e-4 at 2e-3, and 0.1% below it at 5e-5 (doc/failures.rst,
+# note 29).
+POWER_TOP_RELTOL = "1e-4"
+
+
+def power_top_bench():
+    pattern = POWER_PATTERNS["power_toggle.sp"]
+    cycles, stored = pattern["cycles"], pattern["stored"]
+    first, last = pattern["window"]
+    rows = list(POWER_TOP_ROWS)
+    absent = (ROWS - len(rows)) * COLUMNS
+    lines = banner("power_top.sp", "active power of the delivered top level")
+    lines += [
+        "* cells/etaram.spice as delivered, with the delivered decoder, at 1 MHz:",
+        "* a write of row 0 and a read of row 127 alternating, so every address",
+        "* bit changes in every cycle, with data that flips half the bits at",
+        "* each write. Row 127 holds 0xFFFF, so every read discharges all sixteen",
+        "* read bitlines. The array is top.sp's stand-in (tools/gen_netlists.py,",
+        "* top_array). Power is taken from the VDD and VDDH sources over cycles",
+        f"* {first} to {last - 1}; the command adds the idle cells deck for the {absent} cells",
+        "* that the stand-in holds as capacitance, and the state machine in",
+        "* ACTIVE. The node's clock buffer has a rail of its own.",
+        "",
+        ".include $ROOT/cells/etaram.spice",
+        "",
+    ]
+    lines += top_array(rows)
+    lines.append("")
+    lines.append(f".options reltol={POWER_TOP_RELTOL}")
+    lines.append("")
+    stimulus, expectations, edges = power_stimulus(
+        cycles, "* power and calibration pins: powered, not in calibration, code 3")
+    lines += stimulus
+    lines += macro_with_loads()
+    lines.append("* start: rails up, row 127 holding 0xFFFF, row 0 and the replica row")
+    lines.append("* in a checkerboard")
+    lines.append(".ic v(vdd)={vdd} v(vddh)={vddh} v(xmac.vddp)={vdd}")
+    for row in rows + ["R"]:
+        for column in range(COLUMNS):
+            if row in stored:
+                bit = (stored[row] >> column) & 1
+            else:
+                bit = column % 2
+            lines.append(cell_ic(f"XMAC.XARR.XC{row}_{column}", bit))
+    lines.append("")
+    lines += expectation_lines(expectations)
+    lines.append(f"*@ absent_cells {absent}")
+    lines.append("")
+    signals = ["v(clk)"] + [f"v(dout{c})" for c in range(COLUMNS)] + ["v(xmac.vgnda)", "v(xmac.vgndb)"]
+    lines += power_measures(edges, pattern["window"], ["i(vvdd)", "i(vvddh)"], signals)
     return "\n".join(lines) + "\n"
 
 
@@ -1524,6 +1605,7 @@ def outputs():
         "benches/idle_rows.sp": rows_bench(),
         "benches/idle_cells.sp": cells_bench(),
         "benches/top.sp": top_bench(),
+        "benches/power_top.sp": power_top_bench(),
     }
 
 

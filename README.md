@@ -86,22 +86,32 @@ that both had; the row of the delivered top level is new.
 
 That row instances `cells/etaram.spice` as delivered (the top bench,
 section 5). Its access time, printed beside the errors and judged by no
-row, was 22.73 ns at tt, 124.94 at ss_cold, 11.17 at ff_hot, 65.44 at
-fs_cold and 30.81 at sf_hot, against the function bench's 23.26, 109.31,
-11.47, 68.37 and 31.77 ns in the same run: the top bench has the delivered
-decoder with its two-stage enable buffers, which the function bench's decks
-leave out, and reads rows 0 and 127 two cycles after writing them, where the
-function bench reads rows 0 to 15 four or more cycles after the write. No
-run has split which of these makes the 15.63 ns at ss_cold.
+row, was 22.69 ns at tt, 121.05 at ss_cold, 10.94 at ff_hot, 65.75 at
+fs_cold and 30.86 at sf_hot (`signoff sim` of the top bench at the five
+corners), against the function bench's 23.26, 109.31, 11.47, 68.37 and
+31.77 ns in the CI run of 17b1377. The delivered decoder drives its rows'
+enable gates from the control block as the function bench's decks do
+(doc/failures.rst, note 29); the top bench reads rows 0 and 127 two cycles
+after writing them, where the function bench reads rows 0 to 15 four or
+more cycles after the write, and its stand-in array puts no idle-cell
+leakage on the bitlines. No run has split which of these makes the
+11.74 ns at ss_cold.
 
-Active power is the worse of two patterns at tt, 0.60 V and 27 C, with
-the state machine counted: 4.7542 uW, from a write of row 0 and a read of
-row 127 (holding 0xFFFF) in turn, which changes every address bit in
-every cycle and discharges every read bitline: 4.7398 uW on the macro's
-VDD and VDDH pins (0.8170 and 3.9224 uW) and 0.0144 uW of the state
-machine clocked at 1 MHz in ACTIVE, where its clock is gated. Writes and
-reads of rows 5 and 6 give 3.3018 uW with the state machine. Both come
-from the same CI run as the table.
+Active power at tt, 0.60 V and 27 C, with the state machine counted, is
+4.4666 uW on `cells/etaram.spice` as delivered (row power_top, the power
+bench's deck `benches/power_top.sp`): a write of row 0 and a read of row
+127 (holding 0xFFFF) in turn, which changes every address bit in every
+cycle and discharges every read bitline. Of it, 4.4523 uW is on the
+macro's VDD and VDDH pins (0.8172 and 3.6346 uW), 0.0005 uW is the
+leakage of the cells that the deck's stand-in array holds as capacitance,
+and 0.0144 uW is the state machine clocked at 1 MHz in ACTIVE, where its
+clock is gated. That deck runs at reltol 1e-4, which agrees with 5e-5
+within 0.1%; at 2e-3 it reads 8% high (doc/failures.rst, note 29). The
+active_power row judges the worst of the power bench's three decks, which
+is the same pattern on the macro built from its blocks at reltol 2e-3
+(row power_toggle): 4.7542 uW, 4.7398 uW of it on the pins. Writes and
+reads of rows 5 and 6 there give 3.3018 uW. All are from `signoff sim` of
+the power bench at tt on this commit's circuits.
 
 The figures below are compared with the CI run of 63ee3d4, which had the
 rows 5 and 6 pattern alone, left the state machine out of the power, and
@@ -270,9 +280,9 @@ note 19). The benches are listed below.
 | margin | Two columns of 129 cells with opposite data, their generator with six more read buffers reading 1 on three clones of column 1's bitline, inputs through the level shifters; codes 0 to 7 read in turn, then a triangular ramp on each bitline at each code for the static trip points | margin_mv, margin_uncal_mv, code, cal_gain_mv, per-code VGND, trip and pass |
 | snm | One cell at the retention rail, butterfly curves with the write bitlines at VDD and at ground | hold_snm_mv, hold_snm_wbl_low_mv |
 | leakage | The whole macro in retention as three decks that hold each device once, settled for 10 ms and taken over two 5 ms windows that must agree within 1%, inputs all low and all high, every latch checked; then a running clock; the synthesised state machine on the kit's sky130_fd_sc_hd SPICE cells held in SLEEP after a reset, every flop and output checked at a rail | leak_pa_per_bit (the worse state) and its parts, logic_pa_per_bit beside logic_liberty_pa_per_bit, retention_clock_na |
-| power | The whole macro at 1 MHz, write and read alternating, in two patterns: rows 5 and 6 (benches/power_core.sp), and row 0 written and row 127, holding 0xFFFF, read in turn so that every address bit changes in every cycle (benches/power_toggle.sp); the idle rows and cells as two more decks; the synthesised state machine on the kit's sky130_fd_sc_hd SPICE cells clocked at 1 MHz into ACTIVE | power_uw (the worse pattern, state machine counted) and each pattern's VDD and VDDH parts, logic_active_uw |
+| power | The whole macro at 1 MHz, write and read alternating, in two patterns: rows 5 and 6 (benches/power_core.sp), and row 0 written and row 127, holding 0xFFFF, read in turn so that every address bit changes in every cycle (benches/power_toggle.sp); the idle rows and cells as two more decks; the second pattern again on `cells/etaram.spice` as delivered, with the top bench's stand-in array, at reltol 1e-4, its three reads checked (benches/power_top.sp), with the idle cells deck counted 8.4 times for the stand-in's 2,016 cells; the synthesised state machine on the kit's sky130_fd_sc_hd SPICE cells clocked at 1 MHz into ACTIVE | power_uw (the worst of the three decks, state machine counted) and each deck's VDD and VDDH parts, logic_active_uw |
 | wake | The trim search, then rows 0 to 3 of the block with column 0 full, started in a checkerboard at 0.40 V, the rail step through 100 ohm and 100 pF, the state machine in d_cosim behind sky130_fd_sc_hd cells; storage nodes of every cell checked, two rows read back and the read that enters retention; the highest DOUT and QCAL from the settling time to the edge that takes WAKE | cycles, errors, vdd_min_mv, vddp_max_mv, vddh_peak_ua, last_read_errors, dout_retention_mv, qcal_retention_mv |
-| top | `cells/etaram.spice` as delivered, with the delivered decoder (its two-stage enable buffers included) and a stand-in for the array with the delivered array's ports in their order: rows 0 and 127 and the replica row of drawn cells, the other rows as the capacitance of their extracted tiles on wordlines, bitlines and rails; code 3 on pins. 0x5A5A written to row 0 and 0xA5A5 to row 127, each over its complement, and both read back, so every address, data and DOUT bit changes | errors, access_ns, VGND peak in each read |
+| top | `cells/etaram.spice` as delivered, with the delivered decoder and a stand-in for the array with the delivered array's ports in their order: rows 0 and 127 and the replica row of drawn cells, the other rows as the capacitance of their extracted tiles on wordlines, bitlines and rails; code 3 on pins. 0x5A5A written to row 0 and 0xA5A5 to row 127, each over its complement, and both read back, so every address, data and DOUT bit changes | errors, access_ns, VGND peak in each read |
 | model | Block simulations for the model's parameters (control block and decoder path, cell currents, the column's own bitline fall, the read buffer's trip point and delays driven by that bitline, the VGND currents of leaker, stack and buffer); the model in Icarus with the state machine (wake-up, March C- over the 128 words, the calibration over all 37 passing windows); the transistor read path from the CLK pin through the whole control block to DOUT, column 0 full and one generator with eight buffers reading 0xFEFE and 0x0101 at reltol 1e-4; the drawn generator with eight buffers against supply with 128, 512 and 1,024 leakers | access_error_pct, march_failures, window_failures, model and path figures, VGND sweep |
 | logic | The state machine against the model at the typical corner's parameters (`tests/cases/model_params_tt.txt`): wake-up, passing windows from `tests/cases/logic_windows.txt`, WAKE and reset in mid-calibration, DOUT in each mode; the reset test of the state machine alone from unknown inputs | failures, unknown_outputs |
 | flow | `rtl/etaram_cal.sv` through Yosys, OpenROAD and OpenSTA onto sky130_fd_sc_hd, timed at ss_100C_1v60 and ff_n40C_1v95 with a 5% derate | violations, setup_slack_ns, hold_slack_ns, leakage_nw |
@@ -283,7 +293,9 @@ A deck of the whole macro needs about 16 GB in ngspice, because the kit's
 device models carry their bins inside each device's subcircuit, so the
 leakage and power benches split the macro into three decks and `make test`
 runs at most five simulations at once. Every bench starts its transient with
-`uic` from rails and cells set by `.ic` and runs at reltol 2e-3; the array,
+`uic` from rails and cells set by `.ic` and runs at reltol 2e-3, except the
+power bench's deck of the delivered top level, at 1e-4 (doc/failures.rst,
+note 29); the array,
 function, margin, search and wake decks use device bypass, and the clock
 sources force time points every nanosecond for 6 ns after each edge
 (doc/failures.rst, notes 4, 7, 8 and 22) and for 8 ns where the node inputs
@@ -329,7 +341,7 @@ leakage 6.0, flow 3.2, snm 1.9).
 | margin | 30 | 69.8 | 63.4 | five corners at 0.55 to 0.65 V, five at 0.50 V, 20 mismatch samples at tt |
 | wake | 10 | 45.5 | 50.3 | trim search and wake deck at the five corners |
 | array | 1 | 23.3 | 28.1 | tt |
-| power | 5 | 15.8 | 13.9 | tt: both patterns' core decks, the idle rows and cells, and the state machine's netlist clocked into ACTIVE |
+| power | 5 | 15.8 | 13.9 | tt: both patterns' core decks, the idle rows and cells, and the state machine's netlist clocked into ACTIVE (before the deck of the delivered top level) |
 | model | 5 | 13.3 | 14.8 | block simulations, Icarus records, read path and VGND sweep at the five corners |
 | top | 5 | 7.3 | | the delivered top level at the five corners (new) |
 | leakage | 8 | 6.5 | 5.9 | tt and ff_hot, three decks each, the synthesis of the state machine and its transistor netlist held in SLEEP (two runs print no time and are not counted) |
