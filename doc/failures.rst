@@ -652,10 +652,12 @@ of wire, as every bench that builds the decoder from its blocks drove them.
 In the split the wordline enables then draw 0.560 uW and VDDH falls by
 0.119 uW. The top bench, the only other bench that holds the delivered
 decoder, read both words with 0 bits wrong at all five corners (signoff
-sim), with access 22.69 ns at tt, 121.05 at ss_cold (124.94 in the CI run of 17b1377), 10.94
-at ff_hot, 65.75 at fs_cold and 30.86 at sf_hot. ``signoff sim`` of the
+sim), with access 22.69 ns at tt, 121.05 at ss_cold (124.94 in the CI run
+of 17b1377), 10.94 at ff_hot, 65.75 at fs_cold and 30.86 at sf_hot.
+``signoff sim`` of the
 power bench at tt gave power_top 4.4666 uW: 4.4523 uW on the pins (0.8172
 on VDD, 3.6346 on VDDH), 0.0005 uW of the idle cells and 0.0144 uW of the
 state machine, with the three reads right. The reduced decks, which hold no
 delivered decoder, gave 4.7542 and 3.3018 uW again, so active_power, the
-worst of the three decks, stays 4.7542 uW.
+worst of the three decks, stays 4.7542 uW. The clean-clone CI run of
+12e386e gave the same power and top bench figures.
