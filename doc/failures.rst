@@ -611,8 +611,9 @@ fault report gave 5.08 uW on the delivered macro's pins at tt and reltol
 written with 0x5A5A and 0xA5A5 in turn, row 127 holding 0xFFFF read
 between) on ``cells/etaram.spice`` with the top bench's stand-in array, and
 the power bench adds the idle cells deck for the stand-in's 2,016 cells and
-the state machine in ACTIVE, checks the three reads, and judges the figure
-in ``active_power`` and in its own row, ``power_top``. Copies of the deck
+the state machine in ACTIVE, checks the three reads on DOUT and on the
+read bitlines, and judges the figure in ``active_power`` and in its own
+row, ``power_top``. Copies of the deck
 run at tt by hand, on the header and netlist of ``signoff sim``, gave on the
 macro's VDD and VDDH pins, over cycles 2 to 5:
 
@@ -654,10 +655,15 @@ In the split the wordline enables then draw 0.560 uW and VDDH falls by
 decoder, read both words with 0 bits wrong at all five corners (signoff
 sim), with access 22.69 ns at tt, 121.05 at ss_cold (124.94 in the CI run
 of 17b1377), 10.94 at ff_hot, 65.75 at fs_cold and 30.86 at sf_hot.
-``signoff sim`` of the
-power bench at tt gave power_top 4.4666 uW: 4.4523 uW on the pins (0.8172
+``signoff sim`` of the power bench at tt gave power_top 4.4666 uW: 4.4523 uW on the pins (0.8172
 on VDD, 3.6346 on VDDH), 0.0005 uW of the idle cells and 0.0144 uW of the
 state machine, with the three reads right. The reduced decks, which hold no
 delivered decoder, gave 4.7542 and 3.3018 uW again, so active_power, the
 worst of the three decks, stays 4.7542 uW. The clean-clone CI run of
 12e386e gave the same power and top bench figures.
+
+That run checked the reads on DOUT alone, which holds 0xFFFF from the first
+read on, so it could not have shown a read that the macro missed. The power
+bench now also requires every read bitline to fall below VDD/2 in each read
+and to stay above it in each write; ``signoff sim`` of the power bench at
+tt passed it in 3 reads and 2 writes and gave the same figures.

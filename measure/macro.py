@@ -31,7 +31,9 @@ every cycle (power_toggle.sp). The second pattern runs again on the
 delivered top level, cells/etaram.spice with its decoder as delivered
 (power_top.sp, at reltol 1e-4), with the idle cells deck added for the
 cells that its stand-in array holds as capacitance; its reads are checked
-bit by bit. The state machine's power in ACTIVE at 1 MHz is added to each,
+bit by bit, and since its word of all ones leaves DOUT still from one read
+to the next, every read bitline must fall in each read and not in each
+write. The state machine's power in ACTIVE at 1 MHz is added to each,
 from a transient of its synthesised netlist on the kit's cells, and
 power_uw is the worst of the three.
 
@@ -619,20 +621,49 @@ def slice_cells(deck=BENCHES / "idle_cells.sp"):
     return count
 
 
-def read_errors(folder, deck, vdd, waves):
+POWER_TOP_NAMES = (["clk"] + [f"dout{column}" for column in range(access.COLUMNS)] + ["vgnda", "vgndb"]
+                   + [f"rbl{column}" for column in range(access.COLUMNS)])
+HALF_CYCLE_NS = 500
+
+
+def read_errors(table, deck, vdd):
     """Wrong bits of the words read in the deck's read cycles ('*@ cycle'
     lines), each sampled as measure.access samples it, and the number of
     reads."""
     reads = [(edge, want) for edge, kind, want in access.deck_cycles(deck) if kind == "read"]
     if not reads:
         raise MeasureError(f"{deck}: no read cycle")
-    names = ["clk"] + [f"dout{column}" for column in range(access.COLUMNS)] + ["vgnda", "vgndb"]
-    table = read_table(Path(folder) / waves, names)
     errors = 0
     for edge, want in reads:
         got = access.word_at(table, edge + access.SAMPLE_NS, vdd / 2)
         errors += bin(got ^ want).count("1")
     return errors, len(reads)
+
+
+def bitline_faults(table, deck, vdd):
+    """Read bitlines that did not fall below vdd/2 in the clock-high half of
+    a read cycle, or that fell below it in that of a write cycle, for every
+    cycle from the first read on whose half cycle lies in the run; and the
+    numbers of read and write cycles checked. A word that reads as all ones
+    leaves DOUT still from one read to the next, so this shows each read."""
+    cycles = access.deck_cycles(deck)
+    kinds = [kind for _, kind, _ in cycles]
+    if "read" not in kinds:
+        raise MeasureError(f"{deck}: no read cycle")
+    end = table["time"][-1]
+    faults, checked = [], {"read": 0, "write": 0}
+    for edge, kind, _ in cycles[kinds.index("read"):]:
+        if kind not in checked or edge + HALF_CYCLE_NS > end:
+            continue
+        inside = (table["time"] >= edge) & (table["time"] <= edge + HALF_CYCLE_NS)
+        for column in range(access.COLUMNS):
+            low = table[f"rbl{column}"][inside].min() < vdd / 2
+            if low != (kind == "read"):
+                faults.append(f"rbl{column} {'stayed high' if kind == 'read' else 'fell'} in the {kind} at {edge:.0f} ns")
+        checked[kind] += 1
+    if not checked["read"] or not checked["write"]:
+        raise MeasureError(f"{deck}: no read or no write cycle lies in the run after the first read")
+    return faults, checked["read"], checked["write"]
 
 
 def power(header, netlist, folder, vdd, vddh):
@@ -656,10 +687,15 @@ def power(header, netlist, folder, vdd, vddh):
     for (deck, label), extra in [(pair, idle) for pair in POWER_DECKS] + [(POWER_TOP, absent_idle)]:
         (p_vdd, p_vddh), total, run = pattern_power(deck, folder, header, netlist, vdd, vddh, extra)
         if (deck, label) == POWER_TOP:
-            errors, reads = read_errors(run, BENCHES / deck, vdd, POWER_TOP_WAVES)
+            table = read_table(run / POWER_TOP_WAVES, POWER_TOP_NAMES)
+            errors, reads = read_errors(table, BENCHES / deck, vdd)
             if errors:
                 raise MeasureError(f"{deck}: its {reads} reads returned {errors} wrong bits")
-            lines.append(f"* power_top: {reads} reads, each of the word expected")
+            faults, read_cycles, write_cycles = bitline_faults(table, BENCHES / deck, vdd)
+            if faults:
+                raise MeasureError(f"{deck}: " + "; ".join(faults[:3]))
+            lines.append(f"* power_top: {reads} reads, each of the word expected; every read bitline fell "
+                         f"below VDD/2 in {read_cycles} reads and stayed above it in {write_cycles} writes")
         totals[label] = total + logic
         lines += [
             f"power_{label}_vdd_uw = {p_vdd * 1e6:.4f}",

@@ -398,29 +398,51 @@ def test_compose_replaces_exact_lines_and_refuses_missing(tmp_path):
         simulate.compose(bench, tmp_path / "run", "h", "n", replace={".param x=1": ""})
 
 
-def write_waves(path, table):
-    """A wrdata file of a dout_table: time in seconds, then CLK, DOUT0 to
-    DOUT15, VGNDA and VGNDB."""
-    names = ["clk"] + [f"dout{column}" for column in range(16)]
-    columns = [table["time"] * 1e-9] + [table[name] for name in names]
-    columns += [np.zeros_like(table["time"])] * 2
-    np.savetxt(path, np.column_stack(columns))
+def with_bitlines(table, reads, vdd=0.6):
+    """Read bitlines of a dout_table: each falls to 0.1 V over the first
+    half of the cycles whose edges are in reads, and sits at vdd otherwise."""
+    level = np.full_like(table["time"], vdd)
+    for edge in reads:
+        level[(table["time"] > edge + 20) & (table["time"] < edge + 480)] = 0.1
+    for column in range(16):
+        table[f"rbl{column}"] = level.copy()
+    return table
 
 
 def test_power_deck_reads_are_checked_bit_by_bit(tmp_path):
-    write_waves(tmp_path / "waves.txt", dout_table([0x5A5A, 0xFFFF, 0xFFFF], [100, 100, 100]))
+    table = dout_table([0x5A5A, 0xFFFF, 0xFFFF], [100, 100, 100])
     deck = tmp_path / "deck.sp"
     deck.write_text("* t\n*@ cycle 1000 write none\n*@ cycle 2000 read 0xffff\n"
                     "*@ cycle 3000 read 0xffff\n")
-    assert macro.read_errors(tmp_path, deck, 0.6, "waves.txt") == (0, 2)
+    assert macro.read_errors(table, deck, 0.6) == (0, 2)
     deck.write_text("* t\n*@ cycle 1000 read 0x5a5b\n*@ cycle 2000 read 0xffff\n")
-    assert macro.read_errors(tmp_path, deck, 0.6, "waves.txt") == (1, 2)
+    assert macro.read_errors(table, deck, 0.6) == (1, 2)
     deck.write_text("* t\n*@ cycle 1000 write none\n")
     with pytest.raises(MeasureError, match="no read cycle"):
-        macro.read_errors(tmp_path, deck, 0.6, "waves.txt")
+        macro.read_errors(table, deck, 0.6)
     deck.write_text("* t\n*@ cycle 3500 read 0xffff\n")
     with pytest.raises(MeasureError, match="outside the run"):
-        macro.read_errors(tmp_path, deck, 0.6, "waves.txt")
+        macro.read_errors(table, deck, 0.6)
+
+
+def test_power_deck_reads_show_on_the_bitlines(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* t\n*@ cycle 1000 write none\n*@ cycle 2000 read 0xffff\n"
+                    "*@ cycle 3000 write 0xffff\n*@ cycle 4000 read 0xffff\n")
+    table = with_bitlines(dout_table([0, 0xFFFF, 0xFFFF, 0xFFFF], [100] * 4), [2000, 4000])
+    assert macro.bitline_faults(table, deck, 0.6) == ([], 2, 1)
+    # a read that the macro missed leaves DOUT at 0xFFFF but its bitlines high
+    table = with_bitlines(dout_table([0, 0xFFFF, 0xFFFF, 0xFFFF], [100] * 4), [2000])
+    faults, _, _ = macro.bitline_faults(table, deck, 0.6)
+    assert macro.read_errors(table, deck, 0.6) == (0, 2)
+    assert len(faults) == 16 and faults[0] == "rbl0 stayed high in the read at 4000 ns"
+    # a bitline that falls in a write
+    table = with_bitlines(dout_table([0, 0xFFFF, 0xFFFF, 0xFFFF], [100] * 4), [2000, 3000, 4000])
+    faults, _, _ = macro.bitline_faults(table, deck, 0.6)
+    assert faults[0] == "rbl0 fell in the write at 3000 ns"
+    deck.write_text("* t\n*@ cycle 1000 write none\n*@ cycle 2000 read 0xffff\n")
+    with pytest.raises(MeasureError, match="no read or no write"):
+        macro.bitline_faults(table, deck, 0.6)
 
 
 def test_idle_cells_deck_count_and_power_top_mark():

@@ -1579,7 +1579,10 @@ def power_top_bench():
     lines += expectation_lines(expectations)
     lines.append(f"*@ absent_cells {absent}")
     lines.append("")
-    signals = ["v(clk)"] + [f"v(dout{c})" for c in range(COLUMNS)] + ["v(xmac.vgnda)", "v(xmac.vgndb)"]
+    # DOUT holds 0xFFFF from the first read on, so the command also checks
+    # that every read bitline falls in each read and not in each write.
+    signals = (["v(clk)"] + [f"v(dout{c})" for c in range(COLUMNS)] + ["v(xmac.vgnda)", "v(xmac.vgndb)"]
+               + [f"v(xmac.rbl{c})" for c in range(COLUMNS)])
     lines += power_measures(edges, pattern["window"], ["i(vvdd)", "i(vvddh)"], signals)
     return "\n".join(lines) + "\n"
 

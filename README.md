@@ -281,7 +281,7 @@ note 19). The benches are listed below.
 | margin | Two columns of 129 cells with opposite data, their generator with six more read buffers reading 1 on three clones of column 1's bitline, inputs through the level shifters; codes 0 to 7 read in turn, then a triangular ramp on each bitline at each code for the static trip points | margin_mv, margin_uncal_mv, code, cal_gain_mv, per-code VGND, trip and pass |
 | snm | One cell at the retention rail, butterfly curves with the write bitlines at VDD and at ground | hold_snm_mv, hold_snm_wbl_low_mv |
 | leakage | The whole macro in retention as three decks that hold each device once, settled for 10 ms and taken over two 5 ms windows that must agree within 1%, inputs all low and all high, every latch checked; then a running clock; the synthesised state machine on the kit's sky130_fd_sc_hd SPICE cells held in SLEEP after a reset, every flop and output checked at a rail | leak_pa_per_bit (the worse state) and its parts, logic_pa_per_bit beside logic_liberty_pa_per_bit, retention_clock_na |
-| power | The whole macro at 1 MHz, write and read alternating, in two patterns: rows 5 and 6 (benches/power_core.sp), and row 0 written and row 127, holding 0xFFFF, read in turn so that every address bit changes in every cycle (benches/power_toggle.sp); the idle rows and cells as two more decks; the second pattern again on `cells/etaram.spice` as delivered, with the top bench's stand-in array, at reltol 1e-4, its three reads checked (benches/power_top.sp), with the idle cells deck counted 8.4 times for the stand-in's 2,016 cells; the synthesised state machine on the kit's sky130_fd_sc_hd SPICE cells clocked at 1 MHz into ACTIVE | power_uw (the worst of the three decks, state machine counted) and each deck's VDD and VDDH parts, logic_active_uw |
+| power | The whole macro at 1 MHz, write and read alternating, in two patterns: rows 5 and 6 (benches/power_core.sp), and row 0 written and row 127, holding 0xFFFF, read in turn so that every address bit changes in every cycle (benches/power_toggle.sp); the idle rows and cells as two more decks; the second pattern again on `cells/etaram.spice` as delivered, with the top bench's stand-in array, at reltol 1e-4, its three reads checked on DOUT and on every read bitline, which must fall in each read and not in each write (benches/power_top.sp), with the idle cells deck counted 8.4 times for the stand-in's 2,016 cells; the synthesised state machine on the kit's sky130_fd_sc_hd SPICE cells clocked at 1 MHz into ACTIVE | power_uw (the worst of the three decks, state machine counted) and each deck's VDD and VDDH parts, logic_active_uw |
 | wake | The trim search, then rows 0 to 3 of the block with column 0 full, started in a checkerboard at 0.40 V, the rail step through 100 ohm and 100 pF, the state machine in d_cosim behind sky130_fd_sc_hd cells; storage nodes of every cell checked, two rows read back and the read that enters retention; the highest DOUT and QCAL from the settling time to the edge that takes WAKE | cycles, errors, vdd_min_mv, vddp_max_mv, vddh_peak_ua, last_read_errors, dout_retention_mv, qcal_retention_mv |
 | top | `cells/etaram.spice` as delivered, with the delivered decoder and a stand-in for the array with the delivered array's ports in their order: rows 0 and 127 and the replica row of drawn cells, the other rows as the capacitance of their extracted tiles on wordlines, bitlines and rails; code 3 on pins. 0x5A5A written to row 0 and 0xA5A5 to row 127, each over its complement, and both read back, so every address, data and DOUT bit changes | errors, access_ns, VGND peak in each read |
 | model | Block simulations for the model's parameters (control block and decoder path, cell currents, the column's own bitline fall, the read buffer's trip point and delays driven by that bitline, the VGND currents of leaker, stack and buffer); the model in Icarus with the state machine (wake-up, March C- over the 128 words, the calibration over all 37 passing windows); the transistor read path from the CLK pin through the whole control block to DOUT, column 0 full and one generator with eight buffers reading 0xFEFE and 0x0101 at reltol 1e-4; the drawn generator with eight buffers against supply with 128, 512 and 1,024 leakers | access_error_pct, march_failures, window_failures, model and path figures, VGND sweep |
